@@ -1,0 +1,63 @@
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+export PDK_ROOT
+export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
+
+MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+# xschem needs a writable HOME with a .xschem folder, so give it one inside build/
+XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1'
+
+DRAWN := cml_dff_di_1
+SCHEMATICS := cml_dff_di_1 cml_bias
+CONFIGS := zivor_cml zivor_cmos
+
+.PHONY: all views cdl gds lef devices signoff test update-views clean
+.DELETE_ON_ERROR:
+
+all: signoff
+
+views: cdl gds lef
+
+cdl: $(SCHEMATICS:%=build/cdl/%.cdl)
+gds: $(DRAWN:%=build/gds/%.gds)
+lef: $(DRAWN:%=build/lef/%.lef)
+devices: build/devices/done
+
+build/home/.xschem:
+	mkdir -p $@
+
+build/cdl/%.cdl: cells/%/%.sch tools/cdl.tcl | build/home/.xschem
+	mkdir -p build/xschem build/cdl
+	cd build/xschem && $(XSCHEM) -o $(CURDIR)/build/xschem $(CURDIR)/$< > $*.netlist.log 2>&1
+	tclsh tools/cdl.tcl $< build/xschem/$*.spice > $@
+
+build/devices/done: cells/devices/devices.py cells/devices/devices.tcl
+	mkdir -p build/devices
+	klayout -zz -r cells/devices/devices.py > build/devices/klayout.log 2>&1
+	$(MAGIC) cells/devices/devices.tcl > build/devices/magic.log 2>&1 < /dev/null
+	touch $@
+
+build/gds/%.gds build/lef/%.raw.lef: cells/%/%.mag tools/views.tcl build/devices/done
+	mkdir -p build/gds build/lef
+	CELL=$* $(MAGIC) tools/views.tcl > build/lef/$*.magic.log 2>&1 < /dev/null
+	test -s build/gds/$*.gds && test -s build/lef/$*.raw.lef
+
+build/lef/%.lef: build/lef/%.raw.lef tools/lef.tcl
+	tclsh tools/lef.tcl $< > $@
+
+signoff: views
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run signoff/$$config.toml > build/$$config.signoff.log 2>&1; code=$$?; \
+	  tail -n 40 build/$$config.signoff.log; \
+	  [ $$code -eq 0 ] || status=1; \
+	done; exit $$status
+
+test: views
+	tclsh tests/run.tcl
+
+update-views: views
+	cp $(SCHEMATICS:%=build/cdl/%.cdl) cdl/
+	cp $(DRAWN:%=build/lef/%.lef) lef/
+
+clean:
+	rm -rf build

@@ -1,0 +1,75 @@
+cml_dff_di_1 swing, tail current and breakdown bench
+
+.param tbit=100p tedge=15p vh={vdd} vl={vdd-0.3}
+
+vcc vcc 0 {vdd}
+iref vcc iref 50u
+xbias iref vbias vcc 0 cml_bias
+* base current of a full copy of tails at 1.0 mA
+isink vbias 0 320u
+
+vck ck 0 pulse({vl} {vh} {tbit/2} {tedge} {tedge} {tbit/2-tedge} {tbit})
+vckn ck_n 0 pulse({vh} {vl} {tbit/2} {tedge} {tedge} {tbit/2-tedge} {tbit})
+
+* 8 ones, 8 zeros, then 1101 0010 0111 0100
+vd d 0 pwl(0 {vh} {8*tbit} {vh} {8*tbit+tedge} {vl} {16*tbit} {vl} {16*tbit+tedge} {vh}
++ {18*tbit} {vh} {18*tbit+tedge} {vl} {19*tbit} {vl} {19*tbit+tedge} {vh} {20*tbit} {vh} {20*tbit+tedge} {vl}
++ {22*tbit} {vl} {22*tbit+tedge} {vh} {23*tbit} {vh} {23*tbit+tedge} {vl} {25*tbit} {vl} {25*tbit+tedge} {vh}
++ {28*tbit} {vh} {28*tbit+tedge} {vl} {29*tbit} {vl} {29*tbit+tedge} {vh} {30*tbit} {vh} {30*tbit+tedge} {vl})
+bd_n d_n 0 v={2*vdd-0.3}-v(d)
+
+xdut d d_n ck ck_n q q_n vcc 0 vbias cml_dff_di_1
+xnext q q_n ck ck_n q2 q2_n vcc 0 vbias cml_dff_di_1
+* about 100 um of Metal2 to the next flip-flop
+cwq q 0 10f
+cwqn q_n 0 10f
+
+* tail resistor copy at the tail's own drop, to read its resistance at this corner
+vre re 0 0.5
+xre re 0 0 rppd w=1u l=3.6u b=0 m=1
+
+.control
+tran 0.5p 3.2n
+
+* swing after long runs, sampled at the end of each run
+meas tran qhigh find v(q) at=0.79n
+meas tran qlow find v(q) at=1.59n
+let swing = qhigh - qlow
+if (swing lt 0)
+  let swing = -swing
+end
+echo "swing_v = $&swing"
+
+* tails, settled in both states, emitter current through the resistor copy
+let rtail = 0.5 / (-i(vre)[0])
+let tmin = 1e3
+let tmax = 0
+foreach node xdut.mea xdut.meb xdut.sea xdut.seb
+  foreach at 0.79n 1.59n
+    meas tran vtail find v($node) at=$at
+    if (vtail lt tmin)
+      let tmin = vtail
+    end
+    if (vtail gt tmax)
+      let tmax = vtail
+    end
+  end
+end
+let tail_min = tmin / rtail * 1000
+let tail_max = tmax / rtail * 1000
+echo "tail_min_ma = $&tail_min"
+echo "tail_max_ma = $&tail_max"
+
+* every transistor, collector and emitter in the same order
+set collectors = ( vcc vcc xdut.ma_n xdut.ma xdut.mb_n xdut.mb xdut.mb xdut.mb_n xdut.ma xdut.ma_n xdut.mpa xdut.msa xdut.mpb xdut.msb xdut.mta xdut.mtb q_n q xdut.sb_n xdut.sb xdut.sb xdut.sb_n q q_n xdut.spa xdut.ssa xdut.spb xdut.ssb xdut.sta xdut.stb )
+set emitters = ( xdut.ckl xdut.ckl_n xdut.mpa xdut.mpa xdut.mpb xdut.mpb xdut.msa xdut.msa xdut.msb xdut.msb xdut.mta xdut.mta xdut.mtb xdut.mtb xdut.mea xdut.meb xdut.spa xdut.spa xdut.spb xdut.spb xdut.ssa xdut.ssa xdut.ssb xdut.ssb xdut.sta xdut.sta xdut.stb xdut.stb xdut.sea xdut.seb )
+let vce = 0
+let k = 1
+repeat 30
+  let top = vecmax(v($collectors[$&k]) - v($emitters[$&k]))
+  let vce = (vce + top + abs(vce - top)) / 2
+  let k = k + 1
+end
+echo "vce_max_v = $&vce"
+.endc
+.end

@@ -1,0 +1,31 @@
+import os
+import pya
+
+devices = [
+    ("zv_npn13g2_nx2", "npn13G2", {"Nx": 2, "le": "0.9u", "we": "0.07u"}),
+    ("zv_rppd_w1_l2p05", "rppd", {"w": "1u", "l": "2.05u", "b": "0", "Calculate": "R"}),
+    ("zv_rppd_w1_l3p6", "rppd", {"w": "1u", "l": "3.6u", "b": "0", "Calculate": "R"}),
+    ("zv_rppd_w0p5_l22", "rppd", {"w": "0.5u", "l": "22u", "b": "0", "Calculate": "R"}),
+]
+
+output = os.environ.get("DEVICES_DIR", "build/devices")
+os.makedirs(output, exist_ok=True)
+
+library = pya.Library.library_by_name("SG13_dev")
+if library is None:
+    raise RuntimeError("SG13_dev not found, set KLAYOUT_PATH to the kit's klayout folder")
+
+for name, pcell, parameters in devices:
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell(name)
+    variant = layout.create_cell(pcell, "SG13_dev", parameters)
+    if variant is None:
+        raise RuntimeError(f"cannot make {pcell} {parameters}")
+    top.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
+    top.flatten(-1, True)
+    layout.cleanup()
+    bbox = top.dbbox()
+    print(f"{name}: {bbox.width():.3f} x {bbox.height():.3f} {bbox}")
+    layout.write(os.path.join(output, name + ".gds"))

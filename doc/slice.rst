@@ -1,0 +1,62 @@
+The slice
+=========
+
+The slice is a 16-bit CML master-slave shift register built three times, with a majority voter at the output. Each copy takes its serial data through a ``cml_and2`` whose second input is the copy's enable, so a disabled copy shifts in zeros and the voter follows the other two. The slice is not built yet. This page holds the rules that its netlist, testbenches and datasheet must follow.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Domain
+     - Direction
+     - Function
+   * - D, D_N
+     - CML
+     - in
+     - serial data
+   * - CK, CK_N
+     - CML
+     - in
+     - line clock, one bit per rising edge
+   * - Q, Q_N
+     - CML
+     - out
+     - voted serial data
+   * - S1, S2, S3
+     - CMOS
+     - in
+     - select of copy 1, 2, 3, asynchronous, active high
+   * - RST_N
+     - CMOS
+     - in
+     - asynchronous reset, active low
+   * - CLK_CTL
+     - CMOS
+     - in
+     - control clock, 100 MHz or less
+   * - IREF1 to IREF4
+     - analog
+     - in
+     - 50 µA bias references, one per bias cell
+
+Reset
+-----
+
+No CML flip-flop has a reset pin. RST_N lowers every enable, so each copy shifts in zeros while CK runs. The register is cleared once RST_N has been held low for at least 16 CK cycles and three CLK_CTL periods with CK running. With CK stopped, Q keeps its old value and up to 16 old bits leave the register when CK starts again. The reference model of the Icarus testbench clears the register by this rule only.
+
+The reset reaches the CML side through the enables alone, so the slice has three ``cmos2cml`` cells, one for each enable.
+
+Each copy has its own ``rstsync_tmr`` and its own synchronised reset net, which feeds only that copy's ``sync2_rb`` and AND gate. A strike on one reset voter then disturbs one copy, and the CML voter masks it.
+
+Changing copies
+---------------
+
+Selects are changed make-before-break: enable the new copy, wait at least 16 line clocks and three CLK_CTL periods, then disable the old one. Two S lines that change together resolve in separate synchronisers, possibly a CLK_CTL period apart, and for that time only one copy takes in data.
+
+Shared nodes
+------------
+
+The D, D_N, CK and CK_N ports fan out to all three copies, and the voter and its bias cell are single. A strike on a copy's input cell can forward-bias the struck transistor's base-collector junction and pull the shared port down. The redundancy study therefore strikes copy 1's ``cml_and2`` and master clock buffer with all three copies' input cells on ports driven through 50 Ω, and strikes every shared CMOS control node in its shared-node row. If another copy errs, each copy's inputs get their own emitter followers.

@@ -1,0 +1,2 @@
+.subckt t C B E VSS
+XQ1 C B E VSS npn13G2 Nx=1

@@ -1,0 +1,3 @@
+.subckt t C B E VSS
+XQ1 C B E VSS npn13G2
+.ends

@@ -1,0 +1,68 @@
+#!/usr/bin/env tclsh
+# runs every tests/*.test; a case named in tests/misses is a known miss and does not fail the run
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+set misses {}
+if {[file exists tests/misses]} {
+    set channel [open tests/misses]
+    foreach line [split [read $channel] "\n"] {
+        set line [string trim $line]
+        if {$line eq "" || [string match "#*" $line]} continue
+        lappend misses [lindex $line 0]
+    }
+    close $channel
+}
+
+set passed 0
+set failed 0
+set missed 0
+set failures {}
+
+proc case {name script} {
+    global passed failed missed failures misses
+    set code [catch {uplevel #0 $script} message]
+    set known [expr {$name in $misses}]
+    if {$code == 0} {
+        incr passed
+        puts "pass  $name"
+        if {$known} {puts "      listed as a miss in tests/misses but passes now"}
+    } elseif {$known} {
+        incr missed
+        puts "miss  $name: $message"
+    } else {
+        incr failed
+        lappend failures $name
+        puts "FAIL  $name: $message"
+    }
+}
+
+proc check {condition message} {
+    if {![uplevel 1 [list expr $condition]]} {error $message}
+}
+
+proc near {value expected tolerance what} {
+    if {![string is double -strict $value] || abs($value - $expected) > $tolerance} {
+        error "$what is $value, expected $expected within $tolerance"
+    }
+}
+
+# a command that must fail, with this text in its output
+proc refuses {text args} {
+    if {![catch {exec {*}$args 2>@1} output]} {error "passed, expected a failure: $args"}
+    if {[string first $text $output] < 0} {error "failed without '$text': $output"}
+}
+
+set only [lindex $argv 0]
+foreach file [lsort [glob tests/*.test]] {
+    if {$only ne "" && ![string match *$only* $file]} continue
+    puts "-- $file"
+    source $file
+}
+
+puts ""
+if {$missed} {puts "listed misses: $missed (tests/misses)"}
+if {$failed} {puts "failed: [join $failures {, }]"}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

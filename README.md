@@ -1,0 +1,51 @@
+# Zivor
+
+Zivor is a radiation-hardened current-mode logic (CML) cell library for the IHP SG13G2 BiCMOS process, and the triple-redundant 16-bit CML shift-register slice that it exists for. The flip-flops follow the dual-interleaved and gated-feedback techniques of the RHBD shift-register paper (Krithivasan et al., "Application of RHBD Techniques to SEU Hardening of Third-Generation SiGe HBT Logic Circuits", section III.A). Every CML pin swings 300 mV below VCC (3.3 V), and every tail is an npn13G2 mirrored from one bias cell per copy. A small CMOS side on VDD (1.2 V) synchronises the control inputs.
+
+## Cells
+
+| Cell | Function | State |
+|---|---|---|
+| cml_dff_di_1 | dual-interleaved D flip-flop, 0.5 mA tails | schematic, layout, LEF and bench; Liberty and Verilog not yet |
+| cml_bias | bias reference with a beta-helper follower | schematic and bench; no layout yet |
+| cml_dff_std_1, _2 | baseline master-slave D flip-flop | not built |
+| cml_dff_di_2 | dual-interleaved D flip-flop, 1.0 mA tails | not built |
+| cml_dff_gfc_1, _2 | gated-feedback D flip-flop | not built |
+| cml_vote3 | majority of three | not built |
+| cml_clkbuf_gfc | hardened clock buffer | not built |
+| cml_and2 | AND of data and enable | not built |
+| cmos2cml | CMOS to CML level converter | not built |
+| sync2_rb, sync3_rb | two- and three-flop synchronisers with reset | not built |
+| rstsync_ad, rstsync_tmr | reset synchronisers | not built |
+
+Every item that is not met or not built stands in `signoff/pending` with its reason. The slice's rules are in `doc/slice.rst`, and `doc/design_review.rst` follows each review finding to the test that covers it.
+
+## Tools
+
+The project needs these tools on the PATH, as the `chip` machine has them: `signoff`, Magic 8.3, KLayout, xschem, ngspice 45, Netgen and tclsh with tcllib, and the IHP SG13G2 kit in `$PDK_ROOT`. The users asked for xschem 3.4. The machine serves xschem 3.4.7, and the schematics are written for it.
+
+`signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+
+## Commands
+
+On a fresh machine, from the project's root:
+
+| Command | What it does |
+|---|---|
+| `make signoff` | builds every view from source into `build/` and runs `signoff run` on `signoff/zivor_cml.toml` and `signoff/zivor_cmos.toml` |
+| `make test` | builds the views and runs the tests of the project's own code (`tests/run.tcl`) |
+
+`make update-views` copies freshly built CDL and LEF over the committed ones after a change. `bash .ci/run` installs what CI needs, runs both commands and prints `signoff/pending`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/NAME/ | schematic (.sch), layout (.mag), its Tcl generator and the cell's notes |
+| cells/devices/ | scripts that read the kit's npn13G2 and draw the rppd resistors for Magic |
+| cdl/, lef/ | generated views, committed |
+| benches/ | ngspice benches that print the specification's figures |
+| signoff/ | configurations, the locked limits and the pending list |
+| tools/ | netlisting, layout export and LEF clean-up |
+| tests/ | tests of the project's own code, with their inputs in tests/cases |
+| doc/ | the review table and the slice's rules |
