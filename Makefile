@@ -11,8 +11,10 @@ DRAWN := cml_dff_di_1
 SCHEMATICS := cml_dff_di_1 cml_bias
 CONFIGS := zivor_cml zivor_cmos
 
-.PHONY: all views cdl gds lef devices signoff test update-views clean
+.PHONY: all views cdl gds lef devices layout signoff test update-views clean
 .DELETE_ON_ERROR:
+.SECONDEXPANSION:
+.SECONDARY:
 
 all: signoff
 
@@ -23,10 +25,16 @@ gds: $(DRAWN:%=build/gds/%.gds)
 lef: $(DRAWN:%=build/lef/%.lef)
 devices: build/devices/done
 
+# the committed .mag files are regenerated from their scripts on request
+layout: build/devices/done
+	for cell in $(DRAWN); do \
+	  $(MAGIC) cells/$$cell/layout.tcl > build/$$cell.layout.log 2>&1 < /dev/null || exit 1; \
+	done
+
 build/home/.xschem:
 	mkdir -p $@
 
-build/cdl/%.cdl: cells/%/%.sch tools/cdl.tcl | build/home/.xschem
+build/cdl/%.cdl: cells/$$*/$$*.sch tools/cdl.tcl | build/home/.xschem
 	mkdir -p build/xschem build/cdl
 	cd build/xschem && $(XSCHEM) -o $(CURDIR)/build/xschem $(CURDIR)/$< > $*.netlist.log 2>&1
 	tclsh tools/cdl.tcl $< build/xschem/$*.spice > $@
@@ -37,7 +45,7 @@ build/devices/done: cells/devices/devices.py cells/devices/devices.tcl
 	$(MAGIC) cells/devices/devices.tcl > build/devices/magic.log 2>&1 < /dev/null
 	touch $@
 
-build/gds/%.gds build/lef/%.raw.lef: cells/%/%.mag tools/views.tcl build/devices/done
+build/gds/%.gds build/lef/%.raw.lef: cells/$$*/$$*.mag tools/views.tcl build/devices/done
 	mkdir -p build/gds build/lef
 	CELL=$* $(MAGIC) tools/views.tcl > build/lef/$*.magic.log 2>&1 < /dev/null
 	test -s build/gds/$*.gds && test -s build/lef/$*.raw.lef

@@ -6,6 +6,8 @@ devices = [
     ("zv_rppd_w1_l2p05", "rppd", {"w": "1u", "l": "2.05u", "b": "0", "Calculate": "R"}),
     ("zv_rppd_w1_l3p6", "rppd", {"w": "1u", "l": "3.6u", "b": "0", "Calculate": "R"}),
     ("zv_rppd_w0p5_l22", "rppd", {"w": "0.5u", "l": "22u", "b": "0", "Calculate": "R"}),
+    ("zv_rppd_w1_l44", "rppd", {"w": "1u", "l": "44u", "b": "0", "Calculate": "R"}),
+    ("zv_rppd_w0p5_l26", "rppd", {"w": "0.5u", "l": "26u", "b": "0", "Calculate": "R"}),
 ]
 
 output = os.environ.get("DEVICES_DIR", "build/devices")
@@ -28,4 +30,7 @@ for name, pcell, parameters in devices:
     layout.cleanup()
     bbox = top.dbbox()
     print(f"{name}: {bbox.width():.3f} x {bbox.height():.3f} {bbox}")
-    layout.write(os.path.join(output, name + ".gds"))
+    # no dates in the GDS, so that the Magic views come out the same each build
+    options = pya.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(os.path.join(output, name + ".gds"), options)

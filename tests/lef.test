@@ -1,0 +1,18 @@
+set lef {tclsh tools/lef.tcl}
+
+case lef_metal_only {
+    set out [exec {*}$lef tests/cases/lef/raw.lef]
+    set channel [open tests/cases/lef/clean.lef]
+    set want [string trim [read $channel]]
+    close $channel
+    check {$out eq $want} "output differs from tests/cases/lef/clean.lef:\n$out"
+}
+
+case lef_signal_off_metal2 {refuses "pin A has a shape on Metal1" {*}$lef tests/cases/lef/signal_on_metal1.lef}
+case lef_supply_off_metal4 {refuses "pin VCC has a shape on Metal3" {*}$lef tests/cases/lef/supply_on_metal3.lef}
+case lef_bias_off_metal3 {refuses "pin VBIAS has a shape on Metal2" {*}$lef tests/cases/lef/bias_on_metal2.lef}
+case lef_pin_without_metal {refuses "pin A holds no metal" {*}$lef tests/cases/lef/poly_only.lef}
+case lef_unfinished_pin {refuses "inside PIN" {*}$lef tests/cases/lef/unfinished_pin.lef}
+case lef_no_macro_end {refuses "no complete MACRO" {*}$lef tests/cases/lef/no_macro_end.lef}
+case lef_empty {refuses "no complete MACRO" {*}$lef tests/cases/lef/empty.lef}
+case lef_missing_file {refuses "cannot read" {*}$lef tests/cases/lef/absent.lef}
