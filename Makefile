@@ -45,12 +45,13 @@ build/devices/done: cells/devices/devices.py cells/devices/devices.tcl
 	$(MAGIC) cells/devices/devices.tcl > build/devices/magic.log 2>&1 < /dev/null
 	touch $@
 
-build/gds/%.gds build/lef/%.raw.lef: cells/$$*/$$*.mag tools/views.tcl build/devices/done
-	mkdir -p build/gds build/lef
-	CELL=$* $(MAGIC) tools/views.tcl > build/lef/$*.magic.log 2>&1 < /dev/null
-	test -s build/gds/$*.gds && test -s build/lef/$*.raw.lef
+build/gds/%.gds build/magic/%.lef: cells/$$*/$$*.mag tools/views.tcl build/devices/done
+	mkdir -p build/gds build/magic
+	CELL=$* $(MAGIC) tools/views.tcl > build/magic/$*.log 2>&1 < /dev/null
+	test -s build/gds/$*.gds && test -s build/magic/$*.lef
 
-build/lef/%.lef: build/lef/%.raw.lef tools/lef.tcl
+build/lef/%.lef: build/magic/%.lef tools/lef.tcl
+	mkdir -p build/lef
 	tclsh tools/lef.tcl $< > $@
 
 signoff: views

@@ -8,5 +8,5 @@ property LEFclass BLOCK
 gds write build/gds/$cell.gds
 
 # inner wiring on Metal1 to Metal3 becomes obstruction; pins keep their own shapes
-lef write build/lef/$cell.raw.lef -hide
+lef write build/magic/$cell.lef -hide
 quit -noprompt
