@@ -11,7 +11,7 @@ DRAWN := cml_dff_di_1 cml_bias
 SCHEMATICS := cml_dff_di_1 cml_bias
 CONFIGS := zivor_cml zivor_cmos
 
-.PHONY: all views cdl gds lef devices layout signoff test update-views clean
+.PHONY: all views cdl gds lef devices layout signoff test update-views study-review clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 .SECONDARY:
@@ -63,6 +63,11 @@ signoff: views
 
 test: views
 	tclsh tests/run.tcl
+
+# second review of the plan, cases R1 and R3; the report names the commit it ran on
+study-review:
+	tclsh studies/review/run.tcl > build/review.md
+	mv build/review.md studies/review/report.md
 
 update-views: views
 	cp $(SCHEMATICS:%=build/cdl/%.cdl) cdl/

@@ -1,46 +1,16 @@
 # the benches run outside signoff on stand-in cells, with the kit's typical models
 
+source tools/spice.tcl
+
 proc bench {deck args} {
     set name [file rootname [file tail $deck]]
     regsub -all {[^A-Za-z0-9_.-]} [join [list $name {*}$args] _] _ label
-    set folder build/tests/bench_$label
-    file delete -force $folder
-    file mkdir $folder
-    file copy $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $folder/.spiceinit
-
-    set channel [open $deck]
-    set lines [split [read $channel] "\n"]
-    close $channel
-    set text [list "$name on stand-in cells" ".param vdd=3.3" \
-        ".lib cornerHBT.lib hbt_typ" ".lib cornerRES.lib res_typ" \
+    set lines [list \
         ".include [file normalize tests/cases/benches/stub_cml_dff_di_1.sp]" \
         ".include [file normalize tests/cases/benches/stub_cml_bias.sp]"]
-    foreach {key value} $args {lappend text ".param $key=$value"}
-    lappend text {*}[lrange $lines 1 end]
-    set channel [open $folder/run.sp w]
-    puts $channel [join $text "\n"]
-    close $channel
-
-    set old [pwd]
-    cd $folder
-    catch {exec env PDK=ihp-sg13g2 ngspice -b run.sp 2>@1} log
-    cd $old
-    set channel [open $folder/run.log w]
-    puts $channel $log
-    close $channel
-    if {[regexp -line {^.*[Ee]rror.*$} $log line]} {error "ngspice: $line"}
-
-    set figures [dict create]
-    foreach {- key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
-        if {![string is double -strict $value]} {error "unparsed figure: $key = $value"}
-        dict set figures $key $value
-    }
-    return $figures
-}
-
-proc figure {figures key} {
-    if {![dict exists $figures $key]} {error "no figure $key"}
-    return [dict get $figures $key]
+    foreach {key value} $args {lappend lines ".param $key=$value"}
+    lappend lines {*}[lrange [spice_lines $deck] 1 end]
+    return [spice_run build/tests/bench_$label "$name on stand-in cells" tt $lines]
 }
 
 set deck benches/cml_dff_di_1.sp
@@ -79,7 +49,7 @@ case bench_missing_node {
     puts -nonewline $channel [string map {xdut.msa xdut.nothere} $text]
     close $channel
     if {![catch {bench $copy} message]} {error "a bench that reads a missing node gave figures"}
-    check {[string match "ngspice:*" $message]} "failed for another reason: $message"
+    check {[string match "ngspice in *" $message]} "failed for another reason: $message"
 }
 
 set deck benches/cml_bias.sp

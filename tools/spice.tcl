@@ -1,0 +1,57 @@
+# ngspice runs for the project's own benches and studies, one folder and one thread each
+
+proc spice_corner {name} {
+    switch -- $name {
+        tt {return {hbt_typ res_typ 25 3.3}}
+        ss {return {hbt_wcs res_wcs 125 3.135}}
+        default {error "no corner $name"}
+    }
+}
+
+# lines: the deck's body without its title; returns a dict of the figures it printed
+proc spice_run {folder title corner lines} {
+    lassign [spice_corner $corner] hbt res temp vdd
+    file delete -force $folder
+    file mkdir $folder
+    file copy $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $folder/.spiceinit
+
+    set text [list $title ".param vdd=$vdd" ".temp $temp" \
+        ".lib cornerHBT.lib $hbt" ".lib cornerRES.lib $res" {*}$lines]
+    set channel [open $folder/run.sp w]
+    puts $channel [join $text "\n"]
+    close $channel
+
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b run.sp 2>@1} log]
+    cd $here
+    set channel [open $folder/run.log w]
+    puts $channel $log
+    close $channel
+
+    if {[regexp -line -nocase {^.*\merror\M.*$} $log line]} {error "ngspice in $folder: $line"}
+    if {$failed} {error "ngspice in $folder exited with an error"}
+
+    return [spice_figures $log $folder]
+}
+
+proc spice_figures {log where} {
+    set figures [dict create]
+    foreach {- key value} [regexp -all -inline -line {^(\w+) = (.*)$} $log] {
+        if {![string is double -strict $value]} {error "unparsed figure in $where: $key = $value"}
+        dict set figures $key $value
+    }
+    return $figures
+}
+
+proc spice_lines {path} {
+    set channel [open $path]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    return $lines
+}
+
+proc figure {figures key} {
+    if {![dict exists $figures $key]} {error "no figure $key"}
+    return [dict get $figures $key]
+}

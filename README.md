@@ -6,8 +6,8 @@ Zivor is a radiation-hardened current-mode logic (CML) cell library for the IHP 
 
 | Cell | Function | State |
 |---|---|---|
-| cml_dff_di_1 | dual-interleaved D flip-flop, 0.5 mA tails | schematic, layout, LEF and bench; Liberty and Verilog not yet |
-| cml_bias | bias reference with a beta-helper follower | schematic and bench; no layout yet |
+| cml_dff_di_1 | dual-interleaved D flip-flop, 0.5 mA tails | schematic, layout (54.24 by 37.80 µm), LEF and bench; Liberty and Verilog not yet |
+| cml_bias | bias reference with a beta-helper follower | schematic, layout (13.44 by 45.36 µm), LEF and bench |
 | cml_dff_std_1, _2 | baseline master-slave D flip-flop | not built |
 | cml_dff_di_2 | dual-interleaved D flip-flop, 1.0 mA tails | not built |
 | cml_dff_gfc_1, _2 | gated-feedback D flip-flop | not built |
@@ -41,7 +41,7 @@ On a fresh machine, from the project's root:
 
 | Folder | Contents |
 |---|---|
-| cells/NAME/ | schematic (.sch), layout (.mag), its Tcl generator and the cell's notes |
+| cells/NAME/ | schematic (.sch), layout (.mag), its Tcl generator (layout.tcl) and the cell's notes |
 | cells/devices/ | scripts that read the kit's npn13G2 and draw the rppd resistors for Magic |
 | cdl/, lef/ | generated views, committed |
 | benches/ | ngspice benches that print the specification's figures |
