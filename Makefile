@@ -66,6 +66,7 @@ test: views
 
 # second review of the plan, cases R1 and R3; the report names the commit it ran on
 study-review:
+	mkdir -p build
 	tclsh studies/review/run.tcl > build/review.md
 	mv build/review.md studies/review/report.md
 

@@ -84,7 +84,7 @@ First review
 Second review
 -------------
 
-These cases were found by reading the plan. Each holds for the plan as written, and none of the parts involved is built yet.
+These cases were found by reading the plan. Each holds for the plan as written, and none of the parts involved is built yet. R1 and R3 were simulated on bare CML stages by ``make study-review`` (``studies/review/report.md``, which names its commit).
 
 .. list-table::
    :header-rows: 1
@@ -97,15 +97,15 @@ These cases were found by reading the plan. Each holds for the plan as written, 
    * - R1
      - ``cml_clkbuf_gfc`` is judged with 10 Gb/s PRBS data, but it must carry a 10 GHz clock. A single-pole output that opens a PRBS eye to half the swing (τ = 72 ps) swings only 33 % at 10 GHz.
      - The clock buffer is judged with a 10 GHz clock at tt and ss, loaded as a master and as an intermediate, and must swing at least half the level-A swing. A stronger master is added if it fails.
-     - Rows ``cml_clkbuf_gfc_clock_master`` and ``cml_clkbuf_gfc_clock_leaf`` of ``signoff/zivor_cml.toml``, pending until the buffer exists.
+     - A stage with 600 Ω loads and 100 fF swung 0.110 V at 10 GHz against 0.300 V at 1 GHz (tt), and 33 % at ss. Rows ``cml_clkbuf_gfc_clock_master`` and ``cml_clkbuf_gfc_clock_leaf`` of ``signoff/zivor_cml.toml`` stay pending until the buffer exists.
    * - R2
      - One strike on the single voted reset of ``rstsync_tmr`` lowers all three enables at once, so all three copies take in zeros and the voter agrees on wrong bits.
      - Each copy has its own ``rstsync_tmr`` and reset net, feeding only that copy's synchroniser and AND gate. Any CMOS control node still shared is struck in the shared-node row.
      - The shared-node row of the redundancy study, pending under ``study:redundancy``.
    * - R3
      - A 1 pC strike on copy 1's ``cml_and2`` data transistor forward-biases its base-collector junction and pulls the shared D port down by more than the swing, so all three copies can capture a wrong bit.
-     - Copy 1's ``cml_and2`` and master clock buffer are struck with all three copies' input cells on ports driven through 50 Ω. If another copy errs, each copy's inputs are isolated (for example by emitter followers).
-     - The port-strike row of the redundancy study, pending under ``study:redundancy``.
+     - Each copy's data and clock inputs are isolated from the shared ports (for example by emitter followers), and the port strike is repeated on the slice's own input cells.
+     - With three bare input pairs behind 50 Ω at ss, 1 pC on copy 1 dropped D by 1.22 V and turned copy 2's input to the wrong level (margin -0.33 V). At tt ngspice stopped 2 ps after the strike, with D already 1.07 V down. The port-strike row of the redundancy study stays pending under ``study:redundancy``.
    * - R4
      - RST_N does not clear the register. No CML flip-flop has a reset, so the old bits stay until CK runs, and the fourth ``cmos2cml`` has no load.
      - The reset state is reached by holding RST_N low for at least 16 CK cycles and three CLK_CTL periods with CK running, which shifts zeros through every copy. The fourth ``cmos2cml`` is dropped, since the reset acts through the enables.

@@ -15,6 +15,9 @@ proc clock_swing {corner period} {
     return [format %.3f [figure $figures swing_v]]
 }
 
+# single pole of 600 ohm and 100 fF, square-wave drive: swing share is tanh(T / 4 tau)
+set pole [format %.0f [expr {100 * tanh(100e-12 / (4 * 600 * 100e-15))}]]
+
 set rows {}
 foreach corner {tt ss} {
     set slow [clock_swing $corner 1000]
@@ -49,6 +52,8 @@ One CML stage with 600 Ω loads and 100 fF on each output (four buffer inputs an
 | Corner | Swing at 1 GHz (V) | Swing at 10 GHz (V) | Share |
 |---|---|---|---|
 [join $rows \n]
+
+As a hand check, a single pole of 600 Ω and 100 fF (τ = 60 ps) passes tanh(T / 4τ) = $pole % of the settled swing at 10 GHz.
 
 ## R3, a strike on one copy's input pair
 
