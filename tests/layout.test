@@ -14,12 +14,15 @@ foreach script [lsort [glob cells/*/layout.tcl]] {
     case layout_$cell {
         set path cells/$cell/$cell.mag
         set committed [slurp $path]
+        # the script must write the file anew, so a script that stops early fails here
+        file delete $path
         catch {exec {*}$magic $script < /dev/null} log
-        set built [slurp $path]
+        set built [expr {[file exists $path] ? [slurp $path] : ""}]
         if {$built ne $committed} {
             set channel [open $path w]
             puts -nonewline $channel $committed
             close $channel
+            if {$built eq ""} {error "$script wrote no $path: [string range $log end-300 end]"}
             error "$script writes a different $path; run make layout and commit it"
         }
     }

@@ -1,5 +1,6 @@
 set cell cml_bias
 
+source cells/common.tcl
 addpath build/devices
 drc off
 snap internal
@@ -9,18 +10,7 @@ load $cell -silent
 set width 13.44
 set height 45.36
 
-proc um {value} {
-    return [format %.3fum $value]
-}
 
-proc paint_box {layer x1 y1 x2 y2} {
-    set xa [expr {min($x1, $x2)}]
-    set xb [expr {max($x1, $x2)}]
-    set ya [expr {min($y1, $y2)}]
-    set yb [expr {max($y1, $y2)}]
-    box [um $xa] [um $ya] [um $xb] [um $yb]
-    paint $layer
-}
 
 proc via {layer x y} {
     paint_box $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -191,14 +181,6 @@ set vss_low [expr {$vss_y - 1.2}]
 set vss_high [expr {$vss_y + 0.3}]
 
 # ports
-proc pin {name layer x1 y1 x2 y2 {use signal} {class input}} {
-    paint_box $layer $x1 $y1 $x2 $y2
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make
-    port use $use
-    port class $class
-}
 
 set iref_y [expr {$y_c + $bar_c}]
 pin IREF metal3 0 [expr {$iref_y - 0.1}] 0.4 [expr {$iref_y + 0.1}]
@@ -206,20 +188,5 @@ pin VBIAS metal3 [expr {$width - 0.6}] [expr {$rp_head_y - 0.145}] $width [expr 
 pin VCC metal4 0 $vcc_low $width $vcc_high power inout
 pin VSS metal4 0 $vss_low $width $vss_high ground inout
 
-property FIXED_BBOX "0 0 $width $height"
-select clear
-save cells/$cell/$cell
-
-# Magic reads a use line's path relative to this file's folder, so point
-# it at build/devices from here
-set path cells/$cell/$cell.mag
-set handle [open $path r]
-set text [read $handle]
-close $handle
-regsub -all -line {^(use \S+\s+\S+)\s+\S+$} $text {\1 ../../build/devices} text
-# a fixed date for the cell itself keeps the committed file the same on each build
-regsub -line {^timestamp \d+$} $text {timestamp 1} text
-set handle [open $path w]
-puts -nonewline $handle $text
-close $handle
+save_cell $cell $width $height
 quit -noprompt

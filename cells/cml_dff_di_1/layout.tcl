@@ -1,5 +1,6 @@
 set cell cml_dff_di_1
 
+source cells/common.tcl
 addpath build/devices
 drc off
 snap internal
@@ -14,9 +15,6 @@ set slave_upper [expr {$height - $master_upper}]
 set row_pitch 7.11
 set lower [expr {-$row_pitch}]
 
-proc um {value} {
-    return [format %.3fum $value]
-}
 
 # band-local coordinates: x from the row start, y from the upper row
 # centre, positive towards the band's own VCC edge
@@ -31,21 +29,13 @@ proc gy {band y} {
     return [expr {$::slave_upper - $y}]
 }
 
-proc paint_global {layer x1 y1 x2 y2} {
-    set xa [expr {min($x1, $x2)}]
-    set xb [expr {max($x1, $x2)}]
-    set ya [expr {min($y1, $y2)}]
-    set yb [expr {max($y1, $y2)}]
-    box [um $xa] [um $ya] [um $xb] [um $yb]
-    paint $layer
-}
 
 proc paint_local {band layer x1 y1 x2 y2} {
-    paint_global $layer [gx $band $x1] [gy $band $y1] [gx $band $x2] [gy $band $y2]
+    paint_box $layer [gx $band $x1] [gy $band $y1] [gx $band $x2] [gy $band $y2]
 }
 
 proc via_global {layer x y} {
-    paint_global $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    paint_box $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 proc via_local {band layer x y} {
@@ -102,8 +92,8 @@ proc stack_to_m4 {x y} {
     via_global via1 $x $y
     via_global via2 $x $y
     via_global via3 $x $y
-    paint_global metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    paint_global metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    paint_box metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    paint_box metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
 proc place {band cell x y} {
@@ -259,14 +249,14 @@ set ckl_bottom [gy s $yb]
 emitter_via m 2.6 $lower
 via_local m via2 2.6 $yb
 via_local s via2 2.6 $yb
-paint_global metal3 [expr {[gx m 2.6] - 0.1}] [expr {$ckl_bottom - 0.145}] [expr {[gx m 2.6] + 0.1}] [expr {$ckl_top + 0.145}]
+paint_box metal3 [expr {[gx m 2.6] - 0.1}] [expr {$ckl_bottom - 0.145}] [expr {[gx m 2.6] + 0.1}] [expr {$ckl_top + 0.145}]
 
 set cklb_top [gy m $ya]
 set cklb_bottom [gy s $lower]
 emitter_via s 3.9 $lower
 via_local s via2 3.9 $ya
 via_local m via2 3.9 $ya
-paint_global metal3 [expr {[gx m 3.9] - 0.1}] [expr {$cklb_bottom - 0.145}] [expr {[gx m 3.9] + 0.1}] [expr {$cklb_top + 0.145}]
+paint_box metal3 [expr {[gx m 3.9] - 0.1}] [expr {$cklb_bottom - 0.145}] [expr {[gx m 3.9] + 0.1}] [expr {$cklb_top + 0.145}]
 
 # middle resistor rows
 set row_m 20.42
@@ -288,7 +278,7 @@ proc resistor_pair_row {centre re_head} {
 proc head_stack {x y} {
     via_global via1 $x $y
     via_global via2 $x $y
-    paint_global metal2 [expr {$x - 0.1}] [expr {$y - 0.38}] [expr {$x + 0.1}] [expr {$y + 0.38}]
+    paint_box metal2 [expr {$x - 0.1}] [expr {$y - 0.38}] [expr {$x + 0.1}] [expr {$y + 0.38}]
 }
 
 foreach band {m s} centre [list $row_m $row_s] re_head {2.6 3.9} {
@@ -298,12 +288,12 @@ foreach band {m s} centre [list $row_m $row_s] re_head {2.6 3.9} {
     head_stack $b_sig $centre
     set bus [gy $band [expr {$lower + $ring_low}]]
     foreach x [list $re_vss $a_vss $b_vss] {
-        paint_global metal1 [expr {$x - 0.15}] $centre [expr {$x + 0.15}] $bus
+        paint_box metal1 [expr {$x - 0.15}] $centre [expr {$x + 0.15}] $bus
     }
     foreach x {36.3 45.0} {
         emitter_via $band $x $lower
         set yl [gy $band $lower]
-        paint_global metal3 [expr {[gx $band $x] - 0.1}] [expr {min($yl, $centre) - 0.145}] [expr {[gx $band $x] + 0.1}] [expr {max($yl, $centre) + 0.145}]
+        paint_box metal3 [expr {[gx $band $x] - 0.1}] [expr {min($yl, $centre) - 0.145}] [expr {[gx $band $x] + 0.1}] [expr {max($yl, $centre) + 0.145}]
     }
     foreach x {8.0 12.0 20.5 29.0 33.0 41.5 47.5} {
         stack_to_m4 [gx $band $x] [gy $band [expr {$lower + $ring_low - 0.135}]]
@@ -384,7 +374,7 @@ foreach {band net x} $base_lines {
     } else {
         # master lines run on to the slave's data bases
         bar_stack s $x $bar_b
-        paint_global metal3 [expr {[gx m $x] - 0.1}] [expr {[gy s $bar_b] - 0.145}] [expr {[gx m $x] + 0.1}] [expr {[gy m $y] + 0.145}]
+        paint_box metal3 [expr {[gx m $x] - 0.1}] [expr {[gy s $bar_b] - 0.145}] [expr {[gx m $x] + 0.1}] [expr {[gy m $y] + 0.145}]
     }
 }
 
@@ -411,7 +401,7 @@ foreach band {m s} {
     via_global via3 $x $strap_y
     bar_stack $band 4.0 [expr {$lower + $bar_c}]
     set yc [gy $band [expr {$lower + $bar_c}]]
-    paint_global metal3 [expr {$x - 0.1}] [expr {min($yc, $strap_y) - 0.145}] [expr {$x + 0.1}] [expr {max($yc, $strap_y) + 0.145}]
+    paint_box metal3 [expr {$x - 0.1}] [expr {min($yc, $strap_y) - 0.145}] [expr {$x + 0.1}] [expr {max($yc, $strap_y) + 0.145}]
 }
 
 # VCC spines joining the two straps
@@ -419,7 +409,7 @@ foreach x {6.0 52.5} {
     set xg [gx m $x]
     via_global via3 $xg [expr {$load_top_m - 0.5}]
     via_global via3 $xg [expr {$load_top_s - 0.5}]
-    paint_global metal3 [expr {$xg - 0.1}] [expr {$load_top_s - 0.645}] [expr {$xg + 0.1}] [expr {$load_top_m - 0.355}]
+    paint_box metal3 [expr {$xg - 0.1}] [expr {$load_top_s - 0.645}] [expr {$xg + 0.1}] [expr {$load_top_m - 0.355}]
 }
 
 # supply straps
@@ -427,19 +417,11 @@ set vss_top [gy m [expr {$lower + $ring_low + 0.5}]]
 set vss_bottom [expr {$height - $vss_top}]
 set vcc_low [expr {$load_top_m - 1.4}]
 set vcc_high [expr {$load_top_m + 0.2}]
-paint_global metal4 0 $vcc_low $width $vcc_high
-paint_global metal4 0 [expr {$height - $vcc_high}] $width [expr {$height - $vcc_low}]
-paint_global metal4 0 $vss_bottom $width $vss_top
+paint_box metal4 0 $vcc_low $width $vcc_high
+paint_box metal4 0 [expr {$height - $vcc_high}] $width [expr {$height - $vcc_low}]
+paint_box metal4 0 $vss_bottom $width $vss_top
 
 # ports
-proc pin {name layer x1 y1 x2 y2 {use signal} {class input}} {
-    paint_global $layer $x1 $y1 $x2 $y2
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make
-    port use $use
-    port class $class
-}
 
 proc edge_pin {name band y side {class input}} {
     set y0 [expr {[gy $band $y] - 0.1}]
@@ -463,20 +445,5 @@ pin VSS metal4 0 $vss_bottom $width $vss_top ground inout
 pin VBIAS metal3 [expr {$width - 0.3}] [expr {[gy s $track_b_bar] - 0.145}] $width [expr {[gy m $track_b_bar] + 0.145}]
 pin VCC metal4 0 [expr {$height - $vcc_high}] $width [expr {$height - $vcc_low}] power inout
 
-property FIXED_BBOX "0 0 $width $height"
-select clear
-save cells/$cell/$cell
-
-# Magic reads a use line's path relative to this file's folder, so point
-# it at build/devices from here
-set path cells/$cell/$cell.mag
-set handle [open $path r]
-set text [read $handle]
-close $handle
-regsub -all -line {^(use \S+\s+\S+)\s+\S+$} $text {\1 ../../build/devices} text
-# a fixed date for the cell itself keeps the committed file the same on each build
-regsub -line {^timestamp \d+$} $text {timestamp 1} text
-set handle [open $path w]
-puts -nonewline $handle $text
-close $handle
+save_cell $cell $width $height
 quit -noprompt
