@@ -19,6 +19,14 @@ case bench_swing {
     near [figure [bench $deck] swing_v] 0.3 0.001 swing_v
 }
 
+case bench_swing_past_limit {
+    near [figure [bench $deck qsecond 2.93] swing_v] 0.37 0.001 "swing_v, 0.37 V"
+}
+
+case bench_swing_rising {
+    near [figure [bench $deck qfirst 3.0 qsecond 3.3] swing_v] 0.3 0.001 "swing_v, low before high"
+}
+
 case bench_vce_first {
     near [figure [bench $deck vckl 1.65] vce_max_v] 1.65 0.001 "vce_max_v, clock follower at 1.65 V"
 }
@@ -53,6 +61,12 @@ case bench_missing_node {
 }
 
 set deck benches/cml_bias.sp
+
+# the same estimate at 60 ohm (19 mV of droop) gives 3.5 %, just past the 3 % row
+case bias_rail_past_limit {
+    set shift [figure [bench $deck rout 60] tail_shift_pct]
+    check {$shift > 3.0 && $shift < 3.6} "19 mV of droop gave a shift of $shift %"
+}
 
 case bias_stiff_rail {
     set figures [bench $deck rout 1m]

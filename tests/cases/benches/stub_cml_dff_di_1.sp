@@ -1,5 +1,5 @@
 * stand-in for cml_dff_di_1: fixed inner node voltages, so that every Vce and tail drop is known
-.param vckl=2.3 vckl_n=2.3 vload=3.3 vpass=2.45 vclock=1.63 vmea=0.5 vmeb=0.5 vsea=0.5 vseb=0.5 vstb=1.63
+.param qfirst=3.3 qsecond=3.0 vckl=2.3 vckl_n=2.3 vload=3.3 vpass=2.45 vclock=1.63 vmea=0.5 vmeb=0.5 vsea=0.5 vseb=0.5 vstb=1.63
 .subckt cml_dff_di_1 D D_N CK CK_N Q Q_N VCC VSS VBIAS
 vckl ckl vss {vckl}
 vckl_n ckl_n vss {vckl_n}
@@ -25,9 +25,9 @@ vmea mea vss {vmea}
 vmeb meb vss {vmeb}
 vsea sea vss {vsea}
 vseb seb vss {vseb}
-* output high until 1 ns, then 0.3 V lower
-vq q vss pwl(0 3.3 1n 3.3 1.01n 3.0)
-vqn q_n vss pwl(0 3.0 1n 3.0 1.01n 3.3)
+* output levels before and after 1 ns
+vq q vss pwl(0 {qfirst} 1n {qfirst} 1.01n {qsecond})
+vqn q_n vss pwl(0 {qsecond} 1n {qsecond} 1.01n {qfirst})
 rin1 d vss 1meg
 rin2 d_n vss 1meg
 rin3 ck vss 1meg

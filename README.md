@@ -22,7 +22,7 @@ Every item that is not met or not built stands in `signoff/pending` with its rea
 
 ## Tools
 
-The project needs these tools on the PATH, as the `chip` machine has them: `signoff`, Magic 8.3, KLayout, xschem, ngspice 45, Netgen and tclsh with tcllib, and the IHP SG13G2 kit in `$PDK_ROOT`. The users asked for xschem 3.4. The machine serves xschem 3.4.7, and the schematics are written for it.
+The project needs these tools on the PATH, as the `chip` machine has them: `signoff`, Magic 8.3, KLayout, xschem, ngspice 45, Netgen and tclsh, and the IHP SG13G2 kit in `$PDK_ROOT`. The users asked for xschem 3.4. The machine serves xschem 3.4.7, and the schematics are written for it.
 
 `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
@@ -35,7 +35,15 @@ On a fresh machine, from the project's root:
 | `make signoff` | builds every view from source into `build/` and runs `signoff run` on `signoff/zivor_cml.toml` and `signoff/zivor_cmos.toml` |
 | `make test` | builds the views and runs the tests of the project's own code (`tests/run.tcl`) |
 
-`make update-views` copies freshly built CDL and LEF over the committed ones after a change. `bash .ci/run` installs what CI needs, runs both commands and prints `signoff/pending`.
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make layout` | regenerates each committed .mag from its `layout.tcl` |
+| `make update-views` | copies freshly built CDL and LEF over the committed ones after a change |
+| `make study-review` | runs the second-review cases R1 and R3 and writes `studies/review/report.md` |
+
+`bash .ci/run` installs the Debian packages that the build calls, runs `make test` and `make signoff`, and prints `signoff/pending`. It fails when a test fails or either `signoff run` ends in FAIL or ERROR.
 
 ## Layout of the repository
 
@@ -46,6 +54,7 @@ On a fresh machine, from the project's root:
 | cdl/, lef/ | generated views, committed |
 | benches/ | ngspice benches that print the specification's figures |
 | signoff/ | configurations, the locked limits and the pending list |
-| tools/ | netlisting, layout export and LEF clean-up |
+| tools/ | netlisting, layout export, LEF clean-up and the ngspice runner |
+| studies/ | studies with their decks and short reports |
 | tests/ | tests of the project's own code, with their inputs in tests/cases |
 | doc/ | the review table and the slice's rules |
