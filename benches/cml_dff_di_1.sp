@@ -59,6 +59,7 @@ let tail_min = tmin / rtail * 1000
 let tail_max = tmax / rtail * 1000
 echo "tail_min_ma = $&tail_min"
 echo "tail_max_ma = $&tail_max"
+echo "vre_min_v = $&tmin"
 
 * every transistor, collector and emitter in the same order
 set collectors = ( vcc vcc xdut.ma_n xdut.ma xdut.mb_n xdut.mb xdut.mb xdut.mb_n xdut.ma xdut.ma_n xdut.mpa xdut.msa xdut.mpb xdut.msb xdut.mta xdut.mtb q_n q xdut.sb_n xdut.sb xdut.sb xdut.sb_n q q_n xdut.spa xdut.ssa xdut.spb xdut.ssb xdut.sta xdut.stb )

@@ -39,7 +39,7 @@ First review
      - The binding Vce row never ran at 3.465 V, and a plain mirror left Vre at 0.38 V, so a tail reached 1.58 V.
      - major
      - The locked Vce rows run at ss with ``at = {vdd = [3.3, 3.465]}``, and Re is sized for Vre of 0.5 V or more with the real bias cell.
-     - Row ``cml_dff_di_1_vce`` on the extracted netlist with ``cml_bias`` in the bench. The other cells' rows are pending.
+     - Row ``cml_dff_di_1_vce`` on the extracted netlist with ``cml_bias`` in the bench, and the project's own row ``cml_dff_di_1_vre`` (Vre of 0.5 V or more at tt and ss). The other cells' rows are pending.
    * - 6
      - Skewed select lines lose data for one CLK_CTL period when copies are changed.
      - major

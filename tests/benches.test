@@ -37,12 +37,14 @@ case bench_vce_last {
 
 case bench_tail_order {
     set figures [bench $deck vmea 0.44 vseb 0.56]
+    near [figure $figures vre_min_v] 0.44 0.0001 vre_min_v
     near [figure $figures tail_min_ma] 0.44 0.01 tail_min_ma
     near [figure $figures tail_max_ma] 0.56 0.01 tail_max_ma
 }
 
 case bench_tail_reversed {
     set figures [bench $deck vmea 0.56 vseb 0.44]
+    near [figure $figures vre_min_v] 0.44 0.0001 vre_min_v
     near [figure $figures tail_min_ma] 0.44 0.01 tail_min_ma
     near [figure $figures tail_max_ma] 0.56 0.01 tail_max_ma
 }
