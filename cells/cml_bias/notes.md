@@ -25,7 +25,7 @@ Extraction runs in Magic through `signoff extract`, with wiring capacitance only
 
 ## Figures
 
-From `make signoff` at commit 79e405f (`benches/cml_bias.sp`, one Nx = 2 tail over 1.0 kΩ with its collector at VCC - 1.7 V).
+From `make signoff` at commit c567dbe (`benches/cml_bias.sp`, one Nx = 2 tail over 1.0 kΩ with its collector at VCC - 1.7 V).
 
 | Figure | tt | ss | Limit |
 |---|---|---|---|

@@ -15,7 +15,7 @@ Each latch follows the dual-interleaved flip-flop of the RHBD shift-register pap
 
 The master is transparent while CK is low and the slave while CK is high. Master pair A feeds slave pair A and master pair B feeds slave pair B, so a disturbed master node reaches one slave pair only. Each pass pair and the storage pair that writes into the other half share a clock pair and a tail, which gives four tails in the cell.
 
-CK and CK_N pass emitter followers QE1 and QE2 (0.2 mA each into 11.4 kΩ rppd pull-downs) to level B, one Vbe lower, which drives the lower clock pairs. The loads are 600 Ω (rppd, 1 µm by 2.05 µm). Each tail is an Nx = 2 npn13G2 over 1.0 kΩ (rppd, 1 µm by 3.6 µm), and Vre is about 0.52 V at tt.
+CK and CK_N pass emitter followers QE1 and QE2 (0.2 mA each into 11.4 kΩ rppd pull-downs) to level B, one Vbe lower, which drives the lower clock pairs. The loads are 600 Ω (rppd, 1 µm by 2.05 µm). Each tail is an Nx = 2 npn13G2 over 1.0 kΩ (rppd, 1 µm by 3.6 µm), and Vre is 0.52 V at tt.
 
 ## Devices
 
@@ -48,13 +48,14 @@ Extraction runs in Magic through `signoff extract`, with wiring capacitance only
 
 ## Figures
 
-From `make signoff` at commit 79e405f, on the extracted netlist with `cml_bias` and a 320 µA sink on VBIAS (`benches/cml_dff_di_1.sp`).
+From `make signoff` at commit c567dbe, on the extracted netlist with `cml_bias` and a 320 µA sink on VBIAS (`benches/cml_dff_di_1.sp`).
 
 | Figure | tt | ss | Limit |
 |---|---|---|---|
 | swing_v (V) | 0.321 | 0.331 | 0.25 to 0.36 |
 | tail_min_ma (mA) | 0.520 | 0.509 | 0.45 or more |
 | tail_max_ma (mA) | 0.520 | 0.509 | 0.55 or less |
+| vre_min_v (V) | 0.517 | 0.561 | 0.5 or more |
 | vce_max_v (V), VCC 3.3 V | | 1.240 | 1.6 or less at ss |
 | vce_max_v (V), VCC 3.465 V | 1.283 | 1.399 | 1.6 or less at ss |
 
