@@ -44,9 +44,9 @@ The cell is 54.24 µm by 37.80 µm (113 sites by 10 rows of 3.78 µm), generated
 
 The storage pairs are turned so that no two redundant nodes of the same polarity (MA and MB, Q and SB) have neighbouring collectors. Their collectors are at least 13.4 µm apart.
 
-Extraction runs in Magic through `signoff extract`, with wiring capacitance only (157 fF in all).
-
 ## Figures
+
+Extraction runs in Magic through `signoff extract`, with wiring capacitance only (157 fF in all, in the run below).
 
 From `make signoff` at commit c567dbe, on the extracted netlist with `cml_bias` and a 320 µA sink on VBIAS (`benches/cml_dff_di_1.sp`).
 
