@@ -64,7 +64,7 @@ First review
      - The upset rows as planned would take CI past 60 minutes on two cores.
      - blocker
      - CI strikes only each node's recorded worst case. The full study is a make target.
-     - The CI time on two cores, measured by each issue that adds runs. This issue adds no upset run.
+     - The CI time on two cores, measured by each issue that adds runs. ``.ci/run`` on a clean clone at commit 42eaab4 took 109 s under ``taskset -c 0,1`` and 45 s on eight cores. No upset run exists yet.
    * - 11
      - The extracted-slice run did not fit 10 CPU-minutes.
      - major
