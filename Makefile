@@ -36,6 +36,7 @@ build/home/.xschem:
 
 build/cdl/%.cdl: cells/$$*/$$*.sch tools/cdl.tcl | build/home/.xschem
 	mkdir -p build/xschem build/cdl
+	rm -f build/xschem/$*.spice
 	cd build/xschem && $(XSCHEM) -o $(CURDIR)/build/xschem $(CURDIR)/$< > $*.netlist.log 2>&1
 	tclsh tools/cdl.tcl $< build/xschem/$*.spice > $@
 
