@@ -37,8 +37,10 @@ build/home/.xschem:
 build/cdl/%.cdl: cells/$$*/$$*.sch tools/cdl.tcl | build/home/.xschem
 	mkdir -p build/xschem build/cdl
 	rm -f build/xschem/$*.spice
-	cd build/xschem && $(XSCHEM) -o $(CURDIR)/build/xschem $(CURDIR)/$< > $*.netlist.log 2>&1
-	tclsh tools/cdl.tcl $< build/xschem/$*.spice > $@
+	cd build/xschem && $(XSCHEM) -o $(CURDIR)/build/xschem \
+	  --command 'xschem netlist; set out [open $*.messages w]; puts $$out [xschem get infowindow_text]; close $$out; exit' \
+	  $(CURDIR)/$< < /dev/null > $*.netlist.log 2>&1
+	tclsh tools/cdl.tcl $< build/xschem/$*.spice build/xschem/$*.messages > $@
 
 build/devices/done: cells/devices/devices.py cells/devices/devices.tcl
 	mkdir -p build/devices

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh tools/cdl.tcl SCHEMATIC.sch XSCHEM_NETLIST > CELL.cdl
+# usage: tclsh tools/cdl.tcl SCHEMATIC.sch XSCHEM_NETLIST XSCHEM_MESSAGES > CELL.cdl
 # The kit's KLayout LVS deck reads no X-form device, so npn13G2 and rppd
 # become Q and R elements here.
 
@@ -61,8 +61,15 @@ proc device {line} {
     fail "no Q or R form for: $line"
 }
 
-if {[llength $argv] != 2} {fail "usage: cdl.tcl SCHEMATIC NETLIST"}
-lassign $argv schematic netlist
+if {[llength $argv] != 3} {fail "usage: cdl.tcl SCHEMATIC NETLIST MESSAGES"}
+lassign $argv schematic netlist messages
+
+# xschem reports shorts, open nets and undriven nodes only in its message window
+if {[catch {open $messages} channel]} {fail "cannot read $messages"}
+foreach line [split [read $channel] "\n"] {
+    if {[regexp {^(Error|Warning)} $line]} {fail "$schematic: $line"}
+}
+close $channel
 if {[catch {open $netlist} channel]} {fail "cannot read $netlist"}
 set text [read $channel]
 close $channel
