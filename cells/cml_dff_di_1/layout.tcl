@@ -184,35 +184,17 @@ proc latch {band} {
         bar_stack $band $x [expr {$lower + $bar_c}]
     }
 
-    # upper pairs over tracks onto their clock collectors
-    set yt [lindex $track_i 2]
-    emitter_via $band 33.5 0
-    m3_line $band 33.5 0 $yt
-    via_local $band via2 33.5 $yt
-    m2_track $band $yt 23.9 33.5
-    bar_to_track $band 23.9 [expr {$lower + $bar_c}] $yt
-
-    set yt [lindex $track_i 3]
-    emitter_via $band 46.9 0
-    m3_line $band 46.9 0 $yt
-    via_local $band via2 46.9 $yt
-    m2_track $band $yt 30.6 46.9
-    bar_to_track $band 30.6 [expr {$lower + $bar_c}] $yt
-
-    # clock pair emitters onto the tail collectors
-    set yt [lindex $track_i 4]
-    emitter_via $band 13.4 $lower
-    m3_line $band 13.4 $lower $yt
-    via_local $band via2 13.4 $yt
-    m2_track $band $yt 13.4 38.0
-    bar_to_track $band 38.0 [expr {$lower + $bar_c}] $yt
-
-    set yt [lindex $track_i 5]
-    emitter_via $band 26.8 $lower
-    m3_line $band 26.8 $lower $yt
-    via_local $band via2 26.8 $yt
-    m2_track $band $yt 26.8 46.5
-    bar_to_track $band 46.5 [expr {$lower + $bar_c}] $yt
+    # emitters over a track onto a lower collector: the upper pairs onto
+    # their clock collectors, then the clock pairs onto the tail collectors
+    foreach {track x_emitter y_emitter x_collector} [list \
+            2 33.5 0 23.9  3 46.9 0 30.6  4 13.4 $lower 38.0  5 26.8 $lower 46.5] {
+        set yt [lindex $track_i $track]
+        emitter_via $band $x_emitter $y_emitter
+        m3_line $band $x_emitter $y_emitter $yt
+        via_local $band via2 $x_emitter $yt
+        m2_track $band $yt $x_emitter $x_collector
+        bar_to_track $band $x_collector [expr {$lower + $bar_c}] $yt
+    }
 
     # clock bases, CKL_N on the first track and CKL on the second in both
     # latches
