@@ -13,6 +13,26 @@ proc paint_box {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+proc via {layer x y} {
+    paint_box $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# resistor head up to metal2 and metal3
+proc head_stack {x y} {
+    via via1 $x $y
+    via via2 $x $y
+    paint_box metal2 [expr {$x - 0.1}] [expr {$y - 0.38}] [expr {$x + 0.1}] [expr {$y + 0.38}]
+}
+
+# metal1 up to metal4, with pads for the area rules
+proc stack_to_m4 {x y} {
+    via via1 $x $y
+    via via2 $x $y
+    via via3 $x $y
+    paint_box metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    paint_box metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
 proc pin {name layer x1 y1 x2 y2 {use signal} {class input}} {
     paint_box $layer $x1 $y1 $x2 $y2
     box [um $x1] [um $y1] [um $x2] [um $y2]

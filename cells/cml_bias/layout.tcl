@@ -12,9 +12,6 @@ set height 45.36
 
 
 
-proc via {layer x y} {
-    paint_box $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
 
 # wires, extended past the end vias for the endcap rules
 proc m2_track {y x1 x2} {
@@ -45,21 +42,7 @@ proc bar_stack {x ybar {count 1}} {
     paint_box metal2 [expr {$x - $half}] [expr {$ybar - 0.1}] [expr {$x + $half}] [expr {$ybar + 0.1}]
 }
 
-# metal3 landing on a resistor head
-proc head_stack {x y} {
-    via via1 $x $y
-    via via2 $x $y
-    paint_box metal2 [expr {$x - 0.1}] [expr {$y - 0.38}] [expr {$x + 0.1}] [expr {$y + 0.38}]
-}
 
-# metal1 up to metal4, with pads for the area rules
-proc stack_to_m4 {x y} {
-    via via1 $x $y
-    via via2 $x $y
-    via via3 $x $y
-    paint_box metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    paint_box metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-}
 
 proc place {cell x y} {
     box [um $x] [um $y] [um $x] [um $y]

@@ -34,12 +34,9 @@ proc paint_local {band layer x1 y1 x2 y2} {
     paint_box $layer [gx $band $x1] [gy $band $y1] [gx $band $x2] [gy $band $y2]
 }
 
-proc via_global {layer x y} {
-    paint_box $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
 
 proc via_local {band layer x y} {
-    via_global $layer [gx $band $x] [gy $band $y]
+    via $layer [gx $band $x] [gy $band $y]
 }
 
 # wires, extended past the end vias for the endcap rules
@@ -87,14 +84,6 @@ proc emitter_via {band x ycentre} {
     via_local $band via2 $x $ycentre
 }
 
-# metal1 up to metal4, with pads for the area rules
-proc stack_to_m4 {x y} {
-    via_global via1 $x $y
-    via_global via2 $x $y
-    via_global via3 $x $y
-    paint_box metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    paint_box metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-}
 
 proc place {band cell x y} {
     box [um [gx $band $x]] [um [gy $band $y]] [um [gx $band $x]] [um [gy $band $y]]
@@ -257,11 +246,6 @@ proc resistor_pair_row {centre re_head} {
     return [list [expr {$x_re - 0.28}] [expr {$x_re + 22.28}] [expr {$x_a - 0.28}] [expr {$x_a + 3.88}] [expr {$x_b - 0.28}] [expr {$x_b + 3.88}]]
 }
 
-proc head_stack {x y} {
-    via_global via1 $x $y
-    via_global via2 $x $y
-    paint_box metal2 [expr {$x - 0.1}] [expr {$y - 0.38}] [expr {$x + 0.1}] [expr {$y + 0.38}]
-}
 
 foreach band {m s} centre [list $row_m $row_s] re_head {2.6 3.9} {
     lassign [resistor_pair_row $centre $re_head] re_sig re_vss a_sig a_vss b_sig b_vss
@@ -380,7 +364,7 @@ foreach band {m s} {
 foreach band {m s} {
     set strap_y [expr {$band eq "m" ? $load_top_m - 0.5 : $load_top_s - 0.5}]
     set x [gx $band 4.0]
-    via_global via3 $x $strap_y
+    via via3 $x $strap_y
     bar_stack $band 4.0 [expr {$lower + $bar_c}]
     set yc [gy $band [expr {$lower + $bar_c}]]
     paint_box metal3 [expr {$x - 0.1}] [expr {min($yc, $strap_y) - 0.145}] [expr {$x + 0.1}] [expr {max($yc, $strap_y) + 0.145}]
@@ -389,8 +373,8 @@ foreach band {m s} {
 # VCC spines joining the two straps
 foreach x {6.0 52.5} {
     set xg [gx m $x]
-    via_global via3 $xg [expr {$load_top_m - 0.5}]
-    via_global via3 $xg [expr {$load_top_s - 0.5}]
+    via via3 $xg [expr {$load_top_m - 0.5}]
+    via via3 $xg [expr {$load_top_s - 0.5}]
     paint_box metal3 [expr {$xg - 0.1}] [expr {$load_top_s - 0.645}] [expr {$xg + 0.1}] [expr {$load_top_m - 0.355}]
 }
 
