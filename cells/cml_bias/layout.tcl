@@ -10,9 +10,6 @@ load $cell -silent
 set width 13.44
 set height 45.36
 
-
-
-
 # wires, extended past the end vias for the endcap rules
 proc m2_track {y x1 x2} {
     paint_box metal2 [expr {min($x1, $x2) - 0.145}] [expr {$y - 0.1}] [expr {max($x1, $x2) + 0.145}] [expr {$y + 0.1}]
@@ -41,8 +38,6 @@ proc bar_stack {x ybar {count 1}} {
     set half [expr {0.38 + ($count - 1) * 0.21}]
     paint_box metal2 [expr {$x - $half}] [expr {$ybar - 0.1}] [expr {$x + $half}] [expr {$ybar + 0.1}]
 }
-
-
 
 proc place {cell x y} {
     box [um $x] [um $y] [um $x] [um $y]

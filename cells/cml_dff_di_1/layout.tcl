@@ -15,7 +15,6 @@ set slave_upper [expr {$height - $master_upper}]
 set row_pitch 7.11
 set lower [expr {-$row_pitch}]
 
-
 # band-local coordinates: x from the row start, y from the upper row
 # centre, positive towards the band's own VCC edge
 proc gx {band x} {
@@ -29,11 +28,9 @@ proc gy {band y} {
     return [expr {$::slave_upper - $y}]
 }
 
-
 proc paint_local {band layer x1 y1 x2 y2} {
     paint_box $layer [gx $band $x1] [gy $band $y1] [gx $band $x2] [gy $band $y2]
 }
-
 
 proc via_local {band layer x y} {
     via $layer [gx $band $x] [gy $band $y]
@@ -83,7 +80,6 @@ proc bar_stack {band x ybar} {
 proc emitter_via {band x ycentre} {
     via_local $band via2 $x $ycentre
 }
-
 
 proc place {band cell x y} {
     box [um [gx $band $x]] [um [gy $band $y]] [um [gx $band $x]] [um [gy $band $y]]
@@ -245,7 +241,6 @@ proc resistor_pair_row {centre re_head} {
     place_resistor zv_rppd_w1_l3p6 $x_b $top1
     return [list [expr {$x_re - 0.28}] [expr {$x_re + 22.28}] [expr {$x_a - 0.28}] [expr {$x_a + 3.88}] [expr {$x_b - 0.28}] [expr {$x_b + 3.88}]]
 }
-
 
 foreach band {m s} centre [list $row_m $row_s] re_head {2.6 3.9} {
     lassign [resistor_pair_row $centre $re_head] re_sig re_vss a_sig a_vss b_sig b_vss
