@@ -211,19 +211,15 @@ m2_track m $yb 2.6 30.15
 m2_track s $ya 3.9 23.45
 m2_track s $yb 2.6 30.15
 
-set ckl_top [gy m $lower]
-set ckl_bottom [gy s $yb]
-emitter_via m 2.6 $lower
-via_local m via2 2.6 $yb
-via_local s via2 2.6 $yb
-paint_box metal3 [expr {[gx m 2.6] - 0.1}] [expr {$ckl_bottom - 0.145}] [expr {[gx m 2.6] + 0.1}] [expr {$ckl_top + 0.145}]
-
-set cklb_top [gy m $ya]
-set cklb_bottom [gy s $lower]
-emitter_via s 3.9 $lower
-via_local s via2 3.9 $ya
-via_local m via2 3.9 $ya
-paint_box metal3 [expr {[gx m 3.9] - 0.1}] [expr {$cklb_bottom - 0.145}] [expr {[gx m 3.9] + 0.1}] [expr {$cklb_top + 0.145}]
+# each follower's emitter rises on metal3 to its clock track in both latches
+foreach {band x track} [list m 2.6 $yb s 3.9 $ya] {
+    emitter_via $band $x $lower
+    via_local m via2 $x $track
+    via_local s via2 $x $track
+    set ends [list [gy $band $lower] [gy m $track] [gy s $track]]
+    paint_box metal3 [expr {[gx m $x] - 0.1}] [expr {[tcl::mathfunc::min {*}$ends] - 0.145}] \
+        [expr {[gx m $x] + 0.1}] [expr {[tcl::mathfunc::max {*}$ends] + 0.145}]
+}
 
 # middle resistor rows
 set row_m 20.42
