@@ -84,7 +84,7 @@ First review
 Second review
 -------------
 
-These cases were found by reading the plan. Each holds for the plan as written, and none of the parts involved is built yet. R1 and R3 were simulated on bare CML stages by ``make study-review`` (``studies/review/report.md``, which names its commit).
+These cases were found by reading the plan. Each holds for the plan as written, and none of the parts involved is built yet. R1 and R3 were simulated on bare CML stages by ``make study-review`` at commit 1109ab5 (``studies/review/report.md``).
 
 .. list-table::
    :header-rows: 1

@@ -59,4 +59,4 @@ Selects are changed make-before-break: enable the new copy, wait at least 16 lin
 Shared nodes
 ------------
 
-The D, D_N, CK and CK_N ports fan out to all three copies, and the voter and its bias cell are single. A strike on a copy's input cell can forward-bias the struck transistor's base-collector junction and pull the shared port down. With three bare input pairs on ports driven through 50 Ω, a 1 pC strike on copy 1 turned copy 2's input to the wrong level at ss (``studies/review/report.md``). Each copy's data and clock inputs must therefore be isolated from the shared ports, for example by emitter followers of its own. The redundancy study strikes copy 1's ``cml_and2`` and master clock buffer with all three copies' input cells on 50 Ω ports, and strikes every shared CMOS control node in its shared-node row.
+The D, D_N, CK and CK_N ports fan out to all three copies, and the voter and its bias cell are single. A strike on a copy's input cell can forward-bias the struck transistor's base-collector junction and pull the shared port down. With three bare input pairs on ports driven through 50 Ω, a 1 pC strike on copy 1 turned copy 2's input to the wrong level at ss (``make study-review`` at commit 1109ab5, ``studies/review/report.md``). Each copy's data and clock inputs must therefore be isolated from the shared ports, for example by emitter followers of its own. The redundancy study strikes copy 1's ``cml_and2`` and master clock buffer with all three copies' input cells on 50 Ω ports, and strikes every shared CMOS control node in its shared-node row.

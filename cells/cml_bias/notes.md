@@ -1,6 +1,6 @@
 # cml_bias
 
-Bias reference for one copy of the slice. An external 50 µA current into IREF sets VBIAS, the base rail of every tail on the copy. A tail with Nx = 2 over 1.0 kΩ then carries about 0.52 mA at tt.
+Bias reference for one copy of the slice. An external 50 µA current into IREF sets VBIAS, the base rail of every tail on the copy. A tail with Nx = 2 over 1.0 kΩ then carries 0.52 mA at tt (`make signoff` at commit c567dbe).
 
 ## Circuit
 
@@ -15,7 +15,7 @@ QR is the reference (Nx = 1 over RR, 11.4 kΩ), and QC, a diode-connected npn13G
 | RR | reference emitter resistor | rppd, 1 µm by 44 µm |
 | RP | follower pull-down | rppd, 0.5 µm by 26 µm |
 
-The full-copy load is 75 tails at 1.0 mA with β = 237 (wcs, 125 °C), 320 µA. QH's base current grows by that load over β, which is the share of IREF that the reference loses, so the tail current moves by about 2.7 % at ss.
+The full-copy load is 75 tails at 1.0 mA with β = 237 (wcs, 125 °C), 320 µA. QH's base current grows by that load over β, which is the share of IREF that the reference loses, so the tail current moves by 2.7 % at ss in the same run.
 
 ## Layout
 

@@ -15,7 +15,7 @@ Each latch follows the dual-interleaved flip-flop of the RHBD shift-register pap
 
 The master is transparent while CK is low and the slave while CK is high. Master pair A feeds slave pair A and master pair B feeds slave pair B, so a disturbed master node reaches one slave pair only. Each pass pair and the storage pair that writes into the other half share a clock pair and a tail, which gives four tails in the cell.
 
-CK and CK_N pass emitter followers QE1 and QE2 (0.2 mA each into 11.4 kΩ rppd pull-downs) to level B, one Vbe lower, which drives the lower clock pairs. The loads are 600 Ω (rppd, 1 µm by 2.05 µm). Each tail is an Nx = 2 npn13G2 over 1.0 kΩ (rppd, 1 µm by 3.6 µm), and Vre is 0.52 V at tt.
+CK and CK_N pass emitter followers QE1 and QE2 (0.2 mA each into 11.4 kΩ rppd pull-downs) to level B, one Vbe lower, which drives the lower clock pairs. The loads are 600 Ω (rppd, 1 µm by 2.05 µm). Each tail is an Nx = 2 npn13G2 over 1.0 kΩ (rppd, 1 µm by 3.6 µm), and Vre is 0.52 V at tt (`make signoff` at commit c567dbe, figures below).
 
 ## Devices
 
