@@ -9,20 +9,26 @@ XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(KIT)/libs.tech
 
 DRAWN := cml_dff_di_1 cml_bias
 SCHEMATICS := cml_dff_di_1 cml_bias
+CHARACTERISED := cml_dff_di_1
+CORNERS := tt ss
 CONFIGS := zivor_cml zivor_cmos
+# ngspice runs side by side in the characteriser, one thread each
+JOBS ?= $(shell nproc)
 
-.PHONY: all views cdl gds lef devices layout signoff test update-views study-review clean
+.PHONY: all views cdl gds lef lib verilog devices layout signoff test update-views study-review study-kit clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 .SECONDARY:
 
 all: signoff
 
-views: cdl gds lef
+views: cdl gds lef lib verilog
 
 cdl: $(SCHEMATICS:%=build/cdl/%.cdl)
 gds: $(DRAWN:%=build/gds/%.gds)
 lef: $(DRAWN:%=build/lef/%.lef)
+lib: $(CORNERS:%=build/lib/zivor_cml_%.lib)
+verilog: $(CHARACTERISED:%=build/verilog/%.v)
 devices: build/devices/done
 
 # the committed .mag files are regenerated from their scripts on request
@@ -57,6 +63,20 @@ build/lef/%.lef: build/magic/%.lef tools/lef.tcl
 	mkdir -p build/lef
 	tclsh tools/lef.tcl $< > $@
 
+# the netlist that signoff's own checks simulate, which the characteriser must use too
+build/extracted/%.spice: cells/$$*/$$*.mag cdl/$$*.cdl build/devices/done
+	signoff extract signoff/zivor_cml.toml $* > build/extract.$*.log 2>&1
+	test -s $@
+
+build/lib/zivor_cml_tt.lib build/lib/zivor_cml_ss.lib &: char/*.tcl tools/spice.tcl \
+		$(CHARACTERISED:%=build/extracted/%.spice) build/extracted/cml_bias.spice
+	JOBS=$(JOBS) tclsh char/run.tcl build/lib $(CORNERS) > build/char.log 2>&1 || { tail -n 20 build/char.log; exit 1; }
+	tail -n 1 build/char.log
+
+build/verilog/%.v: build/lib/zivor_cml_tt.lib char/verilog.tcl char/liberty_read.tcl
+	mkdir -p build/verilog
+	tclsh char/verilog.tcl $< $* > $@
+
 signoff: views
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run signoff/$$config.toml > build/$$config.signoff.log 2>&1; code=$$?; \
@@ -73,9 +93,17 @@ study-review:
 	tclsh studies/review/run.tcl > build/review.md
 	mv build/review.md studies/review/report.md
 
+# cml_dff_di_1 against the kit's sg13g2_dfrbp_1 at tt, on the extracted netlists; the report names the commit it ran on
+study-kit: build/extracted/cml_dff_di_1.spice build/extracted/cml_bias.spice
+	mkdir -p build
+	tclsh studies/kit_compare/run.tcl > build/kit_compare.md
+	mv build/kit_compare.md studies/kit_compare/report.md
+
 update-views: views
 	cp $(SCHEMATICS:%=build/cdl/%.cdl) cdl/
 	cp $(DRAWN:%=build/lef/%.lef) lef/
+	cp $(CORNERS:%=build/lib/zivor_cml_%.lib) lib/
+	cp $(CHARACTERISED:%=build/verilog/%.v) verilog/
 
 clean:
 	rm -rf build

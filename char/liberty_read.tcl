@@ -1,0 +1,126 @@
+# a Liberty reader: groups become {group TYPE ARGS BODY}, attributes
+# {attribute NAME VALUE} and complex attributes {complex NAME ARGS}
+
+proc liberty_tokens {text} {
+    regsub -all {/\*.*?\*/} $text " " text
+    regsub -all {\\\n} $text " " text
+    set tokens {}
+    foreach {- token} [regexp -all -inline {\s*("(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+)} $text] {
+        lappend tokens $token
+    }
+    set rest [regsub -all {\s*("(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+)} $text ""]
+    if {[string trim $rest] ne ""} {error "unreadable Liberty text: [string range [string trim $rest] 0 40]"}
+    return $tokens
+}
+
+proc liberty_unquote {token} {
+    if {[string match {"*"} $token]} {return [string range $token 1 end-1]}
+    return $token
+}
+
+proc liberty_parse {text} {
+    set tokens [liberty_tokens $text]
+    set position 0
+    set body [liberty_statements $tokens position]
+    if {$position != [llength $tokens]} {error "unexpected '[lindex $tokens $position]' in Liberty"}
+    return $body
+}
+
+proc liberty_statements {tokens positionName} {
+    upvar $positionName position
+    set body {}
+    while {$position < [llength $tokens] && [lindex $tokens $position] ne "\}"} {
+        set name [lindex $tokens $position]
+        set next [lindex $tokens [incr position]]
+        if {$next eq ":"} {
+            set value [lindex $tokens [incr position]]
+            if {[lindex $tokens [incr position]] ne ";"} {error "no ';' after $name : $value"}
+            incr position
+            lappend body [list attribute $name [liberty_unquote $value]]
+        } elseif {$next eq "("} {
+            set arguments {}
+            while {[set token [lindex $tokens [incr position]]] ne ")"} {
+                if {$token eq ""} {error "unclosed arguments of $name"}
+                if {$token ne ","} {lappend arguments [liberty_unquote $token]}
+            }
+            set token [lindex $tokens [incr position]]
+            incr position
+            if {$token eq "\{"} {
+                set inner [liberty_statements $tokens position]
+                if {[lindex $tokens $position] ne "\}"} {error "unclosed group $name"}
+                incr position
+                lappend body [list group $name $arguments $inner]
+            } elseif {$token eq ";"} {
+                lappend body [list complex $name $arguments]
+            } else {
+                lappend body [list complex $name $arguments]
+                incr position -1
+            }
+        } else {
+            error "unexpected '$next' after $name"
+        }
+    }
+    return $body
+}
+
+proc liberty_read {path} {
+    if {[catch {open $path} channel]} {error "no Liberty $path"}
+    set text [read $channel]
+    close $channel
+    return [liberty_parse $text]
+}
+
+# groups of a type in a body, optionally with these arguments
+proc liberty_groups {body type {arguments *}} {
+    set found {}
+    foreach item $body {
+        lassign $item kind name args inner
+        if {$kind eq "group" && $name eq $type && [string match $arguments [join $args ,]]} {
+            lappend found $item
+        }
+    }
+    return $found
+}
+
+proc liberty_group {body type arguments} {
+    set found [liberty_groups $body $type $arguments]
+    if {[llength $found] != 1} {error "expected one $type ($arguments), found [llength $found]"}
+    return [lindex $found 0 3]
+}
+
+proc liberty_attribute {body name} {
+    foreach item $body {
+        lassign $item kind item_name value
+        if {$kind eq "attribute" && $item_name eq $name} {return $value}
+    }
+    error "no attribute $name"
+}
+
+# a table's values as rows of numbers
+proc liberty_values {body} {
+    foreach item $body {
+        lassign $item kind name arguments
+        if {$kind eq "complex" && $name eq "values"} {
+            return [lmap row $arguments {
+                lmap value [split $row ,] {
+                    set value [string trim $value]
+                    if {![string is double -strict $value]} {error "table value '$value' is no number"}
+                    set value
+                }
+            }]
+        }
+    }
+    error "a table has no values"
+}
+
+# the timing group of a pin for one related pin and timing type
+proc liberty_timing {cell pin related type} {
+    foreach timing [liberty_groups [liberty_group $cell pin $pin] timing] {
+        set body [lindex $timing 3]
+        if {![catch {liberty_attribute $body related_pin} value] && $value eq $related
+            && ![catch {liberty_attribute $body timing_type} kind] && $kind eq $type} {
+            return $body
+        }
+    }
+    error "no $type timing from $related on pin $pin"
+}
