@@ -21,3 +21,7 @@ case spice_no_corner {
 case spice_missing_figure {
     check {[catch {figure [deck divider tt] swing_v} message]} "a figure that was not printed was found"
 }
+case spice_nan_figure {
+    check {[catch {deck not_a_number tt} message]} "a figure of nan was read"
+    check {[string match "unparsed figure*" $message]} $message
+}

@@ -12,18 +12,23 @@ proc spice_corner {name} {
 proc spice_run {folder title corner lines} {
     lassign [spice_corner $corner] hbt res temp vdd
     file delete -force $folder
-    file mkdir $folder
-    file copy $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $folder/.spiceinit
-
     set text [list $title ".param vdd=$vdd" ".temp $temp" \
         ".lib cornerHBT.lib $hbt" ".lib cornerRES.lib $res" {*}$lines]
+    return [spice_figures [spice_exec $folder [join $text "\n"]] $folder]
+}
+
+# writes folder/run.sp and runs it; returns the log, and fails on any ngspice error
+proc spice_exec {folder text} {
+    file mkdir $folder
+    file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $folder/.spiceinit
     set channel [open $folder/run.sp w]
-    puts $channel [join $text "\n"]
+    puts $channel $text
     close $channel
 
     set here [pwd]
     cd $folder
-    set failed [catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b run.sp 2>@1} log]
+    # OMP_NUM_THREADS alone still leaves ngspice a second, spinning thread
+    set failed [catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 OMP_THREAD_LIMIT=1 ngspice -b run.sp 2>@1} log]
     cd $here
     set channel [open $folder/run.log w]
     puts $channel $log
@@ -31,14 +36,14 @@ proc spice_run {folder title corner lines} {
 
     if {[regexp -line -nocase {^.*\merror\M.*$} $log line]} {error "ngspice in $folder: $line"}
     if {$failed} {error "ngspice in $folder exited with an error"}
-
-    return [spice_figures $log $folder]
+    return $log
 }
 
 proc spice_figures {log where} {
     set figures [dict create]
     foreach {- key value} [regexp -all -inline -line {^(\w+) = (.*)$} $log] {
-        if {![string is double -strict $value]} {error "unparsed figure in $where: $key = $value"}
+        # Tcl takes nan and inf for numbers, which a failed measure can print
+        if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {error "unparsed figure in $where: $key = $value"}
         dict set figures $key $value
     }
     return $figures
