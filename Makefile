@@ -15,7 +15,7 @@ CONFIGS := zivor_cml zivor_cmos
 # ngspice runs side by side in the characteriser, one thread each
 JOBS ?= $(shell nproc)
 
-.PHONY: all views cdl gds lef lib verilog devices layout signoff test update-views study-review study-kit clean
+.PHONY: all views cdl gds lef lib verilog devices layout signoff test datasheets update-views study-review study-kit clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 .SECONDARY:
@@ -86,6 +86,14 @@ signoff: views
 
 test: views
 	tclsh tests/run.tcl
+
+# after make signoff, whose spec values the pages read; a page names the commit it was made at
+datasheets:
+	mkdir -p doc/datasheets
+	for cell in $(CHARACTERISED); do \
+	  tclsh tools/datasheet.tcl $$cell build/signoff/zivor_cml/spec/values.csv > build/$$cell.md || exit 1; \
+	  mv build/$$cell.md doc/datasheets/$$cell.md; \
+	done
 
 # second review of the plan, cases R1 and R3; the report names the commit it ran on
 study-review:

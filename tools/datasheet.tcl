@@ -1,0 +1,784 @@
+#!/usr/bin/env tclsh
+# usage: tclsh tools/datasheet.tcl CELL VALUES_CSV > doc/datasheets/CELL.md
+# DATASHEET_ROOT, when set, is read in place of the project's root for the
+# configuration, the pending list, the Liberty, the LEF and the cell's notes
+
+package require csv
+
+set project [file dirname [file dirname [file normalize [info script]]]]
+source [file join $project char liberty_read.tcl]
+
+set config_name zivor_cml
+
+proc fail {message} {
+    puts stderr "datasheet: $message"
+    exit 1
+}
+
+proc read_text {path} {
+    if {[catch {open $path} channel]} {error "cannot read $path"}
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# toml: the subset that signoff's files use, one statement a line
+
+proc toml_space {text positionName} {
+    upvar $positionName position
+    while {[string is space -strict [string index $text $position]]} {incr position}
+}
+
+proc toml_scan {text positionName} {
+    upvar $positionName position
+    toml_space $text position
+    set rest [string range $text $position end]
+    if {[regexp {^"((?:[^"\\]|\\.)*)"} $rest all inner]} {
+        incr position [string length $all]
+        return [subst -nocommands -novariables $inner]
+    }
+    if {[regexp {^(?:true|false)\M} $rest all]
+        || [regexp {^[+-]?\d[\d_]*(?:\.\d[\d_]*)?(?:[eE][+-]?\d+)?} $rest all]} {
+        incr position [string length $all]
+        return [string map {_ ""} $all]
+    }
+    set opening [string index $rest 0]
+    if {$opening ni {[ \{}} {error "unreadable value '[string range $rest 0 20]'"}
+    set closing [expr {$opening eq "\[" ? "\]" : "\}"}]
+    incr position
+    set items {}
+    while 1 {
+        toml_space $text position
+        if {[string index $text $position] eq $closing} break
+        if {$opening eq "\{"} {
+            if {![regexp {^([\w-]+)\s*=} [string range $text $position end] all key]} {
+                error "unreadable inline table at '[string range $text $position [expr {$position + 20}]]'"
+            }
+            incr position [string length $all]
+            lappend items $key
+        }
+        lappend items [toml_scan $text position]
+        toml_space $text position
+        set next [string index $text $position]
+        if {$next eq $closing} break
+        if {$next ne ","} {error "expected ',' or '$closing' at '[string range $text $position [expr {$position + 20}]]'"}
+        incr position
+    }
+    incr position
+    return $items
+}
+
+# tables become {top DICT tables {NAME DICT} arrays {NAME {DICT ...}}}
+proc toml_read {path} {
+    set top [dict create]
+    set tables [dict create]
+    set arrays [dict create]
+    set target top
+    set lines [split [read_text $path] "\n"]
+    for {set index 0} {$index < [llength $lines]} {incr index} {
+        set line [string trim [lindex $lines $index]]
+        set where "line [expr {$index + 1}] of $path"
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+
+        if {[regexp {^\[\[\s*([\w.-]+)\s*\]\]\s*(#.*)?$} $line -> name]} {
+            dict lappend arrays $name {}
+            set target [list array $name]
+            continue
+        }
+        if {[regexp {^\[\s*([\w.-]+)\s*\]\s*(#.*)?$} $line -> name]} {
+            if {![dict exists $tables $name]} {dict set tables $name {}}
+            set target [list table $name]
+            continue
+        }
+        if {![regexp {^([\w-]+)\s*=\s*(.*)$} $line -> key rest]} {error "unparsed $where: $line"}
+
+        if {[string match {"""*} $rest]} {
+            set value [string range $rest 3 end]
+            while {[string first {"""} $value] < 0} {
+                if {[incr index] >= [llength $lines]} {error "unclosed string from $where"}
+                append value "\n" [lindex $lines $index]
+            }
+            set value [string range $value 0 [expr {[string first {"""} $value] - 1}]]
+        } else {
+            set position 0
+            if {[catch {toml_scan $rest position} value]} {error "unparsed $where: $value"}
+            if {![regexp {^\s*(#.*)?$} [string range $rest $position end]]} {error "unparsed $where: $line"}
+        }
+
+        switch [lindex $target 0] {
+            top {dict set top $key $value}
+            table {dict set tables [lindex $target 1] $key $value}
+            array {
+                set entries [dict get $arrays [lindex $target 1]]
+                lset entries end [dict merge [lindex $entries end] [dict create $key $value]]
+                dict set arrays [lindex $target 1] $entries
+            }
+        }
+    }
+    return [dict create top $top tables $tables arrays $arrays]
+}
+
+# the configuration with its included limits, corners merged by name
+proc config_read {root path} {
+    set config [toml_read [file join $root $path]]
+    set parts {}
+    if {[dict exists $config top include]} {
+        foreach included [dict get $config top include] {
+            lappend parts [toml_read [file join $root $included]]
+        }
+    }
+    lappend parts $config
+
+    set corners [dict create]
+    set specs {}
+    set cells {}
+    set library {}
+    foreach part $parts {
+        set arrays [dict get $part arrays]
+        foreach corner [expr {[dict exists $arrays corner] ? [dict get $arrays corner] : {}}] {
+            set name [dict get $corner name]
+            dict set corners $name [dict merge [expr {[dict exists $corners $name] ? [dict get $corners $name] : {}}] $corner]
+        }
+        if {[dict exists $arrays spec]} {lappend specs {*}[dict get $arrays spec]}
+        if {[dict exists $arrays cell]} {lappend cells {*}[dict get $arrays cell]}
+        if {[dict exists $part tables library]} {set library [dict merge $library [dict get $part tables library]]}
+    }
+    return [dict create corners $corners specs $specs cells $cells library $library]
+}
+
+# values.csv
+
+proc values_read {path corners} {
+    set lines [split [string trimright [read_text $path] "\n"] "\n"]
+    if {[csv::split [lindex $lines 0]] ne {row where value unit netlist}} {
+        error "$path does not begin with row,where,value,unit,netlist"
+    }
+    set values {}
+    set seen {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [csv::split $line]
+        if {[llength $fields] != 5} {error "line $number of $path has [llength $fields] columns, not 5"}
+        lassign $fields row where value unit netlist
+        if {$value ne "" && ![string is double -strict $value]} {error "line $number of $path: '$value' is no number"}
+        set settings [lassign [split [string trim $where]] corner]
+        if {$corner ni $corners} {error "line $number of $path: no corner '$corner'"}
+        set at [dict create]
+        foreach setting $settings {
+            if {![regexp {^(\w+)=(\S+)$} $setting -> key setting_value]} {
+                error "line $number of $path: unreadable setting '$setting'"
+            }
+            dict set at $key $setting_value
+        }
+        if {[list $row $where] in $seen} {error "line $number of $path: $row at '$where' again"}
+        lappend seen [list $row $where]
+        lappend values [dict create row $row where $where corner $corner at $at value $value unit $unit netlist $netlist]
+    }
+    return $values
+}
+
+# signoff/pending
+
+proc pending_read {path} {
+    set rows {}
+    foreach line [split [read_text $path] "\n"] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        regexp {^(\S+)\s*(.*)$} $line -> key reason
+        lappend rows [split $key :] $reason
+    }
+    return $rows
+}
+
+proc pending_reason {pending config row} {
+    foreach {key reason} $pending {
+        lassign $key name check item
+        if {$check ne "spec" || [llength $key] > 3} continue
+        if {$name ne $config && ![string match $config-* $name]} continue
+        if {[llength $key] == 2 || [string match $item $row]} {return $reason}
+    }
+    return ""
+}
+
+# judging a spec row
+
+proc same_setting {first second} {
+    if {[string is double -strict $first] && [string is double -strict $second]} {return [expr {$first == $second}]}
+    return [expr {$first eq $second}]
+}
+
+proc setting_combinations {at} {
+    set combinations {{}}
+    dict for {key choices} $at {
+        set next {}
+        foreach combination $combinations {
+            foreach choice $choices {lappend next [dict merge $combination [dict create $key $choice]]}
+        }
+        set combinations $next
+    }
+    return $combinations
+}
+
+proc same_settings {first second} {
+    if {[lsort [dict keys $first]] ne [lsort [dict keys $second]]} {return 0}
+    dict for {key value} $first {
+        if {![same_setting $value [dict get $second $key]]} {return 0}
+    }
+    return 1
+}
+
+# distance to the nearer limit, negative when past it
+proc margin {spec value} {
+    set margins {}
+    if {[dict exists $spec min]} {lappend margins [expr {$value - [dict get $spec min]}]}
+    if {[dict exists $spec max]} {lappend margins [expr {[dict get $spec max] - $value}]}
+    set least [tcl::mathfunc::min {*}$margins]
+    # signoff fails a lone max that a figure meets only by being negative
+    if {![dict exists $spec min] && $value < 0} {set least [expr {min($least, $value)}]}
+    return $least
+}
+
+# enough digits that a value past its limit does not print as the limit
+proc figure {value spec} {
+    foreach digits {4 5 6 7 8 9 10} {
+        set text [format %#.${digits}g $value]
+        set collides 0
+        foreach key {min max} {
+            if {[dict exists $spec $key] && $text == [dict get $spec $key] && $value != [dict get $spec $key]} {
+                set collides 1
+            }
+        }
+        if {!$collides} break
+    }
+    return [regsub {\.$} $text ""]
+}
+
+proc setting_text {at} {
+    set words {}
+    dict for {key value} $at {
+        switch $key {
+            temp {lappend words "$value °C"}
+            vdd {lappend words "$value V"}
+            default {lappend words "$key = $value"}
+        }
+    }
+    return [join $words ", "]
+}
+
+proc word_list {words} {
+    if {[llength $words] < 2} {return [lindex $words 0]}
+    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
+}
+
+proc limit_text {spec all_corners} {
+    if {[dict exists $spec min] && [dict exists $spec max]} {
+        set text "[dict get $spec min] to [dict get $spec max]"
+    } elseif {[dict exists $spec min]} {
+        set text "at least [dict get $spec min]"
+    } else {
+        set text "at most [dict get $spec max]"
+    }
+    if {[dict exists $spec corners] && [lsort [dict get $spec corners]] ne [lsort $all_corners]} {
+        append text " at [word_list [dict get $spec corners]]"
+    }
+    return $text
+}
+
+# {cells {CORNER TEXT} status TEXT}
+proc spec_judge {spec values all_corners pending config} {
+    set name [dict get $spec name]
+    set judged [expr {[dict exists $spec corners] ? [dict get $spec corners] : $all_corners}]
+    set expected [setting_combinations [expr {[dict exists $spec at] ? [dict get $spec at] : {}}]]
+    set unit [expr {[dict exists $spec unit] ? [dict get $spec unit] : ""}]
+    set failed {}
+    set missing {}
+    set cells [dict create]
+
+    foreach corner $all_corners {
+        set entries [lmap entry $values {
+            if {[dict get $entry row] ne $name || [dict get $entry corner] ne $corner} continue
+            set entry
+        }]
+        if {$corner ni $judged} {
+            if {[llength $entries]} {error "$name has a value at $corner, which it does not judge"}
+            dict set cells $corner "not judged"
+            continue
+        }
+
+        set worst ""
+        set measured {}
+        foreach entry $entries {
+            if {[dict get $entry unit] ne $unit} {error "$name at '[dict get $entry where]' is in '[dict get $entry unit]', not '$unit'"}
+            set matches {}
+            foreach combination $expected {
+                lappend matches [same_settings $combination [dict get $entry at]]
+            }
+            set index [lsearch -exact $matches 1]
+            if {$index < 0} {error "$name has a value at '[dict get $entry where]', which its \[\[spec\]\] does not name"}
+            if {[dict get $entry value] eq ""} continue
+            lappend measured $index
+            set entry_margin [margin $spec [dict get $entry value]]
+            if {$worst eq "" || $entry_margin < [dict get $worst margin]} {
+                set worst [dict merge $entry [dict create margin $entry_margin]]
+            }
+        }
+
+        if {[llength [lsort -unique $measured]] < [llength $expected]} {lappend missing $corner}
+        if {$worst eq ""} {
+            dict set cells $corner "not measured"
+            continue
+        }
+        if {[dict get $worst margin] < 0} {lappend failed $corner}
+        set text [figure [dict get $worst value] $spec]
+        set notes {}
+        if {[dict size [dict get $worst at]]} {lappend notes [setting_text [dict get $worst at]]}
+        if {[dict get $worst netlist] ne "layout"} {lappend notes "[dict get $worst netlist] netlist"}
+        if {[llength $notes]} {append text " ([join $notes {, }])"}
+        dict set cells $corner $text
+    }
+
+    set parts {}
+    if {[llength $failed]} {lappend parts "not met at [word_list $failed]"}
+    if {[llength $missing]} {
+        set text "not measured at [word_list $missing]"
+        set reason [pending_reason $pending $config $name]
+        if {$reason ne ""} {append text " ($reason)"}
+        lappend parts $text
+    }
+    if {![llength $parts]} {lappend parts met}
+    set status [join $parts ", "]
+    if {[dict exists $spec stretch] && [string is true -strict [dict get $spec stretch]]} {append status " (stretch)"}
+    return [dict create cells $cells status $status]
+}
+
+# lef
+
+proc lef_read {path cell} {
+    set state outside
+    set pins {}
+    set size ""
+    foreach line [split [read_text $path] "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        lassign $words first second
+        switch $state {
+            outside {
+                if {$first eq "MACRO" && $second eq $cell} {set state macro}
+            }
+            macro {
+                if {$first eq "SIZE"} {
+                    if {![regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $line -> width height]
+                        || ![string is double -strict $width] || ![string is double -strict $height]} {
+                        error "unreadable SIZE in $path: [string trim $line]"
+                    }
+                    set size [list $width $height]
+                } elseif {$first eq "PIN"} {
+                    set pin $second
+                    dict set pins $pin {direction "" use ""}
+                    set state pin
+                } elseif {$first eq "END" && $second eq $cell} {
+                    set state done
+                }
+            }
+            pin {
+                if {$first eq "DIRECTION"} {dict set pins $pin direction [string tolower $second]}
+                if {$first eq "USE"} {dict set pins $pin use [string tolower $second]}
+                if {$first eq "END" && $second eq $pin} {set state macro}
+            }
+        }
+    }
+    if {$state ne "done"} {error "no complete MACRO $cell in $path"}
+    if {$size eq ""} {error "MACRO $cell in $path has no SIZE"}
+    return [dict create size $size pins $pins]
+}
+
+# liberty
+
+proc indices {library table} {
+    lassign $table - - arguments body
+    set source $body
+    if {![llength [lsearch -all -index 1 -exact $body index_1]]} {
+        set templates [concat [liberty_groups $library lu_table_template [lindex $arguments 0]] \
+            [liberty_groups $library power_lut_template [lindex $arguments 0]]]
+        if {[llength $templates] != 1} {error "no template [lindex $arguments 0] for a table"}
+        set source [lindex $templates 0 3]
+    }
+    set result {}
+    foreach name {index_1 index_2} {
+        set found [lsearch -inline -index 1 -exact $source $name]
+        if {$found eq ""} {error "a table has no $name"}
+        set numbers [lmap value [split [lindex $found 2 0] ,] {string trim $value}]
+        foreach value $numbers {
+            if {![string is double -strict $value]} {error "$name value '$value' is no number"}
+        }
+        lappend result $numbers
+    }
+    return $result
+}
+
+# {values ROWS index_1 LIST index_2 LIST}
+proc table {library body name} {
+    set found [lsearch -all -inline -index 1 -exact [lsearch -all -inline -index 0 -exact $body group] $name]
+    if {[llength $found] != 1} {error "expected one $name table, found [llength $found]"}
+    set rows [liberty_values [lindex $found 0 3]]
+    lassign [indices $library [lindex $found 0]] first second
+    if {[llength $rows] != [llength $first] || [llength [lsort -unique [lmap row $rows {llength $row}]]] != 1
+        || [llength [lindex $rows 0]] != [llength $second]} {
+        error "$name is not [llength $first] by [llength $second]"
+    }
+    return [dict create values $rows index_1 $first index_2 $second]
+}
+
+proc middle {table} {
+    set rows [dict get $table values]
+    set row [lindex $rows [expr {[llength $rows] / 2}]]
+    return [lindex $row [expr {[llength $row] / 2}]]
+}
+
+proc middle_index {table key} {
+    set values [dict get $table $key]
+    return [lindex $values [expr {[llength $values] / 2}]]
+}
+
+proc all_values {tables} {
+    return [concat {*}[lmap table $tables {concat {*}[dict get $table values]}]]
+}
+
+proc unit_check {library name expected} {
+    set value [string map {" " ""} [liberty_attribute $library $name]]
+    if {$value ne $expected} {error "$name is $value, expected $expected"}
+}
+
+proc liberty_figures {path cell} {
+    set parsed [liberty_read $path]
+    set libraries [liberty_groups $parsed library]
+    if {[llength $libraries] != 1} {error "$path holds [llength $libraries] library groups"}
+    set library [lindex $libraries 0 3]
+    unit_check $library time_unit 1ns
+    unit_check $library leakage_power_unit 1uW
+    set load_unit [lsearch -inline -index 1 -exact $library capacitive_load_unit]
+    if {[string tolower [join [lindex $load_unit 2] ,]] ne "1,ff"} {error "capacitive_load_unit is not (1, ff) in $path"}
+    if {![llength [liberty_groups $library cell $cell]]} {error "no cell $cell in $path"}
+    set body [liberty_group $library cell $cell]
+
+    set flop [liberty_group $body ff *]
+    set clock [liberty_attribute $flop clocked_on]
+    set data [liberty_attribute $flop next_state]
+    if {![regexp {^\w+$} $clock] || ![regexp {^\w+$} $data]} {error "only a plain clock and data pin can be read"}
+
+    set figures [dict create path $path area [liberty_attribute $body area] \
+        leakage [liberty_attribute $body cell_leakage_power] vcc [liberty_attribute $library nom_voltage] \
+        clock $clock data $data]
+    foreach key {lower upper} {
+        dict set figures slew_$key ""
+        catch {dict set figures slew_$key [liberty_attribute $library slew_${key}_threshold_pct_rise]}
+    }
+    foreach key {area leakage vcc} {
+        if {![string is double -strict [dict get $figures $key]]} {error "$key '[dict get $figures $key]' in $path is no number"}
+    }
+
+    set pins [dict create]
+    foreach group [liberty_groups $body pg_pin] {
+        dict set pins [lindex $group 2 0] {}
+    }
+    set outputs {}
+    foreach group [liberty_groups $body pin] {
+        set pin [lindex $group 2 0]
+        set pin_body [lindex $group 3]
+        set capacitance ""
+        catch {set capacitance [liberty_attribute $pin_body capacitance]}
+        if {$capacitance ne "" && ![string is double -strict $capacitance]} {error "capacitance of $pin is no number"}
+        dict set pins $pin $capacitance
+        if {[liberty_attribute $pin_body direction] eq "output"} {lappend outputs $pin}
+    }
+    dict set figures pins $pins
+    dict set figures outputs $outputs
+
+    foreach output $outputs {
+        set timing [liberty_timing $body $output $clock rising_edge]
+        foreach direction {rise fall} {
+            dict set figures delay $output $direction [table $library $timing cell_$direction]
+        }
+        foreach power [liberty_groups [liberty_group $body pin $output] internal_power] {
+            if {[catch {liberty_attribute [lindex $power 3] related_pin} related] || $related ne $clock} continue
+            foreach direction {rise fall} {
+                dict set figures energy $output $direction [table $library [lindex $power 3] ${direction}_power]
+            }
+        }
+    }
+    foreach kind {setup hold} {
+        set timing [liberty_timing $body $data $clock ${kind}_rising]
+        foreach direction {rise fall} {
+            dict set figures $kind $direction [table $library $timing ${direction}_constraint]
+        }
+    }
+
+    set power [liberty_groups [liberty_group $body pin $clock] internal_power]
+    if {[llength $power] != 1} {error "expected one internal_power on $clock, found [llength $power]"}
+    foreach direction {rise fall} {
+        set found [liberty_groups [lindex $power 0 3] ${direction}_power]
+        if {[llength $found] != 1} {error "expected one ${direction}_power on $clock"}
+        set rows [liberty_values [lindex $found 0 3]]
+        if {[llength $rows] != 1 || [llength [lindex $rows 0]] != 1} {error "${direction}_power of $clock is no single value"}
+        dict set figures clock_energy $direction [lindex $rows 0 0]
+    }
+    return $figures
+}
+
+# the page
+
+proc row {cells} {
+    return "| [join $cells { | }] |"
+}
+
+proc rule {count} {
+    return "|[join [lrepeat $count ---] |]|"
+}
+
+proc notes_read {path cell} {
+    set text [read_text $path]
+    set lines [split $text "\n"]
+    if {[string trim [lindex $lines 0]] ne "# $cell"} {error "$path does not begin with '# $cell'"}
+    set paragraphs [regexp -all -inline {(?:[^\n]+\n?)+} [join [lrange $lines 1 end] "\n"]]
+    set function [string trim [lindex $paragraphs 0]]
+    if {$function eq "" || [string match "#*" $function]} {error "$path has no paragraph under its title"}
+    set start [lsearch -exact $lines "## Devices"]
+    set devices {}
+    if {$start >= 0} {
+        foreach line [lrange $lines $start+1 end] {
+            if {[string match "#*" $line]} break
+            lappend devices $line
+        }
+    }
+    set devices [string trim [join $devices "\n"]]
+    if {$devices eq ""} {error "$path has no Devices section"}
+    return [dict create function $function devices $devices]
+}
+
+proc ps {value} {format %.1f [expr {$value * 1000.0}]}
+proc ps_label {value} {format %g [expr {$value * 1000.0}]}
+
+proc commit_text {project inputs} {
+    if {[catch {exec git -C $project rev-parse --short HEAD} commit]} {error "no commit: $commit"}
+    if {[catch {exec git -C $project status --porcelain -- {*}$inputs} changes]} {error "git status: $changes"}
+    set changed [lmap line [split $changes "\n"] {string range $line 3 end}]
+    if {[llength $changed]} {append commit ", with uncommitted changes in [word_list $changed]"}
+    return $commit
+}
+
+proc page {cell values_path} {
+    global project config_name env
+    set root [expr {[info exists env(DATASHEET_ROOT)] ? $env(DATASHEET_ROOT) : $project}]
+    set config_path signoff/$config_name.toml
+    set config [config_read $root $config_path]
+    set corners [dict keys [dict get $config corners]]
+    if {![llength $corners]} {error "no corner in $config_path"}
+
+    # liberty first, so that an unknown cell fails before any other view
+    set liberty [dict create]
+    set inputs {}
+    foreach corner $corners {
+        set paths [expr {[dict exists $config corners $corner lib] ? [dict get $config corners $corner lib] : {}}]
+        if {[llength $paths] != 1} {error "corner $corner names [llength $paths] Liberty files, expected one"}
+        set path [lindex $paths 0]
+        dict set liberty $corner [liberty_figures [file join $root $path] $cell]
+        dict set liberty $corner path $path
+        lappend inputs [file join $root $path]
+    }
+
+    set specs [lmap spec [dict get $config specs] {
+        if {![dict exists $spec cell] || [dict get $spec cell] ne $cell} continue
+        set spec
+    }]
+    set values [values_read $values_path $corners]
+    set pending [pending_read [file join $root signoff pending]]
+
+    set lef_path ""
+    foreach pattern [expr {[dict exists $config library lef] ? [dict get $config library lef] : {}}] {
+        set candidate [string map [list \{cell\} $cell] $pattern]
+        if {[file exists [file join $root $candidate]]} {
+            set lef_path $candidate
+            break
+        }
+    }
+    if {$lef_path eq ""} {error "no LEF for $cell in [dict get $config library lef]"}
+    set lef [lef_read [file join $root $lef_path] $cell]
+    set notes_path cells/$cell/notes.md
+    set notes [notes_read [file join $root $notes_path] $cell]
+    lappend inputs [file join $root $lef_path] [file join $root $notes_path] [file join $root $config_path]
+
+    set bias [expr {[dict exists $config library bias] ? [dict keys [dict get $config library bias]] : {}}]
+    foreach entry [dict get $config cells] {
+        if {[dict get $entry name] eq $cell && [dict exists $entry bias]} {set bias [dict keys [dict get $entry bias]]}
+    }
+
+    # the views must agree on pins and area
+    lassign [dict get $lef size] width height
+    set lef_area [expr {$width * $height}]
+    foreach corner $corners {
+        set figures [dict get $liberty $corner]
+        if {abs([dict get $figures area] - $lef_area) > 0.1} {
+            error "area [dict get $figures area] in [dict get $figures path] is not the LEF's [format %.2f $lef_area]"
+        }
+        foreach pin [dict keys [dict get $figures pins]] {
+            if {![dict exists $lef pins $pin]} {error "pin $pin of [dict get $figures path] is not in $lef_path"}
+        }
+        foreach pin [dict keys [dict get $lef pins]] {
+            if {![dict exists $figures pins $pin]} {error "pin $pin of $lef_path is not in [dict get $figures path]"}
+        }
+    }
+
+    set first [dict get $liberty [lindex $corners 0]]
+    set clock [dict get $first clock]
+    set data [dict get $first data]
+    set outputs [dict get $first outputs]
+    foreach corner $corners {
+        foreach key {clock data outputs} {
+            if {[dict get $liberty $corner $key] ne [dict get $first $key]} {error "the corners' Liberty differ in $key"}
+        }
+        set energies [expr {[dict exists $liberty $corner energy] ? [dict keys [dict get $liberty $corner energy]] : {}}]
+        set first_energies [expr {[dict exists $first energy] ? [dict keys [dict get $first energy]] : {}}]
+        if {$energies ne $first_energies} {error "the corners' Liberty differ in which outputs carry energy"}
+    }
+
+    set commit [commit_text $project $inputs]
+    set lib_paths [lmap corner $corners {dict get $liberty $corner path}]
+    set names [lmap spec $specs {dict get $spec name}]
+    set netlists [lsort -unique [lmap entry $values {
+        if {[dict get $entry row] ni $names || [dict get $entry value] eq ""} continue
+        dict get $entry netlist
+    }]]
+
+    set text {}
+    lappend text "# $cell" "" [dict get $notes function] ""
+    set origin "This page is generated by tools/datasheet.tcl (`make datasheets`) and must not be edited.\
+        Its figures are from commit $commit. The specification rows are from `make signoff` ($values_path)"
+    if {$netlists eq "layout"} {append origin ", on the netlist extracted from the layout"}
+    append origin ". Capacitance, timing and power are from the committed Liberty\
+        ([join $lib_paths { and }]), which `make lib` writes with char/run.tcl."
+    lappend text $origin ""
+
+    lappend text [row {Corner Models VCC Temperature}] [rule 4]
+    dict for {corner settings} [dict get $config corners] {
+        set models [expr {[dict exists $settings process] ? [dict get $settings process] : ""}]
+        foreach {key label} {hbt HBT res resistor cap capacitor} {
+            if {[dict exists $settings $key]} {append models ", $label [dict get $settings $key]"}
+        }
+        set vdd [expr {[dict exists $settings vdd] ? "[dict get $settings vdd] V" : ""}]
+        set temp [expr {[dict exists $settings temp] ? "[dict get $settings temp] °C" : ""}]
+        lappend text [row [list $corner $models $vdd $temp]]
+    }
+    lappend text ""
+
+    # pins
+    lappend text "## Pins" "" \
+        [row [concat Pin Direction {{Level or use}} [lmap corner $corners {string cat "Capacitance, $corner (fF)"}]]] \
+        [rule [expr {3 + [llength $corners]}]]
+    dict for {pin info} [dict get $lef pins] {
+        switch [dict get $info use] {
+            power {set use supply}
+            ground {set use ground}
+            default {set use [expr {$pin in $bias ? "bias" : "CML level A"}]}
+        }
+        set capacitances [lmap corner $corners {
+            set value [dict get $liberty $corner pins $pin]
+            if {$value ne ""} {set value [format %.2f $value]}
+            set value
+        }]
+        lappend text [row [concat $pin [dict get $info direction] [list $use] $capacitances]]
+    }
+    lappend text "" "Capacitance is the Liberty's pin capacitance. A blank entry has none in the Liberty." ""
+
+    # devices
+    lappend text "## Devices" "" [dict get $notes devices] "" \
+        "The cell is [format %.2f $width] µm by [format %.2f $height] µm ($lef_path), and the Liberty gives its area as\
+        [dict get $first area] µm²." ""
+
+    # figures
+    set header [concat Figure $corners Limit Status Run]
+    lappend text "## Figures" "" [row $header] [rule [llength $header]]
+    foreach spec $specs {
+        set judged [spec_judge $spec $values $corners $pending $config_name]
+        set label [string toupper [dict get $spec about] 0 0]
+        if {[dict exists $spec unit] && [dict get $spec unit] ne ""} {append label " ([dict get $spec unit])"}
+        lappend text [row [concat [list $label] [lmap corner $corners {dict get $judged cells $corner}] \
+            [list [limit_text $spec $corners] [dict get $judged status] "`make signoff`, [dict get $spec name]"]]]
+    }
+
+    set points [lsort -unique [lmap corner $corners {
+        set delay [dict get $liberty $corner delay [lindex $outputs 0] rise]
+        set constraint [dict get $liberty $corner setup rise]
+        list [ps_label [middle_index $delay index_1]] [middle_index $delay index_2] [ps_label [middle_index $constraint index_2]]
+    }]]
+    if {[llength $points] != 1} {error "the corners' Liberty tables have different indices"}
+    lassign [lindex $points 0] slew_ps load_ff data_ps
+    set point "at $slew_ps ps and $load_ff fF"
+    set constraint_point "at $slew_ps ps clock and $data_ps ps data transition"
+
+    set liberty_rows {}
+    foreach output $outputs {
+        foreach direction {rise fall} word {rising falling} {
+            lappend liberty_rows [list "$clock to $output $word, $point (ps)" \
+                [lmap corner $corners {ps [middle [dict get $liberty $corner delay $output $direction]]}]]
+        }
+    }
+    lappend liberty_rows [list "$clock to [join $outputs { or }], over the table (ps)" [lmap corner $corners {
+        set all [all_values [concat {*}[lmap {output tables} [dict get $liberty $corner delay] {dict values $tables}]]]
+        string cat [ps [tcl::mathfunc::min {*}$all]] " to " [ps [tcl::mathfunc::max {*}$all]]
+    }]]
+    foreach kind {setup hold} title {Setup Hold} {
+        foreach direction {rise fall} word {rising falling} {
+            lappend liberty_rows [list "$title, $data $word, $constraint_point (ps)" \
+                [lmap corner $corners {ps [middle [dict get $liberty $corner $kind $direction]]}]]
+        }
+        lappend liberty_rows [list "$title, largest over the table (ps)" [lmap corner $corners {
+            ps [tcl::mathfunc::max {*}[all_values [dict values [dict get $liberty $corner $kind]]]]
+        }]]
+    }
+    lappend liberty_rows [list "Static power, cell_leakage_power (mW)" [lmap corner $corners {
+        format %.3f [expr {[dict get $liberty $corner leakage] / 1000.0}]
+    }]]
+    lappend liberty_rows [list "Supply current, static power over VCC (mA)" [lmap corner $corners {
+        format %.3f [expr {[dict get $liberty $corner leakage] / 1000.0 / [dict get $liberty $corner vcc]}]
+    }]]
+    foreach direction {rise fall} word {rising falling} {
+        lappend liberty_rows [list "$clock pin energy, $word (fJ)" [lmap corner $corners {
+            format %.1f [dict get $liberty $corner clock_energy $direction]
+        }]]
+    }
+    if {[dict exists $first energy]} {
+        dict for {output tables} [dict get $first energy] {
+            foreach direction {rise fall} word {rising falling} {
+                lappend liberty_rows [list "$output output energy, $word, $point (fJ)" [lmap corner $corners {
+                    format %.1f [middle [dict get $liberty $corner energy $output $direction]]
+                }]]
+            }
+        }
+    }
+    foreach entry $liberty_rows {
+        lassign $entry label cells
+        lappend text [row [concat [list $label] $cells [list "" "" "`make lib`"]]]
+    }
+
+    set transitions ""
+    if {[dict get $first slew_lower] ne "" && [dict get $first slew_upper] ne ""} {
+        set transitions " Transitions run from [dict get $first slew_lower] to [dict get $first slew_upper] %."
+    }
+    lappend text "" \
+        "A row judged at several settings shows its worst value at each corner and the setting where it occurred.\
+        A row with no value is not measured, with its reason from signoff/pending where a row there covers it." "" \
+        "Clock-to-output delay, setup and hold are read at the middle entry of each Liberty table, and the ranges\
+        span every entry.$transitions" "" \
+        "Static power is the Liberty's cell_leakage_power. For a CML cell it is the supply current times VCC, and\
+        it is nearly all of the cell's power, because the tails draw the same current whether the cell switches or not." "" \
+        "The energies are as written in the Liberty. The output energy is negative because the characteriser takes\
+        out the half C V² that a power tool adds for every output toggle at the full supply, which overstates a\
+        300 mV swing."
+    return [join $text "\n"]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} {fail "usage: datasheet.tcl CELL VALUES_CSV"}
+    if {[catch {page {*}$argv} text]} {fail $text}
+    puts $text
+}

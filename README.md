@@ -6,7 +6,7 @@ Zivor is a radiation-hardened current-mode logic (CML) cell library for the IHP 
 
 | Cell | Function | State |
 |---|---|---|
-| cml_dff_di_1 | dual-interleaved D flip-flop, 0.5 mA tails | schematic, layout (54.24 by 37.80 µm), LEF and bench; Liberty and Verilog not yet |
+| cml_dff_di_1 | dual-interleaved D flip-flop, 0.5 mA tails | schematic, layout (54.24 by 37.80 µm), LEF, Liberty at tt and ss, Verilog, bench and datasheet |
 | cml_bias | bias reference with a beta-helper follower | schematic, layout (13.44 by 45.36 µm), LEF and bench |
 | cml_dff_std_1, _2 | baseline master-slave D flip-flop | not built |
 | cml_dff_di_2 | dual-interleaved D flip-flop, 1.0 mA tails | not built |
@@ -40,8 +40,11 @@ Other targets:
 | Command | What it does |
 |---|---|
 | `make layout` | regenerates each committed .mag from its `layout.tcl` |
-| `make update-views` | copies freshly built CDL and LEF over the committed ones after a change |
+| `make lib` | characterises the cells on the netlists that `signoff extract` writes and builds `build/lib/zivor_cml_tt.lib` and `_ss.lib`; `JOBS` sets how many ngspice runs go side by side (default: every core) |
+| `make update-views` | copies freshly built CDL, LEF, Liberty and Verilog over the committed ones after a change |
+| `make datasheets` | writes `doc/datasheets/CELL.md` from the Liberty, the cell notes and the spec values of the last `make signoff` |
 | `make study-review` | runs the second-review cases R1 and R3 and writes `studies/review/report.md` |
+| `make study-kit` | runs cml_dff_di_1 and the kit's sg13g2_dfrbp_1 at tt and writes `studies/kit_compare/report.md` |
 
 `bash .ci/run` installs the Debian packages that the build calls, runs `make test` and `make signoff`, and prints `signoff/pending`. It fails when a test fails or either `signoff run` ends in FAIL or ERROR.
 
@@ -51,10 +54,11 @@ Other targets:
 |---|---|
 | cells/NAME/ | schematic (.sch), layout (.mag), its Tcl generator (layout.tcl) and the cell's notes |
 | cells/devices/ | scripts that read the kit's npn13G2 and draw the rppd resistors for Magic |
-| cdl/, lef/ | generated views, committed |
+| cdl/, lef/, lib/, verilog/ | generated views, committed |
+| char/ | the characteriser (Tcl driving ngspice) and the Verilog writer |
 | benches/ | ngspice benches that print the specification's figures |
 | signoff/ | configurations, the locked limits and the pending list |
 | tools/ | netlisting, layout export, LEF clean-up and the ngspice runner |
 | studies/ | studies with their decks and short reports |
-| tests/ | tests of the project's own code, with their inputs in tests/cases |
-| doc/ | the review table and the slice's rules |
+| tests/ | tests of the project's own code, with their inputs in tests/cases and the planted faults in tests/faults |
+| doc/ | the review table, the slice's rules and the cells' datasheets |

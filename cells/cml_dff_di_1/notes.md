@@ -46,19 +46,21 @@ The storage pairs are turned so that no two redundant nodes of the same polarity
 
 ## Figures
 
-Extraction runs in Magic through `signoff extract`, with wiring capacitance only (157 fF in all, in the run below).
+Extraction runs in Magic through `signoff extract`, with wiring capacitance only (157 fF in all, from `make signoff` at commit c567dbe). The specification rows, the Liberty's timing and power, and the rate are in the cell's datasheet, `doc/datasheets/cml_dff_di_1.md`, each with the run that made it.
 
-From `make signoff` at commit c567dbe, on the extracted netlist with `cml_bias` and a 320 µA sink on VBIAS (`benches/cml_dff_di_1.sp`).
+As a hand check, the swing is the tail current times the load. The kit's model gives the load 597 Ω at 25 °C, and 0.520 mA times 597 Ω is 0.310 V, 3.5 % below the 0.321 V simulated at tt (`make signoff` at commit c567dbe).
 
-| Figure | tt | ss | Limit |
-|---|---|---|---|
-| swing_v (V) | 0.321 | 0.331 | 0.25 to 0.36 |
-| tail_min_ma (mA) | 0.520 | 0.509 | 0.45 or more |
-| tail_max_ma (mA) | 0.520 | 0.509 | 0.55 or less |
-| vre_min_v (V) | 0.517 | 0.561 | 0.5 or more |
-| vce_max_v (V), VCC 3.3 V | | 1.240 | 1.6 or less at ss |
-| vce_max_v (V), VCC 3.465 V | 1.283 | 1.399 | 1.6 or less at ss |
+## Liberty and Verilog
 
-The tt values of vce_max_v come from the stretch row at 25 °C. The stretch row's worst is 1.467 V, at tt, 125 °C and 3.465 V.
+`make lib` characterises the cell with `char/run.tcl` on the netlist that `signoff extract` writes, with `cml_bias` and a 320 µA sink on VBIAS around it, as the configuration's fixture has them. Every input is a straight ramp over the full 300 mV swing. Delays run from the input's 50 % point to the output's 50 % point between its own settled levels, and transitions from 20 to 80 % of that swing. Both outputs carry the table's load.
 
-As a hand check, the swing is the tail current times the load. The kit's model gives the load 597 Ω at 25 °C, and 0.520 mA times 597 Ω is 0.310 V, 3.5 % below the 0.321 V simulated at tt.
+| Item | Definition |
+|---|---|
+| tables | clock transition 10, 30 and 80 ps by load 10, 30 and 60 fF; setup and hold by clock and data transition, both 10, 30 and 80 ps |
+| setup, hold | the least offset at which Q takes the value within 10 % of its clock-to-Q delay at a long offset, by bisection to 0.5 ps from the neighbouring point |
+| pin capacitance | charge from the driving source over the 300 mV swing, both ways; for D and D_N the mean of the two clock levels, because the pair loads its driver more while the master is transparent (23.1 fF with CK low against 17.3 fF with CK high, at tt in `make lib` at commit 4d771b0) |
+| leakage | the cell's own supply current times VCC in four settled states |
+| CK energy | energy from VCC beyond the static power when the clock moves and the outputs do not |
+| Q energy | energy of a clock edge that switches both outputs, less the clock's own rising entry and the half C V² that a power tool adds for each of the two output nets; Q_N carries none, so an edge is counted once |
+
+The Verilog model (`char/verilog.tcl`) takes its specify delays, setup and hold from the middle entry of each table of the typical Liberty.
