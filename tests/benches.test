@@ -62,6 +62,64 @@ case bench_missing_node {
     check {[string match "ngspice in *" $message]} "failed for another reason: $message"
 }
 
+# the stand-in flip-flop with clocked=1 starts its output about 21 ps after the clock
+# crossing (qdelay and 1 ps of slave tracking), so at the next crossing the eye is
+# 0.6 V (1 - exp(-T/qrise) - exp(-T/qfall)) with T = tbit - 21 ps. With equal time
+# constants it falls to half the 0.6 V differential swing at tbit = 21 ps + qrise ln 4,
+# which is 10.37 Gb/s for 54.4 ps and 9.62 Gb/s for 59.8 ps, and the search gives the
+# 0.25 Gb/s step below that
+case bench_rate_past_limit {
+    near [figure [bench $deck clocked 1 qrise 54.4p qfall 54.4p] rate_gbps] 10.25 0.001 "rate_gbps, eye closing at 10.37 Gb/s"
+}
+
+case bench_rate_short_of_limit {
+    near [figure [bench $deck clocked 1 qrise 59.8p qfall 59.8p] rate_gbps] 9.5 0.001 "rate_gbps, eye closing at 9.62 Gb/s"
+}
+
+# 45 and 65 ps close the eye at 10.36 Gb/s in either order
+case bench_rate_slow_fall {
+    near [figure [bench $deck clocked 1 qrise 45p qfall 65p] rate_gbps] 10.25 0.001 "rate_gbps, slow fall"
+}
+
+case bench_rate_slow_rise {
+    near [figure [bench $deck clocked 1 qrise 65p qfall 45p] rate_gbps] 10.25 0.001 "rate_gbps, slow rise"
+}
+
+case bench_rate_wrong_data {
+    set figures [bench $deck clocked 1 qrise 20p qfall 20p polarity -1]
+    near [figure $figures rate_gbps] 0 0 "rate_gbps with inverted data"
+    check {[figure $figures rate_eye_v] < -0.5} "inverted data gave an eye of [figure $figures rate_eye_v] V"
+}
+
+case bench_rate_stuck_output {
+    near [figure [bench $deck] rate_gbps] 0 0 "rate_gbps with an output that never follows D"
+}
+
+proc garbled {deck name from to} {
+    set copy build/tests/$name.sp
+    file mkdir build/tests
+    set channel [open $deck]
+    set text [read $channel]
+    close $channel
+    if {[string first $from $text] < 0} {error "$deck has no '$from'"}
+    set channel [open $copy w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+    return $copy
+}
+
+case bench_rate_missing_node {
+    set copy [garbled $deck rate_missing_node "let diff = v(q) - v(q_n)" "let diff = v(q) - v(qbar)"]
+    if {![catch {bench $copy clocked 1 qrise 54.4p qfall 54.4p} message]} {error "an eye of a missing node gave figures"}
+    check {[string match "ngspice in *" $message]} "failed for another reason: $message"
+}
+
+case bench_rate_short_run {
+    set copy [garbled $deck rate_short_run "let stop_time = 136 * bit_time" "let stop_time = 100 * bit_time"]
+    if {![catch {bench $copy clocked 1 qrise 54.4p qfall 54.4p} message]} {error "runs that stopped short gave a rate"}
+    check {[string match "unparsed figure in *rate_gbps = none*" $message]} "failed for another reason: $message"
+}
+
 set deck benches/cml_bias.sp
 
 # the same estimate at 60 ohm (19 mV of droop) gives 3.5 %, just past the 3 % row
