@@ -48,6 +48,8 @@ The storage pairs are turned so that no two redundant nodes of the same polarity
 
 Extraction runs in Magic through `signoff extract`, with wiring capacitance only (157 fF in all, from `make signoff` at commit c567dbe). The specification rows, the Liberty's timing and power, and the rate are in the cell's datasheet, `doc/datasheets/cml_dff_di_1.md`, each with the run that made it.
 
+The static power is 8.18 mW at tt (`make lib` at commit 07713f3), 2 % over the 8 mW that the architecture budgets for this cell. The two clock followers take 0.42 mA of the 2.48 mA, and the rate at ss (12.75 Gb/s) leaves room to run them at less current in a later revision of the layout.
+
 As a hand check, the swing is the tail current times the load. The kit's model gives the load 597 Ω at 25 °C, and 0.520 mA times 597 Ω is 0.310 V, 3.5 % below the 0.321 V simulated at tt (`make signoff` at commit c567dbe).
 
 ## Liberty and Verilog
@@ -58,7 +60,7 @@ As a hand check, the swing is the tail current times the load. The kit's model g
 |---|---|
 | tables | clock transition 10, 30 and 80 ps by load 10, 30 and 60 fF; setup and hold by clock and data transition, both 10, 30 and 80 ps |
 | setup, hold | the least offset at which Q takes the value within 10 % of its clock-to-Q delay at a long offset, by bisection to 0.5 ps from the neighbouring point |
-| pin capacitance | charge from the driving source over the 300 mV swing, both ways; for D and D_N the mean of the two clock levels, because the pair loads its driver more while the master is transparent (23.1 fF with CK low against 17.3 fF with CK high, at tt in `make lib` at commit 4d771b0) |
+| pin capacitance | charge from the driving source over the 300 mV swing, both ways; for D and D_N the mean of the two clock levels, because the pair loads its driver more while the master is transparent (23.1 fF with CK low against 17.3 fF with CK high, at tt in `make lib` at commit 07713f3) |
 | leakage | the cell's own supply current times VCC in four settled states |
 | CK energy | energy from VCC beyond the static power when the clock moves and the outputs do not |
 | Q energy | energy of a clock edge that switches both outputs, less the clock's own rising entry and the half C V² that a power tool adds for each of the two output nets; Q_N carries none, so an edge is counted once |
