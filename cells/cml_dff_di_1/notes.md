@@ -48,7 +48,7 @@ The storage pairs are turned so that no two redundant nodes of the same polarity
 
 Extraction runs in Magic through `signoff extract`, with wiring capacitance only (157 fF in all, from `make signoff` at commit c567dbe). The specification rows, the Liberty's timing and power, and the rate are in the cell's datasheet, `doc/datasheets/cml_dff_di_1.md`, each with the run that made it.
 
-The static power is 8.18 mW at tt (`make lib` at commit 07713f3), 2 % over the 8 mW that the architecture budgets for this cell. The two clock followers take 0.42 mA of the 2.48 mA, and the rate at ss (12.75 Gb/s) leaves room to run them at less current in a later revision of the layout.
+The static power is 8.18 mW at tt (`make lib` at commit 07713f3), 2 % over the 8 mW that the architecture budgets for this cell. The two clock followers take 0.42 mA of the 2.48 mA. Running them at less current would bring the cell under the budget, and its effect on the rate has not been simulated.
 
 As a hand check, the swing is the tail current times the load. The kit's model gives the load 597 Ω at 25 °C, and 0.520 mA times 597 Ω is 0.310 V, 3.5 % below the 0.321 V simulated at tt (`make signoff` at commit c567dbe).
 
