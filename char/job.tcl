@@ -4,7 +4,7 @@
 
 source [file join [file dirname [info script]] deck.tcl]
 
-# the middle of each clock edge, in s; the measured one is the third
+# schedule in s: two clock edges set the state and the third is measured
 set char(prepare_edge) 0.15e-9
 set char(prepare_fall) 0.4e-9
 set char(data_time) 0.5e-9
@@ -95,8 +95,11 @@ proc job_delay {folder corner cell slew} {
         foreach value {1 0} {
             set run $folder/load${load}_d$value
             set wave [capture $run $cell $corner delay $value 0 $slew 0.030 $load [expr {$char(edge) + $char(settle)}]]
-            foreach output [dict keys [cell_info $cell outputs]] {
+            foreach output [dict keys [cell_info $cell outputs]] sense [list $value [expr {!$value}]] {
                 set measured [measure_edge $wave $cell $corner $slew $output]
+                if {[dict get $measured direction] ne [expr {$sense ? "rise" : "fall"}]} {
+                    error "$output went the wrong way when $value was captured in $run"
+                }
                 set start [expr {$char(edge) - [ramp $slew] / 2.0}]
                 dict set measured energy [measure_energy $wave $corner $start]
                 dict set result $load $output [dict get $measured direction] $measured
@@ -215,20 +218,25 @@ proc job_capacitance {folder corner cell pair} {
     return $result
 }
 
-# supply power of the cell alone in four settled states
+# supply power of the cell alone in five settled states of data, clock and stored value
 proc job_leakage {folder corner cell} {
     global char
     set vdd [corner_vdd $corner]
     lassign [cell_info $cell clock] clock_pin
     lassign [cell_info $cell data] data_pin
+    lassign [dict keys [cell_info $cell outputs]] output complement
     set clock [list 0 [list [list 0.3e-9 1 $char(ramp_default)] [list 0.7e-9 0 $char(ramp_default)] \
         [list 1.5e-9 1 $char(ramp_default)] [list 2.0e-9 0 $char(ramp_default)]]]
     set data [list 1 [list [list 1.1e-9 0 $char(ramp_default)]]]
-    set wave [run_wave $folder $cell $corner [dict create $clock_pin $clock $data_pin $data] 30 2.5e-9 {i(vcell)}]
+    set vectors [list i(vcell) v([spice_name $output]) v([spice_name $complement])]
+    set wave [run_wave $folder $cell $corner [dict create $clock_pin $clock $data_pin $data] 30 2.5e-9 $vectors]
     set times [wave_column $wave time]
     set current [wave_column $wave i(vcell)]
     set result [dict create]
     foreach {state time} {{1 1 1} 0.65e-9 {1 0 1} 1.0e-9 {0 0 1} 1.4e-9 {0 1 0} 1.9e-9 {0 0 0} 2.45e-9} {
+        set difference [expr {[wave_at $times [wave_column $wave v([spice_name $output])] $time]
+            - [wave_at $times [wave_column $wave v([spice_name $complement])] $time]}]
+        if {($difference > 0) != [lindex $state 2]} {error "$output does not hold [lindex $state 2] at $time s"}
         dict set result $state [expr {-[wave_at $times $current $time] * $vdd}]
     }
     return $result

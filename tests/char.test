@@ -139,7 +139,8 @@ case char_drive_points {
     check {$points eq {0 3.0 9.5e-10 3.0 1.05e-09 3.3}} "drive $points"
 }
 
-# the stand-in's Q is CK 20 ps later through an ideal line, whatever the load
+# the stand-in's Q is CK 20 ps later through an ideal line, whatever the load,
+# turned over while D is low, so it rises when a 1 is taken and falls for a 0
 case char_delay_line {
     set saved $netlist_folder
     set netlist_folder tests/cases/char
@@ -151,7 +152,9 @@ case char_delay_line {
         near [expr {[dict get $measured delay] * 1e12}] 20.0 0.1 "delay at $load fF"
         near [expr {[dict get $measured slew] * 1e12}] 30.0 0.3 "slew at $load fF"
         near [expr {[dict get $measured energy] * 1e15}] 0.0 0.01 "energy at $load fF"
-        near [expr {[dict get $delays $load Q_N fall delay] * 1e12}] 20.0 0.1 "Q_N delay at $load fF"
+        near [expr {[dict get $delays $load Q fall delay] * 1e12}] 20.0 0.1 "Q falling at $load fF"
+        near [expr {[dict get $delays $load Q_N fall delay] * 1e12}] 20.0 0.1 "Q_N falling at $load fF"
+        near [expr {[dict get $delays $load Q_N rise slew] * 1e12}] 30.0 0.3 "Q_N rising slew at $load fF"
     }
 }
 
@@ -244,4 +247,14 @@ case char_pool_failure {
     set broken [pool_run [list [list build/tests/char/pool_fail {sh -c {exit 1}}] \
         [list build/tests/char/pool_pass {sh -c {exit 0}}]] 2]
     check {$broken eq "build/tests/char/pool_fail"} "failed jobs: $broken"
+}
+
+# the stand-in lets Q fall with the clock, so it does not hold the 1 it took
+case char_leakage_wrong_state {
+    set saved $netlist_folder
+    set netlist_folder tests/cases/char
+    set crashed [catch {job_leakage build/tests/char/leakage tt cml_dff_di_1} message]
+    set netlist_folder $saved
+    check {$crashed} "leakage was written for states the cell did not hold"
+    check {[string match "Q does not hold 1*" $message]} $message
 }

@@ -61,7 +61,7 @@ As a hand check, the swing is the tail current times the load. The kit's model g
 | tables | clock transition 10, 30 and 80 ps by load 10, 30 and 60 fF; setup and hold by clock and data transition, both 10, 30 and 80 ps |
 | setup, hold | the least offset at which Q takes the value within 10 % of its clock-to-Q delay at a long offset, by bisection to 0.5 ps from the neighbouring point |
 | pin capacitance | charge from the driving source over the 300 mV swing, both ways; for D and D_N the mean of the two clock levels, because the pair loads its driver more while the master is transparent (23.1 fF with CK low against 17.3 fF with CK high, at tt in `make lib` at commit 07713f3) |
-| leakage | the cell's own supply current times VCC in four settled states |
+| leakage | the cell's own supply current times VCC in five settled states of D, CK and the stored value |
 | CK energy | energy from VCC beyond the static power when the clock moves and the outputs do not |
 | Q energy | energy of a clock edge that switches both outputs, less the clock's own rising entry and the half C V² that a power tool adds for each of the two output nets; Q_N carries none, so an edge is counted once |
 
