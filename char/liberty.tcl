@@ -46,7 +46,9 @@ proc liberty_header {name corner vdd temp} {
     foreach edge {rise fall} {
         lappend text "  slew_lower_threshold_pct_$edge : 20;" "  slew_upper_threshold_pct_$edge : 80;"
     }
+    # tools warn past the characterised range rather than extrapolate
     lappend text "  slew_derate_from_library : 1;" \
+        "  default_max_transition : [format %.3f [lindex $slews end]];" \
         "  lu_table_template (delay_3x3) \{" \
         "    variable_1 : input_net_transition;" \
         "    variable_2 : total_output_net_capacitance;" \
@@ -161,6 +163,7 @@ proc liberty_flop {cell vdd results} {
     set first 1
     foreach {output -} [cell_info $cell outputs] function {IQ IQN} {
         lappend text "    pin ($output) \{" "      direction : output;" "      function : \"$function\";" \
+            "      max_capacitance : [lindex [library_info loads] end];" \
             "      timing () \{" "        related_pin : \"$clock\";" "        timing_type : rising_edge;" \
             "        timing_sense : non_unate;"
         foreach direction {rise fall} {

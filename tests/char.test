@@ -193,6 +193,8 @@ case char_liberty_round_trip {
     near [liberty_attribute [liberty_group $cell pin D] capacitance] 20.0 0.001 "D, the mean of 17 and 23 fF"
     near [liberty_attribute [liberty_group $cell pin D_N] capacitance] 20.0 0.001 "D_N, the mean of 23 and 17 fF"
     near [liberty_attribute $cell cell_leakage_power] 8500.0 0.01 "leakage, uW"
+    check {[liberty_attribute [liberty_group $cell pin Q] max_capacitance] == 60} "Q's load limit is not the largest load"
+    check {[liberty_attribute $parsed default_max_transition] == 0.080} "the slew limit is not the largest slew"
 
     # 20 fJ, less the clock's rising 12 fJ and 10 fF at 3.3 V on each output, half each
     set power [lindex [liberty_groups [liberty_group $cell pin Q] internal_power] 0 3]
