@@ -193,7 +193,7 @@ case kit_compare_liberty_missing {
 case kit_compare_liberty_garbled {
     set lib $cases/garbled.lib
     check {[catch {liberty_clock_to_q $lib flop_bad_value Q CLK 20 11} message]} "a letter O in a table passed"
-    check {[string match "unparsed*" $message]} $message
+    check {[string match "*O.4*no number" $message]} $message
     check {[catch {liberty_clock_to_q $lib flop_short_row Q CLK 20 11}]} "a short table row passed"
     check {[catch {liberty_clock_to_q $lib flop_load_first Q CLK 20 11}]} "a load-by-transition table passed"
     check {[catch {liberty_pin_capacitance $lib flop_bad_value D}]} "a capacitance of 1.5f passed"

@@ -1,6 +1,7 @@
 # runs and readers for the comparison of cml_dff_di_1 with the kit's sg13g2_dfrbp_1
 
 source [file join [file dirname [file normalize [info script]]] .. .. tools spice.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. char liberty_read.tcl]
 
 proc need_file {path what} {
     if {![file isfile $path] || [file size $path] == 0} {error "no $what at $path"}
@@ -72,66 +73,39 @@ proc hand_check {simulated estimate} {
     return $ratio
 }
 
-# Liberty
-
-proc liberty_text {path} {
+# Liberty, through the project's reader; returns the library group's body
+proc liberty_library {path} {
     need_file $path Liberty
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set text [string map [list "\\\n" " "] $text]
+    set library [lindex [liberty_groups [liberty_read $path] library] 0 3]
+    if {$library eq ""} {error "no library group in $path"}
     # the readers below convert from these units
     foreach {name unit} {time_unit 1ns leakage_power_unit 1pW} {
-        if {[liberty_attribute $text $name] ne $unit} {error "$name is not $unit in $path"}
+        if {[liberty_attribute $library $name] ne $unit} {error "$name is not $unit in $path"}
     }
-    if {![regexp {capacitive_load_unit\s*\(\s*1\s*,\s*pf\s*\)} $text]} {error "capacitive_load_unit is not 1 pF in $path"}
-    return $text
+    set load_unit [lsearch -inline -index 1 [lsearch -all -inline -index 0 $library complex] capacitive_load_unit]
+    if {[string map {" " ""} [join [lindex $load_unit 2] ,]] ne "1,pf"} {error "capacitive_load_unit is not 1 pF in $path"}
+    return $library
 }
 
-# body of the first group whose header matches pattern, from start on
-proc liberty_group {text pattern {start 0}} {
-    if {![regexp -indices -start $start -- $pattern $text header]} {return {}}
-    set open [string first "\{" $text [lindex $header 1]]
-    if {$open < 0} {error "group '$pattern' has no body"}
-    set depth 0
-    for {set index $open} {$index < [string length $text]} {incr index} {
-        switch -- [string index $text $index] {
-            "\{" {incr depth}
-            "\}" {
-                incr depth -1
-                if {$depth == 0} {return [list [string range $text [expr {$open + 1}] [expr {$index - 1}]] $index]}
-            }
+proc liberty_number {body name} {
+    set value [liberty_attribute $body $name]
+    if {![string is double -strict $value]} {error "unparsed $name '$value'"}
+    return $value
+}
+
+# a list attribute such as index_1, from a group body
+proc liberty_index {body name} {
+    foreach item $body {
+        lassign $item kind item_name arguments
+        if {$kind eq "complex" && $item_name eq $name} {
+            return [lmap value [split [join $arguments ,] ,] {
+                set value [string trim $value]
+                if {![string is double -strict $value]} {error "unparsed number '$value' in $name"}
+                set value
+            }]
         }
     }
-    error "group '$pattern' is not closed"
-}
-
-proc liberty_attribute {text name} {
-    if {![regexp -line -- "^\\s*$name\\s*:\\s*\"?(\[^\";\]*)\"?\\s*;" $text - value]} {error "no Liberty attribute $name"}
-    return [string trim $value]
-}
-
-proc liberty_numbers {text name} {
-    if {![regexp -- "\\m$name\\s*\\(\\s*\"(\[^)\]*)\"\\s*\\)" $text - list]} {error "no Liberty list $name"}
-    set numbers {}
-    foreach item [split [string map {\" ""} $list] ,] {
-        set item [string trim $item]
-        if {![string is double -strict $item]} {error "unparsed number '$item' in $name"}
-        lappend numbers $item
-    }
-    return $numbers
-}
-
-proc liberty_cell {text cell} {
-    set group [liberty_group $text "\\mcell\\s*\\(\\s*\"?$cell\"?\\s*\\)"]
-    if {$group eq ""} {error "no cell $cell in the Liberty"}
-    return [lindex $group 0]
-}
-
-proc liberty_pin {cell_text pin} {
-    set group [liberty_group $cell_text "\\mpin\\s*\\(\\s*\"?$pin\"?\\s*\\)"]
-    if {$group eq ""} {error "no pin $pin in the Liberty cell"}
-    return [lindex $group 0]
+    return {}
 }
 
 # straight-line interpolation inside the table; a point outside it is refused
@@ -164,28 +138,21 @@ proc table_value {table slew load} {
 
 # index_1 must be the input transition and index_2 the output load
 proc liberty_table {library timing name} {
-    set group [liberty_group $timing "\\m$name\\s*\\(\\s*(\\w+)\\s*\\)"]
+    set group [lsearch -inline -index 1 [liberty_groups $timing $name] $name]
     if {$group eq ""} {error "no $name table"}
-    set body [lindex $group 0]
-    regexp -- "\\m$name\\s*\\(\\s*(\\w+)\\s*\\)" $timing - template
-    set shape [liberty_group $library "\\mlu_table_template\\s*\\(\\s*$template\\s*\\)"]
-    if {$shape eq ""} {error "no template $template"}
-    set shape [lindex $shape 0]
+    lassign $group - - template body
+    set shape [liberty_group $library lu_table_template $template]
     if {[liberty_attribute $shape variable_1] ne "input_net_transition" ||
         [liberty_attribute $shape variable_2] ne "total_output_net_capacitance"} {
         error "template $template is not transition by load"
     }
-    set slews [expr {[regexp {\mindex_1\M} $body] ? [liberty_numbers $body index_1] : [liberty_numbers $shape index_1]}]
-    set loads [expr {[regexp {\mindex_2\M} $body] ? [liberty_numbers $body index_2] : [liberty_numbers $shape index_2]}]
-    if {![regexp -- {\mvalues\s*\((.*?)\)\s*;} $body - text]} {error "$name has no values"}
-    set values {}
-    foreach row [regexp -all -inline {"[^"]*"} $text] {
-        set numbers [lmap item [split [string trim $row \"] ,] {string trim $item}]
-        foreach number $numbers {
-            if {![string is double -strict $number]} {error "unparsed number '$number' in $name"}
-        }
-        if {[llength $numbers] != [llength $loads]} {error "$name row of [llength $numbers] values for [llength $loads] loads"}
-        lappend values $numbers
+    set slews [liberty_index $body index_1]
+    if {![llength $slews]} {set slews [liberty_index $shape index_1]}
+    set loads [liberty_index $body index_2]
+    if {![llength $loads]} {set loads [liberty_index $shape index_2]}
+    set values [liberty_values $body]
+    foreach row $values {
+        if {[llength $row] != [llength $loads]} {error "$name row of [llength $row] values for [llength $loads] loads"}
     }
     if {[llength $values] != [llength $slews]} {error "$name has [llength $values] rows for [llength $slews] slews"}
     return [dict create slews $slews loads $loads values $values]
@@ -193,44 +160,30 @@ proc liberty_table {library timing name} {
 
 # clock-to-Q of a rising-edge flip-flop in ps, at slew (ps) and load (fF)
 proc liberty_clock_to_q {path cell pin clock slew load} {
-    set library [liberty_text $path]
-    set body [liberty_pin [liberty_cell $library $cell] $pin]
-    set start 0
-    while {[set group [liberty_group $body {\mtiming\s*\(\s*\)} $start]] ne ""} {
-        lassign $group timing start
-        if {[liberty_attribute $timing related_pin] eq $clock &&
-            [liberty_attribute $timing timing_type] eq "rising_edge"} {
-            set delays {}
-            foreach {edge table} {rise cell_rise fall cell_fall} {
-                set value [table_value [liberty_table $library $timing $table] [expr {$slew / 1e3}] [expr {$load / 1e3}]]
-                dict set delays $edge [expr {$value * 1e3}]
-            }
-            return $delays
-        }
+    set library [liberty_library $path]
+    set timing [liberty_timing [liberty_group $library cell $cell] $pin $clock rising_edge]
+    set delays {}
+    foreach {edge table} {rise cell_rise fall cell_fall} {
+        set value [table_value [liberty_table $library $timing $table] [expr {$slew / 1e3}] [expr {$load / 1e3}]]
+        dict set delays $edge [expr {$value * 1e3}]
     }
-    error "no rising_edge arc from $clock to $pin of $cell"
+    return $delays
 }
 
 # a pin's capacitance in fF
 proc liberty_pin_capacitance {path cell pin} {
-    set value [liberty_attribute [liberty_pin [liberty_cell [liberty_text $path] $cell] $pin] capacitance]
-    if {![string is double -strict $value]} {error "unparsed capacitance '$value' of $pin"}
-    return [expr {$value * 1e3}]
+    set body [liberty_group [liberty_group [liberty_library $path] cell $cell] pin $pin]
+    return [expr {[liberty_number $body capacitance] * 1e3}]
 }
 
 # leakage in pW for one state, given as pins such as {!CLK D}
 proc liberty_leakage {path cell state} {
-    set body [liberty_cell [liberty_text $path] $cell]
     set wanted [lsort $state]
-    set start 0
-    while {[set group [liberty_group $body {\mleakage_power\s*\(\s*\)} $start]] ne ""} {
-        lassign $group leakage start
+    foreach group [liberty_groups [liberty_group [liberty_library $path] cell $cell] leakage_power] {
+        set body [lindex $group 3]
         # the kit writes both & and * for and
-        set when [lsort [split [string map {* &} [liberty_attribute $leakage when]] &]]
-        if {$when ne $wanted} continue
-        set value [liberty_attribute $leakage value]
-        if {![string is double -strict $value]} {error "unparsed leakage '$value' of $cell"}
-        return $value
+        set when [lsort [lmap pin [split [string map {* & " " ""} [liberty_attribute $body when]] &] {set pin}]]
+        if {$when eq $wanted} {return [liberty_number $body value]}
     }
     error "no leakage of $cell for the state [join $state &]"
 }

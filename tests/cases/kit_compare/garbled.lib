@@ -17,7 +17,7 @@ library (garbled) {
   cell (flop_bad_value) {
     cell_leakage_power : 500;
     leakage_power () {
-      value : about 500;
+      value : "about 500";
       when : "!CLK&!D&RESET_B&!Q&Q_N";
     }
     pin (Q) {
