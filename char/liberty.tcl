@@ -5,7 +5,7 @@ proc liberty_list {values format} {
 }
 
 # rows: one list for each index_1 value
-proc liberty_table {indent name template rows format} {
+proc liberty_table_text {indent name template rows format} {
     set lines [list "$indent$name ($template) \{" "$indent  values ( \\"]
     set index 0
     foreach row $rows {
@@ -147,7 +147,7 @@ proc liberty_flop {cell vdd results} {
                     lappend text "      timing () \{" "        related_pin : \"$clock\";" \
                         "        timing_type : ${kind}_rising;"
                     foreach direction {rise fall} {
-                        lappend text {*}[liberty_table "        " ${direction}_constraint constraint_3x3 \
+                        lappend text {*}[liberty_table_text "        " ${direction}_constraint constraint_3x3 \
                             [constraint_rows [dict get $results $kind $direction]] %.4f]
                     }
                     lappend text "      \}"
@@ -167,16 +167,16 @@ proc liberty_flop {cell vdd results} {
             "      timing () \{" "        related_pin : \"$clock\";" "        timing_type : rising_edge;" \
             "        timing_sense : non_unate;"
         foreach direction {rise fall} {
-            lappend text {*}[liberty_table "        " cell_$direction delay_3x3 \
+            lappend text {*}[liberty_table_text "        " cell_$direction delay_3x3 \
                 [delay_rows $delay $output $direction delay] %.4f]
-            lappend text {*}[liberty_table "        " ${direction}_transition delay_3x3 \
+            lappend text {*}[liberty_table_text "        " ${direction}_transition delay_3x3 \
                 [delay_rows $delay $output $direction slew] %.4f]
         }
         lappend text "      \}"
         if {$first} {
             lappend text "      internal_power () \{" "        related_pin : \"$clock\";"
             foreach direction {rise fall} {
-                lappend text {*}[liberty_table "        " ${direction}_power energy_3x3 \
+                lappend text {*}[liberty_table_text "        " ${direction}_power energy_3x3 \
                     [energy_rows $delay $output $direction [dict get $clock_energy rise] $vdd] %.3f]
             }
             lappend text "      \}"

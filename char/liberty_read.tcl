@@ -124,3 +124,52 @@ proc liberty_timing {cell pin related type} {
     }
     error "no $type timing from $related on pin $pin"
 }
+
+# a list attribute such as index_1 as numbers, or nothing where the body has none
+proc liberty_index {body name} {
+    foreach item $body {
+        lassign $item kind item_name arguments
+        if {$kind eq "complex" && $item_name eq $name} {
+            return [lmap value [split [join $arguments ,] ,] {
+                set value [string trim $value]
+                if {![string is double -strict $value]} {error "$name value '$value' is no number"}
+                set value
+            }]
+        }
+    }
+    return {}
+}
+
+# one table of a timing or power group, with the indices of its own or of its
+# template: {template NAME values ROWS index_1 LIST index_2 LIST}
+proc liberty_table {library body name} {
+    set found [lsearch -all -inline -index 1 -exact [lsearch -all -inline -index 0 -exact $body group] $name]
+    if {[llength $found] != 1} {error "expected one $name table, found [llength $found]"}
+    lassign [lindex $found 0] - - arguments inner
+    set template [lindex $arguments 0]
+    set rows [liberty_values $inner]
+    set shape {}
+    foreach type {lu_table_template power_lut_template} {
+        lappend shape {*}[liberty_groups $library $type $template]
+    }
+    set indices {}
+    foreach key {index_1 index_2} {
+        set index [liberty_index $inner $key]
+        if {![llength $index] && [llength $shape] == 1} {set index [liberty_index [lindex $shape 0 3] $key]}
+        if {![llength $index]} {error "$name has no $key"}
+        lappend indices $index
+    }
+    lassign $indices first second
+    foreach row $rows {
+        if {[llength $row] != [llength $second]} {error "$name row of [llength $row] values for [llength $second] index_2 entries"}
+    }
+    if {[llength $rows] != [llength $first]} {error "$name has [llength $rows] rows for [llength $first] index_1 entries"}
+    return [dict create template $template values $rows index_1 $first index_2 $second]
+}
+
+# the entry in the middle of a table
+proc liberty_middle {table} {
+    set rows [dict get $table values]
+    set row [lindex $rows [expr {[llength $rows] / 2}]]
+    return [lindex $row [expr {[llength $row] / 2}]]
+}

@@ -10,21 +10,6 @@ proc fail {message} {
     exit 1
 }
 
-proc middle {table} {
-    set rows [liberty_values $table]
-    set row [lindex $rows [expr {[llength $rows] / 2}]]
-    if {![llength $row]} {error "an empty table"}
-    return [lindex $row [expr {[llength $row] / 2}]]
-}
-
-proc table_of {timing name} {
-    foreach item $timing {
-        lassign $item kind type arguments inner
-        if {$kind eq "group" && $type eq $name} {return $inner}
-    }
-    error "no $name table"
-}
-
 proc verilog_flop {liberty cell} {
     set library [lindex [liberty_groups $liberty library] 0 3]
     set body [liberty_group $library cell $cell]
@@ -43,15 +28,15 @@ proc verilog_flop {liberty cell} {
         "  assign $complement = ~$output;" "" "  always @(posedge $clock)" "    $output <= $data;" "" "  specify"]
     foreach pin [list $output $complement] sense {+: -:} {
         set timing [liberty_timing $body $pin $clock rising_edge]
-        set rise [middle [table_of $timing cell_rise]]
-        set fall [middle [table_of $timing cell_fall]]
+        set rise [liberty_middle [liberty_table $library $timing cell_rise]]
+        set fall [liberty_middle [liberty_table $library $timing cell_fall]]
         lappend text "    (posedge $clock => ($pin $sense $data)) = ($rise, $fall);"
     }
     set setup [liberty_timing $body $data $clock setup_rising]
     set hold [liberty_timing $body $data $clock hold_rising]
     foreach edge {posedge negedge} direction {rise fall} {
-        set setup_value [middle [table_of $setup ${direction}_constraint]]
-        set hold_value [middle [table_of $hold ${direction}_constraint]]
+        set setup_value [liberty_middle [liberty_table $library $setup ${direction}_constraint]]
+        set hold_value [liberty_middle [liberty_table $library $hold ${direction}_constraint]]
         lappend text "    \$setuphold(posedge $clock, $edge $data, $setup_value, $hold_value);"
     }
     lappend text "  endspecify" "endmodule"

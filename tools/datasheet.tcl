@@ -394,47 +394,6 @@ proc lef_read {path cell} {
 
 # liberty
 
-proc indices {library table} {
-    lassign $table - - arguments body
-    set source $body
-    if {![llength [lsearch -all -index 1 -exact $body index_1]]} {
-        set templates [concat [liberty_groups $library lu_table_template [lindex $arguments 0]] \
-            [liberty_groups $library power_lut_template [lindex $arguments 0]]]
-        if {[llength $templates] != 1} {error "no template [lindex $arguments 0] for a table"}
-        set source [lindex $templates 0 3]
-    }
-    set result {}
-    foreach name {index_1 index_2} {
-        set found [lsearch -inline -index 1 -exact $source $name]
-        if {$found eq ""} {error "a table has no $name"}
-        set numbers [lmap value [split [lindex $found 2 0] ,] {string trim $value}]
-        foreach value $numbers {
-            if {![string is double -strict $value]} {error "$name value '$value' is no number"}
-        }
-        lappend result $numbers
-    }
-    return $result
-}
-
-# {values ROWS index_1 LIST index_2 LIST}
-proc table {library body name} {
-    set found [lsearch -all -inline -index 1 -exact [lsearch -all -inline -index 0 -exact $body group] $name]
-    if {[llength $found] != 1} {error "expected one $name table, found [llength $found]"}
-    set rows [liberty_values [lindex $found 0 3]]
-    lassign [indices $library [lindex $found 0]] first second
-    if {[llength $rows] != [llength $first] || [llength [lsort -unique [lmap row $rows {llength $row}]]] != 1
-        || [llength [lindex $rows 0]] != [llength $second]} {
-        error "$name is not [llength $first] by [llength $second]"
-    }
-    return [dict create values $rows index_1 $first index_2 $second]
-}
-
-proc middle {table} {
-    set rows [dict get $table values]
-    set row [lindex $rows [expr {[llength $rows] / 2}]]
-    return [lindex $row [expr {[llength $row] / 2}]]
-}
-
 proc middle_index {table key} {
     set values [dict get $table $key]
     return [lindex $values [expr {[llength $values] / 2}]]
@@ -497,19 +456,19 @@ proc liberty_figures {path cell} {
     foreach output $outputs {
         set timing [liberty_timing $body $output $clock rising_edge]
         foreach direction {rise fall} {
-            dict set figures delay $output $direction [table $library $timing cell_$direction]
+            dict set figures delay $output $direction [liberty_table $library $timing cell_$direction]
         }
         foreach power [liberty_groups [liberty_group $body pin $output] internal_power] {
             if {[catch {liberty_attribute [lindex $power 3] related_pin} related] || $related ne $clock} continue
             foreach direction {rise fall} {
-                dict set figures energy $output $direction [table $library [lindex $power 3] ${direction}_power]
+                dict set figures energy $output $direction [liberty_table $library [lindex $power 3] ${direction}_power]
             }
         }
     }
     foreach kind {setup hold} {
         set timing [liberty_timing $body $data $clock ${kind}_rising]
         foreach direction {rise fall} {
-            dict set figures $kind $direction [table $library $timing ${direction}_constraint]
+            dict set figures $kind $direction [liberty_table $library $timing ${direction}_constraint]
         }
     }
 
@@ -719,7 +678,7 @@ proc page {cell values_path} {
     foreach output $outputs {
         foreach direction {rise fall} word {rising falling} {
             lappend liberty_rows [list "$clock to $output $word, $point (ps)" \
-                [lmap corner $corners {ps [middle [dict get $liberty $corner delay $output $direction]]}]]
+                [lmap corner $corners {ps [liberty_middle [dict get $liberty $corner delay $output $direction]]}]]
         }
     }
     lappend liberty_rows [list "$clock to [join $outputs { or }], over the table (ps)" [lmap corner $corners {
@@ -729,7 +688,7 @@ proc page {cell values_path} {
     foreach kind {setup hold} title {Setup Hold} {
         foreach direction {rise fall} word {rising falling} {
             lappend liberty_rows [list "$title, $data $word, $constraint_point (ps)" \
-                [lmap corner $corners {ps [middle [dict get $liberty $corner $kind $direction]]}]]
+                [lmap corner $corners {ps [liberty_middle [dict get $liberty $corner $kind $direction]]}]]
         }
         lappend liberty_rows [list "$title, largest over the table (ps)" [lmap corner $corners {
             ps [tcl::mathfunc::max {*}[all_values [dict values [dict get $liberty $corner $kind]]]]
@@ -750,7 +709,7 @@ proc page {cell values_path} {
         dict for {output tables} [dict get $first energy] {
             foreach direction {rise fall} word {rising falling} {
                 lappend liberty_rows [list "$output output energy, $word, $point (fJ)" [lmap corner $corners {
-                    format %.1f [middle [dict get $liberty $corner energy $output $direction]]
+                    format %.1f [liberty_middle [dict get $liberty $corner energy $output $direction]]
                 }]]
             }
         }

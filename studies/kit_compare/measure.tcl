@@ -93,21 +93,6 @@ proc liberty_number {body name} {
     return $value
 }
 
-# a list attribute such as index_1, from a group body
-proc liberty_index {body name} {
-    foreach item $body {
-        lassign $item kind item_name arguments
-        if {$kind eq "complex" && $item_name eq $name} {
-            return [lmap value [split [join $arguments ,] ,] {
-                set value [string trim $value]
-                if {![string is double -strict $value]} {error "unparsed number '$value' in $name"}
-                set value
-            }]
-        }
-    }
-    return {}
-}
-
 # straight-line interpolation inside the table; a point outside it is refused
 proc bracket {axis value} {
     set last [expr {[llength $axis] - 1}]
@@ -121,8 +106,8 @@ proc bracket {axis value} {
 }
 
 proc table_value {table slew load} {
-    lassign [bracket [dict get $table slews] $slew] row u
-    lassign [bracket [dict get $table loads] $load] column v
+    lassign [bracket [dict get $table index_1] $slew] row u
+    lassign [bracket [dict get $table index_2] $load] column v
     set values [dict get $table values]
     set corners {}
     foreach r [list $row [expr {$row + 1}]] {
@@ -137,25 +122,14 @@ proc table_value {table slew load} {
 }
 
 # index_1 must be the input transition and index_2 the output load
-proc liberty_table {library timing name} {
-    set group [lsearch -inline -index 1 [liberty_groups $timing $name] $name]
-    if {$group eq ""} {error "no $name table"}
-    lassign $group - - template body
-    set shape [liberty_group $library lu_table_template $template]
+proc transition_by_load {library timing name} {
+    set table [liberty_table $library $timing $name]
+    set shape [liberty_group $library lu_table_template [dict get $table template]]
     if {[liberty_attribute $shape variable_1] ne "input_net_transition" ||
         [liberty_attribute $shape variable_2] ne "total_output_net_capacitance"} {
-        error "template $template is not transition by load"
+        error "template [dict get $table template] is not transition by load"
     }
-    set slews [liberty_index $body index_1]
-    if {![llength $slews]} {set slews [liberty_index $shape index_1]}
-    set loads [liberty_index $body index_2]
-    if {![llength $loads]} {set loads [liberty_index $shape index_2]}
-    set values [liberty_values $body]
-    foreach row $values {
-        if {[llength $row] != [llength $loads]} {error "$name row of [llength $row] values for [llength $loads] loads"}
-    }
-    if {[llength $values] != [llength $slews]} {error "$name has [llength $values] rows for [llength $slews] slews"}
-    return [dict create slews $slews loads $loads values $values]
+    return $table
 }
 
 # clock-to-Q of a rising-edge flip-flop in ps, at slew (ps) and load (fF)
@@ -164,7 +138,7 @@ proc liberty_clock_to_q {path cell pin clock slew load} {
     set timing [liberty_timing [liberty_group $library cell $cell] $pin $clock rising_edge]
     set delays {}
     foreach {edge table} {rise cell_rise fall cell_fall} {
-        set value [table_value [liberty_table $library $timing $table] [expr {$slew / 1e3}] [expr {$load / 1e3}]]
+        set value [table_value [transition_by_load $library $timing $table] [expr {$slew / 1e3}] [expr {$load / 1e3}]]
         dict set delays $edge [expr {$value * 1e3}]
     }
     return $delays

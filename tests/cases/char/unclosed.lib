@@ -1,6 +1,10 @@
 /* a hand-written Liberty whose middle entries differ from every other entry */
 library (flop_tt) {
   time_unit : "1ns";
+  lu_table_template (t) {
+    index_1 ("0.01, 0.03, 0.08");
+    index_2 ("10, 30, 60");
+  }
   cell (cml_dff_di_1) {
     area : 10;
     ff (IQ, IQN) {
