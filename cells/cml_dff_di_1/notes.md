@@ -15,7 +15,7 @@ Each latch follows the dual-interleaved flip-flop of the RHBD shift-register pap
 
 The master is transparent while CK is low and the slave while CK is high. Master pair A feeds slave pair A and master pair B feeds slave pair B, so a disturbed master node reaches one slave pair only. Each pass pair and the storage pair that writes into the other half share a clock pair and a tail, which gives four tails in the cell.
 
-CK and CK_N pass emitter followers QE1 and QE2 (0.2 mA each into 11.4 kΩ rppd pull-downs) to level B, one Vbe lower, which drives the lower clock pairs. The loads are 600 Ω (rppd, 1 µm by 2.05 µm). Each tail is an Nx = 2 npn13G2 over 1.0 kΩ (rppd, 1 µm by 3.6 µm), and Vre is 0.52 V at tt (`make signoff` at commit c567dbe, figures below).
+CK and CK_N pass emitter followers QE1 and QE2 (0.2 mA each into 11.4 kΩ rppd pull-downs) to level B, one Vbe lower, which drives the lower clock pairs. The loads are 600 Ω (rppd, 1 µm by 2.05 µm). Each tail is an Nx = 2 npn13G2 over 1.0 kΩ (rppd, 1 µm by 3.6 µm), and Vre is 0.52 V at tt (`make signoff` at commit c567dbe).
 
 ## Devices
 
@@ -48,7 +48,7 @@ The storage pairs are turned so that no two redundant nodes of the same polarity
 
 Extraction runs in Magic through `signoff extract`, with wiring capacitance only (157 fF in all, from `make signoff` at commit c567dbe). The specification rows, the Liberty's timing and power, and the rate are in the cell's datasheet, `doc/datasheets/cml_dff_di_1.md`, each with the run that made it.
 
-The static power is 8.18 mW at tt (`make lib` at commit 07713f3), 2 % over the 8 mW that the architecture budgets for this cell. The two clock followers take 0.42 mA of the 2.48 mA. Running them at less current would bring the cell under the budget, and its effect on the rate has not been simulated.
+The static power is 8.18 mW at tt (`make lib` at commit 07713f3), 2 % over the 8 mW that the architecture budgets for this cell. The two clock followers take 0.42 mA of the 2.48 mA (`make study-kit` at commit 9e56a74). Running them at less current would bring the cell under the budget, and its effect on the rate has not been simulated.
 
 As a hand check, the swing is the tail current times the load. The kit's model gives the load 597 Ω at 25 °C, and 0.520 mA times 597 Ω is 0.310 V, 3.5 % below the 0.321 V simulated at tt (`make signoff` at commit c567dbe).
 
