@@ -8,7 +8,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magic
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1'
 
 DRAWN := cml_dff_di_1 cml_bias
-SCHEMATICS := cml_dff_di_1 cml_bias
+ROW_CELLS := sync2_rb
+SCHEMATICS := cml_dff_di_1 cml_bias sync2_rb
 CHARACTERISED := cml_dff_di_1
 CORNERS := tt ss
 CONFIGS := zivor_cml zivor_cmos
@@ -54,18 +55,20 @@ build/devices/done: cells/devices/devices.py cells/devices/devices.tcl
 	$(MAGIC) cells/devices/devices.tcl > build/devices/magic.log 2>&1 < /dev/null
 	touch $@
 
+row = $(if $(filter $(1),$(ROW_CELLS)),$(2),$(3))
+
 build/gds/%.gds build/magic/%.lef: cells/$$*/$$*.mag tools/views.tcl build/devices/done
 	mkdir -p build/gds build/magic
-	CELL=$* $(MAGIC) tools/views.tcl > build/magic/$*.log 2>&1 < /dev/null
+	CELL=$* ROW=$(call row,$*,1,0) $(MAGIC) tools/views.tcl > build/magic/$*.log 2>&1 < /dev/null
 	test -s build/gds/$*.gds && test -s build/magic/$*.lef
 
 build/lef/%.lef: build/magic/%.lef tools/lef.tcl
 	mkdir -p build/lef
-	tclsh tools/lef.tcl $< > $@
+	tclsh tools/lef.tcl $(call row,$*,-row,) $< > $@
 
 # the netlist that signoff's own checks simulate, which the characteriser must use too
 build/extracted/%.spice: cells/$$*/$$*.mag cdl/$$*.cdl build/devices/done
-	signoff extract signoff/zivor_cml.toml $* > build/extract.$*.log 2>&1
+	signoff extract signoff/$(call row,$*,zivor_cmos,zivor_cml).toml $* > build/extract.$*.log 2>&1
 	test -s $@
 
 build/lib/zivor_cml_tt.lib build/lib/zivor_cml_ss.lib &: char/*.tcl tools/spice.tcl \
@@ -84,7 +87,13 @@ signoff: views
 	  [ $$code -eq 0 ] || status=1; \
 	done; exit $$status
 
-test: views
+# liberty-parser, for the check of the reset arcs
+build/venv/done:
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q liberty-parser==0.0.29
+	touch $@
+
+test: views build/venv/done
 	tclsh tests/run.tcl
 
 # after make signoff, whose spec values the pages read; a page names the commit it was made at

@@ -16,3 +16,13 @@ case lef_unfinished_pin {refuses "inside PIN" {*}$lef tests/cases/lef/unfinished
 case lef_no_macro_end {refuses "no complete MACRO" {*}$lef tests/cases/lef/no_macro_end.lef}
 case lef_empty {refuses "no complete MACRO" {*}$lef tests/cases/lef/empty.lef}
 case lef_missing_file {refuses "cannot read" {*}$lef tests/cases/lef/absent.lef}
+
+case lef_row_cell {
+    set out [exec {*}$lef -row tests/cases/lef/row.lef]
+    check {[string first GatPoly $out] < 0} "GatPoly kept: $out"
+    check {[regexp {PIN A.*LAYER Metal1 ;\s+RECT 0.310 1.520 0.625 1.850 ;.*END A} $out]} "pin A lost its Metal1: $out"
+    check {[regexp {PIN VDD.*LAYER Metal1 ;\s+RECT 0.000 3.560 1.440 4.000 ;} $out]} "VDD rail lost: $out"
+}
+
+case lef_row_pin_off_metal1 {refuses "pin A has a shape on Metal2" {*}$lef -row tests/cases/lef/row_pin_on_metal2.lef}
+case lef_row_cell_as_block {refuses "pin A has a shape on Metal1, not Metal2" {*}$lef tests/cases/lef/row.lef}

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # usage: tclsh tools/cdl.tcl SCHEMATIC.sch XSCHEM_NETLIST XSCHEM_MESSAGES > CELL.cdl
-# The kit's KLayout LVS deck reads no X-form device, so npn13G2 and rppd
-# become Q and R elements here.
+# The kit's KLayout LVS deck reads no X-form device, so npn13G2, rppd and the
+# low-voltage MOS become Q, R and M elements here, as in the kit's own CDL.
 
 proc fail {message} {
     puts stderr "cdl: $message"
@@ -58,7 +58,14 @@ proc device {line} {
         return "$name [join [lrange $words 1 3]] rppd [join $size]"
     }
 
-    fail "no Q or R form for: $line"
+    if {[string tolower [lindex $words 5]] in {sg13_lv_nmos sg13_lv_pmos}} {
+        set values [parameters [lrange $words 6 end] $line]
+        require $values {w l ng m} $line
+        set size [lmap key {w l ng m} {string cat $key = [dict get $values $key]}]
+        return "M$name [join [lrange $words 1 4]] [lindex $words 5] [join $size]"
+    }
+
+    fail "no Q, R or M form for: $line"
 }
 
 if {[llength $argv] != 3} {fail "usage: cdl.tcl SCHEMATIC NETLIST MESSAGES"}

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
-# usage: tclsh tools/lef.tcl RAW.lef > CELL.lef
+# usage: tclsh tools/lef.tcl [-row] RAW.lef > CELL.lef
 # Magic puts resistor-head GatPoly into pins and obstructions; a LEF for the
 # router holds metal only, and each pin sits on the layer the slice expects.
+# A row cell (-row) has every pin on Metal1, as the kit's cells do.
 
 proc fail {message} {
     puts stderr "lef: $message"
@@ -13,12 +14,15 @@ proc metal {layer} {
 }
 
 proc pin_layer {name use} {
+    if {$::row} {return Metal1}
     if {$use in {POWER GROUND}} {return Metal4}
     if {$name in {VBIAS IREF}} {return Metal3}
     return Metal2
 }
 
-if {[llength $argv] != 1} {fail "usage: lef.tcl RAW.lef"}
+set row [expr {[lindex $argv 0] eq "-row"}]
+if {$row} {set argv [lrange $argv 1 end]}
+if {[llength $argv] != 1} {fail "usage: lef.tcl \[-row\] RAW.lef"}
 if {[catch {open [lindex $argv 0]} channel]} {fail "cannot read [lindex $argv 0]"}
 set lines [split [string trimright [read $channel]] "\n"]
 close $channel

@@ -1,0 +1,38 @@
+library (arcs_unnamed_reset) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  cell (dff_r) {
+    area : 10;
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+      clear : "!RB";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+    }
+    pin (D) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+      }
+    }
+    pin (RB) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+    }
+  }
+}
