@@ -24,5 +24,16 @@ case lef_row_cell {
     check {[regexp {PIN VDD.*LAYER Metal1 ;\s+RECT 0.000 3.560 1.440 4.000 ;} $out]} "VDD rail lost: $out"
 }
 
-case lef_row_pin_off_metal1 {refuses "pin A has a shape on Metal2" {*}$lef -row tests/cases/lef/row_pin_on_metal2.lef}
+case lef_row_pin_off_metal1 {refuses "pin A holds no metal" {*}$lef -row tests/cases/lef/row_pin_on_metal2.lef}
+
+case lef_row_pin_metal2_to_obstruction {
+    set out [exec {*}$lef -row tests/cases/lef/row_pin_with_metal2.lef]
+    check {![regexp {PIN A.*Metal2.*END A} $out]} "Metal2 left in pin A: $out"
+    check {[regexp {OBS\s+LAYER Metal1 ;\s+RECT 0.855 0.610 1.085 3.175 ;\s+LAYER Metal2 ;\s+RECT 0.310 1.600 1.200 1.800 ;\s+END\s+END inv_row} $out]} "Metal2 not in the obstruction: $out"
+}
+
+case lef_row_pin_metal2_new_obstruction {
+    set out [exec {*}$lef -row tests/cases/lef/row_pin_with_metal2_no_obs.lef]
+    check {[regexp {END VDD\s+OBS\s+LAYER Metal2 ;\s+RECT 0.310 1.600 1.200 1.800 ;\s+END\s+END inv_row} $out]} "no obstruction written: $out"
+}
 case lef_row_cell_as_block {refuses "pin A has a shape on Metal1, not Metal2" {*}$lef tests/cases/lef/row.lef}

@@ -2,7 +2,8 @@
 # usage: tclsh tools/lef.tcl [-row] RAW.lef > CELL.lef
 # Magic puts resistor-head GatPoly into pins and obstructions; a LEF for the
 # router holds metal only, and each pin sits on the layer the slice expects.
-# A row cell (-row) has every pin on Metal1, as the kit's cells do.
+# A row cell (-row) has every pin on Metal1, as the kit's cells do, and the
+# rest of a pin net's metal becomes obstruction.
 
 proc fail {message} {
     puts stderr "lef: $message"
@@ -34,6 +35,8 @@ set use SIGNAL
 set section ""
 set keep 1
 set pins 0
+set moved {}
+set moving 0
 
 foreach line $lines {
     set words [regexp -all -inline {[^ \t;]+} $line]
@@ -69,8 +72,13 @@ foreach line $lines {
             if {$section ni {PORT OBS}} {fail "LAYER outside a port or obstruction: $line"}
             set layer [lindex $words 1]
             set keep [metal $layer]
+            set moving 0
             if {$keep && $section eq "PORT"} {
                 set wanted [pin_layer $pin $use]
+                if {$row && $layer ne $wanted} {
+                    set moving 1
+                    continue
+                }
                 if {$layer ne $wanted} {fail "pin $pin has a shape on $layer, not $wanted"}
             }
             if {!$keep} continue
@@ -78,6 +86,10 @@ foreach line $lines {
         RECT - POLYGON {
             if {$section ni {PORT OBS}} {fail "shape outside a port or obstruction: $line"}
             if {!$keep} continue
+            if {$moving} {
+                dict lappend moved $layer $line
+                continue
+            }
             if {$section eq "PORT"} {incr port_shapes}
         }
         END {
@@ -94,9 +106,21 @@ foreach line $lines {
                 set section ""
                 incr pins
             } elseif {$section eq "OBS" && $name eq ""} {
+                dict for {layer shapes} $moved {
+                    lappend out "      LAYER $layer ;" {*}$shapes
+                }
+                set moved {}
                 set section ""
                 set keep 1
             } elseif {$section eq "" && $name eq $macro && $macro ne ""} {
+                if {[dict size $moved]} {
+                    lappend out "  OBS"
+                    dict for {layer shapes} $moved {
+                        lappend out "      LAYER $layer ;" {*}$shapes
+                    }
+                    lappend out "  END"
+                    set moved {}
+                }
                 set macro "$macro done"
             } elseif {!($section eq "" && $name eq "LIBRARY")} {
                 fail "unexpected '[string trim $line]' in [expr {$section eq {} ? {the macro} : $section}]"
