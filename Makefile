@@ -11,6 +11,7 @@ DRAWN := cml_dff_di_1 cml_bias sync2_rb
 ROW_CELLS := sync2_rb
 SCHEMATICS := cml_dff_di_1 cml_bias sync2_rb
 CHARACTERISED := cml_dff_di_1
+CMOS_CHARACTERISED := sync2_rb
 CORNERS := tt ss
 CONFIGS := zivor_cml zivor_cmos
 # ngspice runs side by side in the characteriser, one thread each
@@ -28,8 +29,8 @@ views: cdl gds lef lib verilog
 cdl: $(SCHEMATICS:%=build/cdl/%.cdl)
 gds: $(DRAWN:%=build/gds/%.gds)
 lef: $(DRAWN:%=build/lef/%.lef)
-lib: $(CORNERS:%=build/lib/zivor_cml_%.lib)
-verilog: $(CHARACTERISED:%=build/verilog/%.v)
+lib: $(CORNERS:%=build/lib/zivor_cml_%.lib) $(CORNERS:%=build/lib/zivor_cmos_%.lib)
+verilog: $(CHARACTERISED:%=build/verilog/%.v) $(CMOS_CHARACTERISED:%=build/verilog/%.v)
 devices: build/devices/done
 
 # the committed .mag files are regenerated from their scripts on request
@@ -73,10 +74,20 @@ build/extracted/%.spice: cells/$$*/$$*.mag cdl/$$*.cdl build/devices/done
 
 build/lib/zivor_cml_tt.lib build/lib/zivor_cml_ss.lib &: char/*.tcl tools/spice.tcl \
 		$(CHARACTERISED:%=build/extracted/%.spice) build/extracted/cml_bias.spice
-	JOBS=$(JOBS) tclsh char/run.tcl build/lib $(CORNERS) > build/char.log 2>&1 || { tail -n 20 build/char.log; exit 1; }
+	JOBS=$(JOBS) tclsh char/run.tcl build/lib zivor_cml $(CORNERS) > build/char.log 2>&1 || { tail -n 20 build/char.log; exit 1; }
 	tail -n 1 build/char.log
 
-build/verilog/%.v: build/lib/zivor_cml_tt.lib char/verilog.tcl char/liberty_read.tcl
+# the row cells' area comes from their committed LEF
+build/lib/zivor_cmos_tt.lib build/lib/zivor_cmos_ss.lib &: char/*.tcl tools/spice.tcl \
+		$(CMOS_CHARACTERISED:%=build/extracted/%.spice) $(CMOS_CHARACTERISED:%=lef/%.lef)
+	JOBS=$(JOBS) tclsh char/run.tcl build/lib zivor_cmos $(CORNERS) > build/char_cmos.log 2>&1 || { tail -n 20 build/char_cmos.log; exit 1; }
+	tail -n 1 build/char_cmos.log
+
+$(CHARACTERISED:%=build/verilog/%.v): build/verilog/%.v: build/lib/zivor_cml_tt.lib char/verilog.tcl char/liberty_read.tcl char/cells.tcl
+	mkdir -p build/verilog
+	tclsh char/verilog.tcl $< $* > $@
+
+$(CMOS_CHARACTERISED:%=build/verilog/%.v): build/verilog/%.v: build/lib/zivor_cmos_tt.lib char/verilog.tcl char/liberty_read.tcl char/cells.tcl
 	mkdir -p build/verilog
 	tclsh char/verilog.tcl $< $* > $@
 
@@ -119,8 +130,8 @@ study-kit: build/extracted/cml_dff_di_1.spice build/extracted/cml_bias.spice
 update-views: views
 	cp $(SCHEMATICS:%=build/cdl/%.cdl) cdl/
 	cp $(DRAWN:%=build/lef/%.lef) lef/
-	cp $(CORNERS:%=build/lib/zivor_cml_%.lib) lib/
-	cp $(CHARACTERISED:%=build/verilog/%.v) verilog/
+	cp $(CORNERS:%=build/lib/zivor_cml_%.lib) $(CORNERS:%=build/lib/zivor_cmos_%.lib) lib/
+	cp $(CHARACTERISED:%=build/verilog/%.v) $(CMOS_CHARACTERISED:%=build/verilog/%.v) verilog/
 
 clean:
 	rm -rf build

@@ -4,12 +4,11 @@ source [file join [file dirname [info script]] .. tools spice.tcl]
 source [file join [file dirname [info script]] cells.tcl]
 source [file join [file dirname [info script]] wave.tcl]
 
-set spice_options "reltol=1e-4 method=gear"
 set netlist_folder [expr {[info exists env(NETLISTS)] ? $env(NETLISTS) : "build/extracted"}]
 
 # a pin's drive: logic value at the start, then {time value ramp} at each change,
 # time being the middle of a straight ramp over the full swing
-proc pwl_points {high low initial changes} {
+proc pwl_points {high low initial changes {digits %.6g}} {
     set value [expr {$initial ? $high : $low}]
     set points [list 0 $value]
     set last 0
@@ -18,7 +17,7 @@ proc pwl_points {high low initial changes} {
         set begin [expr {$time - $ramp / 2.0}]
         if {$begin <= $last} {error "drive changes overlap at $time"}
         set next_value [expr {$next ? $high : $low}]
-        lappend points [format %.6g $begin] $value [format %.6g [expr {$time + $ramp / 2.0}]] $next_value
+        lappend points [format $digits $begin] $value [format $digits [expr {$time + $ramp / 2.0}]] $next_value
         set last [expr {$time + $ramp / 2.0}]
         set value $next_value
     }
@@ -29,29 +28,41 @@ proc spice_name {port} {
     return [string tolower $port]
 }
 
+# pin groups that a deck drives: each is {true complement} or a single pin
+proc cell_inputs {cell} {
+    set groups [list [cell_info $cell data] [cell_info $cell clock]]
+    if {[cell_has $cell reset]} {lappend groups [cell_info $cell reset]}
+    return $groups
+}
+
 # drives: pin -> {initial changes}, complements follow their pin;
 # lines: the control section's analysis and output lines
 proc deck_text {cell corner drives load lines} {
-    lassign [spice_corner $corner] hbt res temp vdd
+    lassign [library_corner $corner] models temp vdd
     set high $vdd
-    set low [expr {$vdd - 0.3}]
+    set low [library_low $vdd]
 
-    set text [list "$cell characterisation at $corner" \
-        ".param vdd=$vdd" ".temp $temp" \
-        ".lib cornerHBT.lib $hbt" ".lib cornerRES.lib $res" \
-        ".option seed=1 $::spice_options" \
-        ".include [file normalize $::netlist_folder/$cell.spice]"]
+    set text [list "$cell characterisation at $corner" ".param vdd=$vdd" ".temp $temp"]
+    foreach model $models {lappend text ".lib [join $model]"}
+    lappend text ".option seed=1 [library_info spice_options]" \
+        ".include [file normalize $::netlist_folder/$cell.spice]"
     foreach helper [library_info fixture_cells] {
         lappend text ".include [file normalize $::netlist_folder/$helper.spice]"
     }
 
     # the cell has a supply of its own, so that its current is read apart from the fixture's
-    lappend text "vcc vcc 0 $vdd" "vcell vcell 0 $vdd" {*}[library_info fixture]
+    set supply [library_info supply]
+    if {[llength [library_info fixture]]} {
+        lappend text "[spice_name $supply] [spice_name $supply] 0 $vdd"
+    }
+    lappend text "vcell vcell 0 $vdd" {*}[library_info fixture]
     set nodes [lmap port [cell_info $cell ports] {
-        switch -- $port {
-            VCC {string cat vcell}
-            VSS {string cat 0}
-            default {spice_name $port}
+        if {$port eq $supply} {
+            string cat vcell
+        } elseif {$port eq "VSS"} {
+            string cat 0
+        } else {
+            spice_name $port
         }
     }]
     lappend text "xdut [join $nodes] $cell"
@@ -60,19 +71,94 @@ proc deck_text {cell corner drives load lines} {
         lappend text "cload_[spice_name $output] [spice_name $output] 0 ${load}f"
     }
 
-    foreach pair [list [cell_info $cell data] [cell_info $cell clock]] {
-        lassign $pair true complement
+    foreach group [cell_inputs $cell] {
+        lassign $group true complement
         if {![dict exists $drives $true]} {error "no drive for $true"}
         lassign [dict get $drives $true] initial changes
-        set inverse [lmap change $changes {lreplace $change 1 1 [expr {![lindex $change 1]}]}]
-        foreach pin [list $true $complement] start [list $initial [expr {!$initial}]] list [list $changes $inverse] {
-            set points [pwl_points $high $low $start $list]
-            lappend text "v[spice_name $pin] [spice_name $pin] 0 pwl([join $points])"
+        set points [pwl_points $high $low $initial $changes]
+        lappend text "v[spice_name $true] [spice_name $true] 0 pwl([join $points])"
+        if {$complement ne ""} {
+            set inverse [lmap change $changes {lreplace $change 1 1 [expr {![lindex $change 1]}]}]
+            set points [pwl_points $high $low [expr {!$initial}] $inverse]
+            lappend text "v[spice_name $complement] [spice_name $complement] 0 pwl([join $points])"
         }
     }
 
     lappend text .control set\ wr_singlescale set\ wr_vecnames {*}$lines .endc .end
     return [join $text "\n"]
+}
+
+# an ngspice that stays up for the whole of a job, so that the kit's models
+# are read once; runs go to it as control lines through a pipe
+proc session_open {folder cell corner drives load} {
+    global sessions
+    file mkdir $folder
+    file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $folder/.spiceinit
+    set channel [open $folder/session.sp w]
+    puts $channel [deck_text $cell $corner $drives $load {}]
+    close $channel
+
+    set here [pwd]
+    cd $folder
+    set failed [catch {open |[list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 OMP_THREAD_LIMIT=1 ngspice -p session.sp 2>@1] r+} channel]
+    cd $here
+    if {$failed} {error "ngspice did not start in $folder: $channel"}
+    fconfigure $channel -buffering line
+    set session [list $channel [file normalize $folder] [dict keys $drives] [dict keys [cell_info $cell outputs]]]
+    set sessions($channel) [open $folder/session.log w]
+    session_send $session {}
+    return $session
+}
+
+# sends control lines and returns what ngspice printed for them; any error fails
+proc session_send {session lines} {
+    global sessions
+    lassign $session channel folder
+    set marker "@@ngspice ready@@"
+    puts $channel [join [list {*}$lines "echo $marker"] "\n"]
+    flush $channel
+    set log ""
+    while {[gets $channel line] >= 0} {
+        if {$line eq $marker} {
+            puts -nonewline $sessions($channel) $log
+            flush $sessions($channel)
+            if {[regexp -line -nocase {^.*(\merror\M|no such command).*$} $log found]} {
+                error "ngspice in $folder: [string trim $found]"
+            }
+            return $log
+        }
+        append log $line "\n"
+    }
+    puts -nonewline $sessions($channel) $log
+    catch {close $channel}
+    error "ngspice in $folder stopped: [string trim [lindex [split [string trim $log] "\n"] end]]"
+}
+
+proc session_close {session} {
+    global sessions
+    lassign $session channel
+    catch {puts $channel "quit 0"; flush $channel}
+    catch {close $channel}
+    close $sessions($channel)
+    unset sessions($channel)
+}
+
+# one transient of a session with new drives and load; points: pin -> pwl
+# points; returns the waveform
+proc session_wave {session name corner points load step stop vectors} {
+    lassign $session channel folder pins outputs
+    set lines {}
+    dict for {pin values} $points {
+        if {$pin ni $pins} {error "the session drives no pin $pin"}
+        lappend lines "alter @v[spice_name $pin]\[pwl\] = \[ [join $values] \]"
+    }
+    foreach output $outputs {
+        lappend lines "alter cload_[spice_name $output] = [format %g [expr {$load * 1e-15}]]"
+    }
+    file delete $folder/$name.txt
+    lappend lines "tran 1p [format %.12g $stop] 0 $step" "wrdata $name.txt [join $vectors]" "destroy all"
+    session_send $session $lines
+    return [wave_read $folder/$name.txt]
 }
 
 # jobs: list of {folder command}; at most limit run at once

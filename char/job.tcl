@@ -3,6 +3,7 @@
 # writes FOLDER/result.tcl, a dict of what was measured
 
 source [file join [file dirname [info script]] deck.tcl]
+source [file join [file dirname [info script]] sync.tcl]
 
 # schedule in s: two clock edges set the state and the third is measured
 set char(prepare_edge) 0.15e-9
@@ -42,7 +43,7 @@ proc read_file {path} {
 }
 
 proc corner_vdd {corner} {
-    return [lindex [spice_corner $corner] 3]
+    return [lindex [library_corner $corner] 2]
 }
 
 # a clocked capture of value: the third clock edge takes it, with the data
@@ -124,41 +125,46 @@ proc capture_passes {folder cell corner kind value offset clock_slew data_slew r
     return [capture_verdict $measured $value $reference]
 }
 
-# least passing offset, by bisection inside a bracket grown from a guess
-proc bisect {folder cell corner kind value clock_slew data_slew guess width reference} {
-    set resolution 0.5e-12
+# least passing value, by bisection inside a bracket grown from a guess;
+# probe is a command that takes the value and says whether it passes
+proc bisect_least {probe guess width resolution what} {
     set low [expr {$guess - $width}]
     set high [expr {$guess + $width}]
-    set step 0
-    set probe {offset {
-        upvar folder folder cell cell corner corner kind kind value value clock_slew clock_slew \
-            data_slew data_slew reference reference step step
-        capture_passes $folder/s[incr step] $cell $corner $kind $value $offset $clock_slew $data_slew $reference
-    }}
 
     set low_known 0
     set grow 0
-    while {![apply $probe $high]} {
-        if {[incr grow] > 6} {error "$kind of $value passes nowhere up to $high s"}
+    while {![{*}$probe $high]} {
+        if {[incr grow] > 6} {error "$what passes nowhere up to $high s"}
         set low $high
         set low_known 1
         set high [expr {$high + $width * 2 ** $grow}]
     }
     set grow 0
-    while {!$low_known && [apply $probe $low]} {
-        if {[incr grow] > 6} {error "$kind of $value still passes at $low s"}
+    while {!$low_known && [{*}$probe $low]} {
+        if {[incr grow] > 6} {error "$what still passes at $low s"}
         set high $low
         set low [expr {$low - $width * 2 ** $grow}]
     }
     while {$high - $low > $resolution} {
         set middle [expr {($low + $high) / 2.0}]
-        if {[apply $probe $middle]} {
+        if {[{*}$probe $middle]} {
             set high $middle
         } else {
             set low $middle
         }
     }
     return $high
+}
+
+proc bisect_probe {folder cell corner kind value clock_slew data_slew reference offset} {
+    capture_passes $folder/s[incr ::bisect_step] $cell $corner $kind $value $offset $clock_slew $data_slew $reference
+}
+
+# least passing offset of a capture
+proc bisect {folder cell corner kind value clock_slew data_slew guess width reference} {
+    set ::bisect_step 0
+    return [bisect_least [list bisect_probe $folder $cell $corner $kind $value $clock_slew $data_slew $reference] \
+        $guess $width 0.5e-12 "$kind of $value"]
 }
 
 # setup or hold of one data edge over the whole table, each point from the previous
@@ -249,6 +255,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 2
     }
     file mkdir $folder
+    if {[catch {library_use [cell_info $cell library]} message]} {
+        puts stderr "char: $message"
+        exit 1
+    }
     if {[catch {job_$kind $folder $corner $cell {*}$arguments} result]} {
         puts stderr "char: $kind $arguments at $corner: $result"
         exit 1

@@ -141,7 +141,8 @@ proc liberty_index {body name} {
 }
 
 # one table of a timing or power group, with the indices of its own or of its
-# template: {template NAME values ROWS index_1 LIST index_2 LIST}
+# template: {template NAME values ROWS index_1 LIST index_2 LIST}; a table of
+# one variable is one row along index_1, with an empty index_2
 proc liberty_table {library body name} {
     set found [lsearch -all -inline -index 1 -exact [lsearch -all -inline -index 0 -exact $body group] $name]
     if {[llength $found] != 1} {error "expected one $name table, found [llength $found]"}
@@ -156,10 +157,18 @@ proc liberty_table {library body name} {
     foreach key {index_1 index_2} {
         set index [liberty_index $inner $key]
         if {![llength $index] && [llength $shape] == 1} {set index [liberty_index [lindex $shape 0 3] $key]}
-        if {![llength $index]} {error "$name has no $key"}
         lappend indices $index
     }
     lassign $indices first second
+    if {![llength $first]} {error "$name has no index_1"}
+    if {![llength $second]} {
+        set variables [expr {[llength $shape] == 1 ? [llength [lsearch -all -index 1 -regexp [lindex $shape 0 3] {^variable_}]] : 0}]
+        if {$variables != 1 || [llength $rows] != 1} {error "$name has no index_2"}
+        if {[llength [lindex $rows 0]] != [llength $first]} {
+            error "$name has [llength [lindex $rows 0]] values for [llength $first] index_1 entries"
+        }
+        return [dict create template $template values $rows index_1 $first index_2 {}]
+    }
     foreach row $rows {
         if {[llength $row] != [llength $second]} {error "$name row of [llength $row] values for [llength $second] index_2 entries"}
     }

@@ -90,11 +90,12 @@ proc wave_integral {times values from to} {
     return $sum
 }
 
-# an output edge: levels just before the input moves and at the end of the run,
-# delay from the input's mid level to the output's own, slew from 20 to 80 % of its own swing
-proc edge_measure {times input input_direction output input_level start least_swing} {
+# an output edge: levels just before the input moves and at the end of the run
+# (or at stop), delay from the input's mid level to the output's own, slew
+# from 20 to 80 % of its own swing
+proc edge_measure {times input input_direction output input_level start least_swing {stop ""}} {
     set before [wave_at $times $output $start]
-    set after [lindex $output end]
+    set after [expr {$stop eq "" ? [lindex $output end] : [wave_at $times $output $stop]}]
     set swing [expr {abs($after - $before)}]
     if {$swing < $least_swing} {
         error "the output moved [format %.4f $swing] V, less than $least_swing V"

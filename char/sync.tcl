@@ -1,0 +1,589 @@
+# jobs for CMOS synchronisers (kind sync): a chain of reset flip-flops
+# with one clock, one data input and an active-low asynchronous reset
+
+# schedule in s; every run starts in reset, which is released at sync(release)
+set sync(release) 0.05e-9
+set sync(ready) 0.1e-9
+set sync(ramp) [expr {0.030e-9 / 0.6}]
+set sync(margin) 0.05e-9
+set sync(far) 0.6e-9
+set sync(pushout) 0.10
+set sync(settled) 0.10
+set sync(hold) 1e-3
+set sync(drift) 0.005
+# a hair over 1 ps, so that a bracket of 1 ps ends the search despite rounding
+set sync(resolution) 1.001e-12
+set sync(max_step) 5p
+
+# the time a stage takes to settle after an edge, with load in fF at the
+# output, stretched at a slow corner by its pace
+proc sync_settle {corner load} {
+    return [expr {[library_pace $corner] * (0.2e-9 + $load * 14e-12)}]
+}
+
+proc sync_pins {cell} {
+    return [list [cell_info $cell clock] [cell_info $cell data] [cell_info $cell reset]]
+}
+
+# the first stage's output inside the cell, and the cell's output
+proc sync_first {cell} {
+    return xdut.[spice_name [cell_info $cell first_stage]]
+}
+
+proc sync_output {cell} {
+    return [spice_name [lindex [dict keys [cell_info $cell outputs]] 0]]
+}
+
+proc sync_vectors {cell} {
+    set vectors [lmap pin [sync_pins $cell] {string cat v([spice_name $pin])}]
+    lappend vectors v([sync_first $cell]) v([sync_output $cell]) i(vcell)
+    foreach pin [sync_pins $cell] {lappend vectors i(v[spice_name $pin])}
+    return $vectors
+}
+
+proc sync_open {folder cell corner} {
+    lassign [sync_pins $cell] clock data reset
+    set drives [dict create $clock {0 {}} $data {0 {}} $reset {0 {}}]
+    return [session_open $folder $cell $corner $drives [lindex [library_info loads] 0]]
+}
+
+# a transient from reset, points being pin -> pwl points; the run goes 10 ps
+# past stop because wrdata rounds its times to nine digits, and a check at
+# stop would fall off the end
+proc sync_run {session cell corner name points load stop {step ""}} {
+    if {$step eq ""} {set step $::sync(max_step)}
+    return [session_wave $session $name $corner $points $load $step [expr {$stop + 10e-12}] [sync_vectors $cell]]
+}
+
+# a plan of drives, pin -> {initial changes} as pwl_points takes them, that
+# starts in reset with the data pin at the level given
+proc plan_start {cell data_level} {
+    global sync
+    lassign [sync_pins $cell] clock data reset
+    return [dict create $clock {0 {}} $data [list $data_level {}] $reset [list 0 [list [list $sync(release) 1 $sync(ramp)]]]]
+}
+
+proc plan_add {planName pin time value ramp} {
+    upvar $planName plan
+    lassign [dict get $plan $pin] initial changes
+    lappend changes [list $time $value $ramp]
+    dict set plan $pin [list $initial $changes]
+}
+
+proc plan_level {plan pin} {
+    lassign [dict get $plan $pin] initial changes
+    return [expr {[llength $changes] ? [lindex $changes end 1] : $initial}]
+}
+
+proc plan_points {plan vdd} {
+    set points [dict create]
+    dict for {pin drive} $plan {
+        lassign $drive initial changes
+        dict set points $pin [pwl_points $vdd 0.0 $initial $changes %.12g]
+    }
+    return $points
+}
+
+# a pin's points followed by one pulse to the other level and back, its ramps
+# centred on start and start + width; a pulse shorter than its ramp turns
+# back before the rail
+proc pulse_points {points vdd start width ramp} {
+    set from [lindex $points end]
+    set to [expr {$from > $vdd / 2.0 ? 0.0 : $vdd}]
+    set begin [expr {$start - $ramp / 2.0}]
+    set end [expr {$start + $width + $ramp / 2.0}]
+    if {$width <= -$ramp} {error "a pulse of [format %.4g $width] s vanishes in its ramps"}
+    if {$begin <= [lindex $points end-1]} {error "the pulse at $start s overlaps the drive before it"}
+    lappend points [format %.12g $begin] $from
+    if {$width >= $ramp} {
+        lappend points [format %.12g [expr {$start + $ramp / 2.0}]] $to [format %.12g [expr {$start + $width - $ramp / 2.0}]] $to
+    } else {
+        set share [expr {($width + $ramp) / (2.0 * $ramp)}]
+        lappend points [format %.12g [expr {$start + $width / 2.0}]] [format %.12g [expr {$from + ($to - $from) * $share}]]
+    }
+    lappend points [format %.12g $end] $from
+    return $points
+}
+
+# a node's logic level at a time: 0 or 1 within the settled share of the
+# supply, or nothing between the two
+proc sync_level {wave node time vdd} {
+    set value [wave_at [wave_column $wave time] [wave_column $wave v($node)] $time]
+    if {$value < $::sync(settled) * $vdd} {return 0}
+    if {$value > (1.0 - $::sync(settled)) * $vdd} {return 1}
+    return ""
+}
+
+# an output edge inside a window, which must end with the output at a rail
+proc sync_edge {wave input direction output vdd start stop} {
+    set times [wave_column $wave time]
+    set measured [edge_measure $times [wave_column $wave v([spice_name $input])] $direction \
+        [wave_column $wave v($output)] [expr {$vdd / 2.0}] $start [expr {$vdd / 2.0}] $stop]
+    if {[sync_level $wave $output $stop $vdd] eq ""} {error "$output had not settled at $stop s"}
+    return $measured
+}
+
+# energy drawn from the supply over a window; leakage over a window is under
+# 0.01 fJ, so nothing is taken off for it
+proc sync_energy {wave corner start stop} {
+    set vdd [corner_vdd $corner]
+    set power [lmap current [wave_column $wave i(vcell)] {expr {-$current * $vdd}}]
+    return [wave_integral [wave_column $wave time] $power $start $stop]
+}
+
+# clock to output, for one clock slew at every load: delay from the clock's
+# 50 % to the output's, transition 20 to 80 % of the output's own swing, and
+# the supply's energy over the edge.  Each rising edge takes the data level
+# given and the ones named are measured; held means that the first stage
+# keeps its value on that edge, moved that it changes too, and clock that
+# neither stage moves (the clock pin's own energy, rise and the fall after)
+set sync(clock_plan) {1 - 1 rise_held 1 clock 0 - 0 fall_held 1 - 0 rise_moved 1 fall_moved}
+
+proc job_clock {folder corner cell slew} {
+    global sync
+    set vdd [corner_vdd $corner]
+    lassign [sync_pins $cell] clock data
+    set output [sync_output $cell]
+    set ramp [ramp $slew]
+    set pause [sync_settle $corner 0]
+    set session [sync_open $folder $cell $corner]
+    set result [dict create]
+    foreach load [library_info loads] {
+        set settle [sync_settle $corner $load]
+        set plan [plan_start $cell 1]
+        set time $sync(ready)
+        set windows {}
+        foreach {value measure} $sync(clock_plan) {
+            if {$value != [plan_level $plan $data]} {
+                plan_add plan $data [expr {$time + $sync(ramp) / 2.0}] $value $sync(ramp)
+                set time [expr {$time + $sync(ramp) + $pause}]
+            }
+            set rise [expr {$time + $ramp / 2.0}]
+            set fall [expr {$rise + $ramp + $settle}]
+            plan_add plan $clock $rise 1 $ramp
+            plan_add plan $clock $fall 0 $ramp
+            set time [expr {$fall + $ramp / 2.0 + $pause}]
+            lappend windows $measure [expr {$rise - $ramp / 2.0}] [expr {$fall - $ramp / 2.0}] $time
+        }
+        set wave [sync_run $session $cell $corner load$load [plan_points $plan $vdd] $load [expr {$time + $sync(margin)}]]
+
+        set times [wave_column $wave time]
+        foreach {measure start middle stop} $windows {
+            if {$measure eq "-"} continue
+            if {$measure eq "clock"} {
+                set levels [wave_column $wave v($output)]
+                if {abs([wave_at $times $levels $middle] - [wave_at $times $levels $start]) > $sync(settled) * $vdd} {
+                    error "$output moved on a clock edge that should leave it at $load fF"
+                }
+                dict set result $load clock [dict create rise [sync_energy $wave $corner $start $middle] \
+                    fall [sync_energy $wave $corner $middle $stop]]
+                continue
+            }
+            lassign [split $measure _] direction side
+            set measured [sync_edge $wave $clock rise $output $vdd $start $middle]
+            if {[dict get $measured direction] ne $direction} {
+                error "$output went the wrong way on the $measure edge at $load fF"
+            }
+            dict set measured energy [sync_energy $wave $corner $start $middle]
+            dict set result $load $direction $side $measured
+        }
+    }
+    session_close $session
+    return $result
+}
+
+# reset to output, for one reset slew at every load, in each side state
+# {clock data}: delay from the reset's 50 % to the output's, transition 20 to
+# 80 %; two clock edges set the output to 1 before each
+set sync(clear_sides) {{1 1} {1 0} {0 1} {0 0}}
+
+proc job_clear {folder corner cell slew} {
+    global sync
+    set vdd [corner_vdd $corner]
+    lassign [sync_pins $cell] clock data reset
+    set output [sync_output $cell]
+    set ramp [ramp $slew]
+    set pause [sync_settle $corner 0]
+    set session [sync_open $folder $cell $corner]
+    set result [dict create]
+    foreach load [library_info loads] {
+        # the reset reaches the output through both latches of the last stage, so it takes longer than the clock
+        set settle [expr {[sync_settle $corner $load] + $pause}]
+        set plan [plan_start $cell 1]
+        set time $sync(ready)
+        set windows {}
+        foreach side $sync(clear_sides) {
+            lassign $side clock_level data_level
+            if {[plan_level $plan $data] != 1} {
+                plan_add plan $data [expr {$time + $sync(ramp) / 2.0}] 1 $sync(ramp)
+                set time [expr {$time + $sync(ramp) + $pause}]
+            }
+            foreach last {0 1} {
+                plan_add plan $clock [expr {$time + $sync(ramp) / 2.0}] 1 $sync(ramp)
+                set time [expr {$time + $sync(ramp) + ($last ? $settle : $pause)}]
+                if {!$last || !$clock_level} {
+                    plan_add plan $clock [expr {$time + $sync(ramp) / 2.0}] 0 $sync(ramp)
+                    set time [expr {$time + $sync(ramp) + $pause}]
+                }
+            }
+            if {$data_level != 1} {
+                plan_add plan $data [expr {$time + $sync(ramp) / 2.0}] 0 $sync(ramp)
+                set time [expr {$time + $sync(ramp) + $pause}]
+            }
+            set fall [expr {$time + $ramp / 2.0}]
+            plan_add plan $reset $fall 0 $ramp
+            set stop [expr {$fall + $ramp / 2.0 + $settle}]
+            lappend windows $side $time $stop
+            plan_add plan $reset [expr {$stop + $sync(ramp) / 2.0}] 1 $sync(ramp)
+            set time [expr {$stop + $sync(ramp) + $pause}]
+            if {$clock_level} {
+                plan_add plan $clock [expr {$time + $sync(ramp) / 2.0}] 0 $sync(ramp)
+                set time [expr {$time + $sync(ramp) + $pause}]
+            }
+        }
+        set wave [sync_run $session $cell $corner load$load [plan_points $plan $vdd] $load [expr {$time + $sync(margin)}]]
+        foreach {side start stop} $windows {
+            set measured [sync_edge $wave $reset fall $output $vdd $start $stop]
+            if {[dict get $measured direction] ne "fall"} {error "$output rose on reset at $load fF"}
+            dict set result $load $side $measured
+        }
+    }
+    session_close $session
+    return $result
+}
+
+# a constraint run: the constrained pin changes offset s before the measured
+# clock edge (setup, recovery) or after it (hold, removal); a first stage
+# that is to take a 0 is first set to 1 by one clock edge; returns the
+# waveform and the edge's time
+proc timing_run {session cell corner kind value offset clock_slew data_slew reference name} {
+    global sync
+    set vdd [corner_vdd $corner]
+    lassign [sync_pins $cell] clock data reset
+    set clock_ramp [ramp $clock_slew]
+    set data_ramp [ramp $data_slew]
+    set pause [sync_settle $corner 0]
+
+    set plan [plan_start $cell [expr {!($kind eq "setup" && $value)}]]
+    if {$kind in {recovery removal}} {dict set plan $reset {0 {}}}
+    set ready $sync(ready)
+    set lead 0.0
+    if {!$value} {
+        plan_add plan $clock [expr {$ready + $sync(ramp) / 2.0}] 1 $sync(ramp)
+        plan_add plan $clock [expr {$ready + 1.5 * $sync(ramp) + $pause}] 0 $sync(ramp)
+        set ready [expr {$ready + 2 * $sync(ramp) + $pause + $sync(margin)}]
+        if {$kind eq "hold"} {
+            # the data pin takes its value only now, so the first stage needs time to take it in
+            plan_add plan $data [expr {$ready + $sync(ramp) / 2.0}] 0 $sync(ramp)
+            set ready [expr {$ready + $sync(ramp)}]
+            set lead $pause
+        }
+    }
+    set pin [expr {$kind in {setup hold} ? $data : $reset}]
+    switch -- $kind {
+        setup - recovery {
+            set edge [expr {$ready + max($offset + $data_ramp / 2.0, $clock_ramp / 2.0) + $sync(margin)}]
+            plan_add plan $pin [expr {$edge - $offset}] [expr {$kind eq "recovery" ? 1 : $value}] $data_ramp
+            set stop [expr {$edge + (1.0 + $sync(pushout)) * $reference + $sync(margin)}]
+        }
+        hold - removal {
+            set edge [expr {$ready + $lead + max($data_ramp / 2.0 - $offset, $clock_ramp / 2.0) + $sync(margin)}]
+            plan_add plan $pin [expr {$edge + $offset}] [expr {$kind eq "removal" ? 1 : !$value}] $data_ramp
+            # once the clock has risen the first stage no longer sees the data pin, so a
+            # hold run ends when a capture would have shown; a removal waits for the reset
+            set stop [expr {$edge + (1.0 + $sync(pushout)) * $reference + $sync(margin)}]
+            if {$kind eq "removal"} {set stop [expr {max($stop, $edge + $offset + $data_ramp / 2.0 + $reference)}]}
+        }
+        default {error "no constraint $kind"}
+    }
+    plan_add plan $clock $edge 1 $clock_ramp
+    set load [lindex [library_info loads] 1]
+    return [list [sync_run $session $cell $corner $name [plan_points $plan $vdd] $load $stop] $edge]
+}
+
+# the clock edge's mid crossing and the first stage's crossing after it,
+# which is empty where the stage does not cross
+proc timing_crossings {wave cell value edge clock_ramp vdd} {
+    set times [wave_column $wave time]
+    set stage [wave_column $wave v([sync_first $cell])]
+    set clock_time [wave_cross $times [wave_column $wave v([spice_name [cell_info $cell clock]])] [expr {$vdd / 2.0}] rise \
+        [expr {$edge - $clock_ramp / 2.0}]]
+    if {[catch {wave_cross $times $stage [expr {$vdd / 2.0}] [expr {$value ? "rise" : "fall"}] $clock_time} crossing]} {
+        set crossing ""
+    }
+    return [list $clock_time $crossing]
+}
+
+# a capture passes when the first stage crosses 50 % towards the value within
+# the pushout (10 %) of the reference delay and is within 10 % of its rail at
+# the run's end; a removal passes when the first stage never reaches 10 %
+proc timing_verdict {wave cell kind value edge clock_ramp reference vdd} {
+    global sync
+    set times [wave_column $wave time]
+    set stage [wave_column $wave v([sync_first $cell])]
+    if {$kind eq "removal"} {
+        foreach time $times level $stage {
+            if {$time >= $edge - $clock_ramp / 2.0 && $level >= $sync(settled) * $vdd} {return 0}
+        }
+        return 1
+    }
+    lassign [timing_crossings $wave $cell $value $edge $clock_ramp $vdd] clock_time crossing
+    if {$crossing eq "" || $crossing - $clock_time > (1.0 + $sync(pushout)) * $reference} {return 0}
+    set final [lindex $stage end]
+    return [expr {$value ? $final > (1.0 - $sync(settled)) * $vdd : $final < $sync(settled) * $vdd}]
+}
+
+proc timing_pass {session cell corner kind value clock_slew data_slew reference offset} {
+    lassign [timing_run $session $cell $corner $kind $value $offset $clock_slew $data_slew $reference probe] wave edge
+    return [timing_verdict $wave $cell $kind $value $edge [ramp $clock_slew] $reference [corner_vdd $corner]]
+}
+
+# the first stage's delay from the clock when the constrained pin moved long
+# before; a removal takes the recovery's capture
+proc timing_reference {session cell corner kind value clock_slew} {
+    global sync
+    set kind [expr {$kind eq "removal" ? "recovery" : $kind}]
+    # a generous reference, so that the run is long enough to measure the real one
+    lassign [timing_run $session $cell $corner $kind $value $sync(far) $clock_slew [lindex [library_info slews] 0] 2e-9 \
+        ref$clock_slew] wave edge
+    lassign [timing_crossings $wave $cell $value $edge [ramp $clock_slew] [corner_vdd $corner]] clock_time crossing
+    if {$crossing eq ""} {error "the first stage did not take $value with the $kind far from the clock"}
+    return [expr {$crossing - $clock_time}]
+}
+
+# a first guess and half bracket for the next point of a line of results:
+# the last change continued, within half of it
+proc line_guess {values slews} {
+    set count [llength $values]
+    if {$count == 0} {return {0.0 16e-12}}
+    if {$count == 1} {return [list [lindex $values 0] 16e-12]}
+    lassign [lrange $values end-1 end] before last
+    lassign [lrange $slews [expr {$count - 2}] $count] first second next
+    set change [expr {($last - $before) / ($second - $first) * ($next - $second)}]
+    return [list [expr {$last + $change}] [expr {max(4e-12, abs($change) / 2.0)}]]
+}
+
+# inside the table, the point to the left moved as the row above moved
+# between the same columns; the bracket is as wide as that rule missed by
+# at the point to the left, and at least 1 ps
+proc timing_guess {table slews row column} {
+    if {$row == 0} {
+        return [line_guess [lmap slew [lrange $slews 0 [expr {$column - 1}]] {dict get $table [lindex $slews 0] $slew}] $slews]
+    }
+    if {$column == 0} {
+        return [line_guess [lmap slew [lrange $slews 0 [expr {$row - 1}]] {dict get $table $slew [lindex $slews 0]}] $slews]
+    }
+    set rule {{table slews row column} {
+        expr {[table_at $table $slews $row [expr {$column - 1}]] + [table_at $table $slews [expr {$row - 1}] $column]
+            - [table_at $table $slews [expr {$row - 1}] [expr {$column - 1}]]}
+    }}
+    set width 1e-12
+    if {$column > 1} {
+        set missed [expr {abs([table_at $table $slews $row [expr {$column - 1}]] - [apply $rule $table $slews $row [expr {$column - 1}]])}]
+        set width [expr {max($width, $missed)}]
+    }
+    return [list [apply $rule $table $slews $row $column] $width]
+}
+
+proc table_at {table slews row column} {
+    return [dict get $table [lindex $slews $row] [lindex $slews $column]]
+}
+
+# setup, hold, recovery or removal over the whole table, rows by clock slew
+# and columns by the constrained pin's slew: each entry is the least offset
+# between the two pins' 50 % points at which a run passes, to 1 ps
+proc job_timing {folder corner cell kind direction} {
+    global sync
+    switch -- $kind/$direction {
+        setup/rise - hold/fall - recovery/rise - removal/rise {set value 1}
+        setup/fall - hold/rise {set value 0}
+        default {error "no constraint $kind $direction"}
+    }
+    set session [sync_open $folder $cell $corner]
+    set slews [library_info slews]
+    set table [dict create]
+    set references [dict create]
+    foreach clock_slew $slews row {0 1 2 3} {
+        set reference [timing_reference $session $cell $corner $kind $value $clock_slew]
+        dict set references $clock_slew $reference
+        foreach data_slew $slews column {0 1 2 3} {
+            lassign [timing_guess $table $slews $row $column] guess width
+            dict set table $clock_slew $data_slew [bisect_least \
+                [list timing_pass $session $cell $corner $kind $value $clock_slew $data_slew $reference] \
+                $guess $width $sync(resolution) "$kind of $value at clock slew $clock_slew and slew $data_slew"]
+        }
+    }
+    session_close $session
+    return [dict create table $table references $references]
+}
+
+# a pulse run: a clock pulse must move both stages (the first from 1 to 0,
+# the output from 0 to 1), a reset pulse must clear both from 1
+proc width_pass {session cell corner pin level side slew width} {
+    global sync
+    set vdd [corner_vdd $corner]
+    lassign [sync_pins $cell] clock data reset
+    set ramp [ramp $slew]
+    set load [lindex [library_info loads] 1]
+    set settle [sync_settle $corner $load]
+    set pause [sync_settle $corner 0]
+
+    set plan [plan_start $cell 1]
+    set time $sync(ready)
+    plan_add plan $clock [expr {$time + $sync(ramp) / 2.0}] 1 $sync(ramp)
+    set time [expr {$time + $sync(ramp) + $settle}]
+    if {$pin eq "reset" || $level eq "high"} {
+        plan_add plan $clock [expr {$time + $sync(ramp) / 2.0}] 0 $sync(ramp)
+        set time [expr {$time + $sync(ramp) + $pause}]
+    }
+    if {$pin eq "clock"} {
+        plan_add plan $data [expr {$time + $sync(ramp) / 2.0}] 0 $sync(ramp)
+        set time [expr {$time + $sync(ramp) + $pause}]
+        set expected {0 1}
+        set pulsed $clock
+    } else {
+        plan_add plan $clock [expr {$time + $sync(ramp) / 2.0}] 1 $sync(ramp)
+        set time [expr {$time + $sync(ramp) + $settle}]
+        if {!$side} {
+            plan_add plan $clock [expr {$time + $sync(ramp) / 2.0}] 0 $sync(ramp)
+            set time [expr {$time + $sync(ramp) + $pause}]
+        }
+        set expected {0 0}
+        set pulsed $reset
+    }
+    set start [expr {$time + $ramp / 2.0}]
+    set stop [expr {$start + max($width, 0.0) + $ramp / 2.0 + $settle}]
+    set points [plan_points $plan $vdd]
+    dict set points $pulsed [pulse_points [dict get $points $pulsed] $vdd $start $width $ramp]
+    set wave [sync_run $session $cell $corner probe $points $load $stop]
+    foreach node [list [sync_first $cell] [sync_output $cell]] value $expected {
+        if {[sync_level $wave $node $stop $vdd] ne $value} {return 0}
+    }
+    return 1
+}
+
+# least width between a pulse's 50 % points at which it still works, by the
+# pulsed pin's slew; pin is clock or reset, level the pulse's own (high or
+# low), and a reset pulse is tried with the clock at each level, its side state
+proc job_width {folder corner cell pin level} {
+    global sync
+    set session [sync_open $folder $cell $corner]
+    set sides [expr {$pin eq "reset" ? {0 1} : {-}}]
+    set result [dict create]
+    foreach side $sides {
+        set found {}
+        foreach slew [library_info slews] {
+            lassign [line_guess $found [library_info slews]] guess width
+            if {![llength $found]} {set guess 0.15e-9}
+            lappend found [bisect_least [list width_pass $session $cell $corner $pin $level $side $slew] \
+                $guess $width $sync(resolution) "a $level $pin pulse at slew $slew"]
+            dict set result $slew $side width [lindex $found end]
+        }
+    }
+    session_close $session
+    return $result
+}
+
+# charge over swing into each input as it rises and falls, with the clock
+# at the level given: {pin clock_level} windows of one run
+proc job_pins {folder corner cell} {
+    global sync
+    set vdd [corner_vdd $corner]
+    lassign [sync_pins $cell] clock data reset
+    set pause [sync_settle $corner 0]
+    set session [sync_open $folder $cell $corner]
+    set plan [plan_start $cell 0]
+    set time $sync(ready)
+    set windows {}
+    foreach {pin clock_level} [list $data 0 $clock 0 $data 1 $reset 1 $reset 0] {
+        if {$pin ne $clock && [plan_level $plan $clock] != $clock_level} {
+            plan_add plan $clock [expr {$time + $sync(ramp) / 2.0}] $clock_level $sync(ramp)
+            set time [expr {$time + $sync(ramp) + $pause}]
+        }
+        set now [plan_level $plan $pin]
+        foreach value [list [expr {!$now}] $now] {
+            plan_add plan $pin [expr {$time + $sync(ramp) / 2.0}] $value $sync(ramp)
+            lappend windows [list $pin $clock_level $value] $time [expr {$time + $sync(ramp) + $pause}]
+            set time [expr {$time + $sync(ramp) + $pause}]
+        }
+    }
+    set wave [sync_run $session $cell $corner pins [plan_points $plan $vdd] [lindex [library_info loads] 0] \
+        [expr {$time + $sync(margin)}]]
+    session_close $session
+
+    set times [wave_column $wave time]
+    set result [dict create]
+    foreach {key start stop} $windows {
+        lassign $key pin clock_level value
+        set current [wave_column $wave i(v[spice_name $pin])]
+        set steady [expr {([wave_at $times $current $start] + [wave_at $times $current $stop]) / 2.0}]
+        set charge [expr {$steady * ($stop - $start) - [wave_integral $times $current $start $stop]}]
+        dict set result $pin $clock_level $value [expr {($value ? $charge : -$charge) / $vdd * 1e15}]
+    }
+    return $result
+}
+
+# leakage: power drawn from the supply and from every input held high, in
+# settled states {clock data reset output first}, read at the end of a hold
+# of 1 ms; each state differs from the one before in one input, so the list
+# is a walk through all twenty
+set sync(states) {
+    {0 0 1 0 0} {0 1 1 0 0} {1 1 1 0 1} {1 0 1 0 1} {0 0 1 0 1} {0 1 1 0 1}
+    {1 1 1 1 1} {1 0 1 1 1} {0 0 1 1 1} {0 1 1 1 1} {0 0 1 1 1} {1 0 1 1 0}
+    {1 1 1 1 0} {0 1 1 1 0} {0 0 1 1 0} {1 0 1 0 0} {1 1 1 0 0} {1 1 0 0 0}
+    {1 0 0 0 0} {0 0 0 0 0} {0 1 0 0 0}
+}
+
+# power in W at a moment: the supply's and every high input's
+proc states_power {wave pins levels time vdd} {
+    set times [wave_column $wave time]
+    set power [expr {-[wave_at $times [wave_column $wave i(vcell)] $time] * $vdd}]
+    foreach pin $pins level $levels {
+        if {$level} {set power [expr {$power - [wave_at $times [wave_column $wave i(v[spice_name $pin])] $time] * $vdd}]}
+    }
+    return $power
+}
+
+# the later of two readings half a hold apart, which must agree within the drift
+proc states_settled {state early late} {
+    if {abs($early - $late) > $::sync(drift) * abs($late)} {
+        error "leakage in state $state still moves: [format %.4g $early] W, then [format %.4g $late] W"
+    }
+    return $late
+}
+
+proc job_states {folder corner cell} {
+    global sync
+    set vdd [corner_vdd $corner]
+    set pins [sync_pins $cell]
+    set session [sync_open $folder $cell $corner]
+    set plan [plan_start $cell 0]
+    set time $sync(ready)
+    set reads {}
+    foreach state $sync(states) {
+        foreach pin $pins level [lrange $state 0 2] {
+            if {[plan_level $plan $pin] != $level} {
+                plan_add plan $pin [expr {$time + $sync(ramp) / 2.0}] $level $sync(ramp)
+                set time [expr {$time + $sync(ramp) + 1e-9}]
+            }
+        }
+        set time [expr {$time + $sync(hold)}]
+        # read a little before the next change, whose breakpoint the reading would straddle
+        lappend reads $state [expr {$time - $sync(hold) / 2.0}] [expr {$time - $sync(hold) / 100.0}]
+    }
+    # the slowest nodes are stacks between off devices, which settle in microseconds
+    set wave [sync_run $session $cell $corner states [plan_points $plan $vdd] [lindex [library_info loads] 0] \
+        [expr {$time + 1e-9}] [format %gn [expr {$sync(hold) / 20 * 1e9}]]]
+    session_close $session
+
+    set result [dict create]
+    foreach {state middle time} $reads {
+        foreach node [list [sync_output $cell] [sync_first $cell]] value [lrange $state 3 4] {
+            if {[sync_level $wave $node $time $vdd] ne $value} {error "$node does not hold $value in state $state"}
+        }
+        set early [states_power $wave $pins [lrange $state 0 2] $middle $vdd]
+        set late [states_power $wave $pins [lrange $state 0 2] $time $vdd]
+        dict set result $state [states_settled $state $early $late]
+    }
+    return $result
+}

@@ -15,14 +15,15 @@ Zivor is a radiation-hardened current-mode logic (CML) cell library for the IHP 
 | cml_clkbuf_gfc | hardened clock buffer | not built |
 | cml_and2 | AND of data and enable | not built |
 | cmos2cml | CMOS to CML level converter | not built |
-| sync2_rb, sync3_rb | two- and three-flop synchronisers with reset | not built |
+| sync2_rb | two-flop synchroniser with an asynchronous reset, row cell | schematic, layout (18.24 by 3.78 µm), LEF |
+| sync3_rb | three-flop synchroniser with reset | not built |
 | rstsync_ad, rstsync_tmr | reset synchronisers | not built |
 
 Every item that is not met or not built stands in `signoff/pending` with its reason. The slice's rules are in `doc/slice.rst`, and `doc/design_review.rst` follows each review finding to the test that covers it.
 
 ## Tools
 
-The project needs these tools on the PATH, as the `chip` machine has them: `signoff`, Magic 8.3, KLayout, xschem, ngspice 45, Netgen and tclsh, and the IHP SG13G2 kit in `$PDK_ROOT`. The users asked for xschem 3.4. The machine serves xschem 3.4.7, and the schematics are written for it.
+The project needs these tools on the PATH, as the `chip` machine has them: `signoff`, Magic 8.3, KLayout, xschem, ngspice 45, Netgen, tclsh and python3 with its venv module, and the IHP SG13G2 kit in `$PDK_ROOT`. `make test` installs liberty-parser into `build/venv` for the check of the reset arcs (`tools/liberty_arcs.py`). The users asked for xschem 3.4. The machine serves xschem 3.4.7, and the schematics are written for it.
 
 `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
