@@ -29,3 +29,25 @@ Stage A's SN drives stage B's input gate. An output inverter on B's slave node d
 The metastable state of a synchroniser is resolved in the first master latch after CLK rises, so that loop is built for a short time constant. Its forward gate and its feedback inverter are both full-strength static gates that face each other directly, with no transmission gate in the loop, and M and MB carry nothing else but the input gate's diffusion and the small slave gate. RESET_B acts through the NAND gates rather than through pull-downs on the storage nodes, to avoid any fight with the input gate while CLK is low.
 
 In reset, the master NAND holds MB high. While CLK is high the slave gate copies MB into S, and while CLK is low the slave NAND holds S high itself, so Q is low in both phases. When RESET_B rises, both stages keep their cleared state until CLK samples D.
+
+## Characterisation
+
+char/run.tcl characterises the cell on the netlist that `signoff extract` writes, at tt (1.2 V, 25 °C) and ss (1.08 V, 125 °C). Tables are 4 by 4: transitions of 0.02, 0.06, 0.18 and 0.5 ns by loads of 1, 4, 15 and 50 fF, and constraints by the clock's and the constrained pin's transition. Inputs are straight full-swing ramps with the threshold at 50 %, and transitions are 20 to 80 %.
+
+The Liberty holds the two stages as two ff groups (IQ1 from D, IQ from IQ1), both cleared by !RESET_B, and the Verilog model has the same two registers. A single ff group fails signoff's logic check, because Q follows D only on the second edge.
+
+| Figure | Definition |
+|---|---|
+| CLK to Q | the slower of two side states, one where the first stage keeps its value on the same edge and one where it changes |
+| RESET_B to Q | Q falling from 1, the slowest of the four CLK and D levels |
+| setup, hold, recovery | least offset between the 50 % points at which the first stage (A_SN) still reaches 50 % within 1.1 times its delay with the pin moved 0.6 ns away, and ends within 10 % of its rail; bisection to 1 ps |
+| removal | least offset at which the edge is ignored (A_SN never reaches 10 % of VDD) |
+| minimum pulse width | a CLK pulse must move both stages, and a RESET_B pulse must clear both, each within 10 % of the rail |
+| pin capacitance | charge over swing, the mean of both edges and both clock levels (D: 0.7 fF with CLK high, 6.3 fF with CLK low) |
+| leakage | power from VDD and every high input, in each of 20 held states, each held 1 ms |
+| Q energy | supply energy of the CLK edge that switches Q, less C V² of a rising Q |
+| CLK energy | supply energy of a CLK edge that moves neither stage, by transition |
+
+Q's energy includes the clock's own energy on that edge, because signoff's arcs check counts the whole edge for an output arc. A power tool that adds the CLK entry as well counts it twice on each edge that switches Q.
+
+signoff's arcs check does not simulate the constraints of this cell. It notes that no allowed input sequence shows them, since two edges pass before Q moves. tools/constraint_check.tcl stands in for it at the middle grid point of each table.
