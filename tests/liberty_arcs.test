@@ -24,3 +24,7 @@ case arcs_kit_flip_flop {
     set lib $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
     exec build/venv/bin/python tools/liberty_arcs.py $lib sg13g2_dfrbp_1:RESET_B:CLK
 }
+
+foreach corner {tt ss} {
+    case arcs_zivor_cmos_$corner "exec build/venv/bin/python tools/liberty_arcs.py lib/zivor_cmos_$corner.lib sync2_rb:RESET_B:CLK"
+}

@@ -15,7 +15,7 @@ Zivor is a radiation-hardened current-mode logic (CML) cell library for the IHP 
 | cml_clkbuf_gfc | hardened clock buffer | not built |
 | cml_and2 | AND of data and enable | not built |
 | cmos2cml | CMOS to CML level converter | not built |
-| sync2_rb | two-flop synchroniser with an asynchronous reset, row cell | schematic, layout (18.24 by 3.78 µm), LEF |
+| sync2_rb | two-flop synchroniser with an asynchronous reset, row cell | schematic, layout (18.24 by 3.78 µm), LEF, Liberty at tt and ss, Verilog and datasheet |
 | sync3_rb | three-flop synchroniser with reset | not built |
 | rstsync_ad, rstsync_tmr | reset synchronisers | not built |
 
@@ -41,7 +41,7 @@ Other targets:
 | Command | What it does |
 |---|---|
 | `make layout` | regenerates each committed .mag from its `layout.tcl` |
-| `make lib` | characterises the cells on the netlists that `signoff extract` writes and builds `build/lib/zivor_cml_tt.lib` and `_ss.lib`; `JOBS` sets how many ngspice runs go side by side (default: every core) |
+| `make lib` | characterises the cells on the netlists that `signoff extract` writes and builds `build/lib/zivor_cml_tt.lib`, `zivor_cmos_tt.lib` and their `_ss` twins; `JOBS` sets how many ngspice runs go side by side (default: every core) |
 | `make update-views` | copies freshly built CDL, LEF, Liberty and Verilog over the committed ones after a change |
 | `make datasheets` | writes `doc/datasheets/CELL.md` from the Liberty, the cell notes and the spec values of the last `make signoff` |
 | `make study-review` | runs the second-review cases R1 and R3 and writes `studies/review/report.md` |
