@@ -111,7 +111,12 @@ test: views build/venv/done
 datasheets:
 	mkdir -p doc/datasheets
 	for cell in $(CHARACTERISED); do \
-	  tclsh tools/datasheet.tcl $$cell build/signoff/zivor_cml/spec/values.csv > build/$$cell.md || exit 1; \
+	  tclsh tools/datasheet.tcl --config zivor_cml $$cell build/signoff/zivor_cml/spec/values.csv > build/$$cell.md || exit 1; \
+	  mv build/$$cell.md doc/datasheets/$$cell.md; \
+	done
+	# zivor_cmos has no spec rows yet, so its pages take no values file
+	for cell in $(CMOS_CHARACTERISED); do \
+	  tclsh tools/datasheet.tcl --config zivor_cmos $$cell > build/$$cell.md || exit 1; \
 	  mv build/$$cell.md doc/datasheets/$$cell.md; \
 	done
 

@@ -279,3 +279,251 @@ case datasheet_toml_garbled {
 case datasheet_usage {
     refuses "usage" tclsh tools/datasheet.tcl cml_dff_di_1
 }
+
+case datasheet_liberty_listed_cell {
+    datasheet_refuses "no cell cml_bias in" $datasheet_cases/values.csv $datasheet_cases cml_bias
+}
+
+case datasheet_usage_arguments {
+    refuses "usage" tclsh tools/datasheet.tcl
+    refuses "usage" tclsh tools/datasheet.tcl --config
+    refuses "usage" tclsh tools/datasheet.tcl -c zivor_cml cml_dff_di_1
+    refuses "usage" tclsh tools/datasheet.tcl cml_dff_di_1 values.csv more.csv
+}
+
+# the synchroniser's page, on the same stand-in tree with a stand-in of the kit's Liberty under pdk/
+
+proc sheet {root args} {
+    return [exec env DATASHEET_ROOT=$root PDK_ROOT=$root/pdk tclsh tools/datasheet.tcl {*}$args 2>@1]
+}
+
+proc sheet_refuses {text root args} {
+    refuses $text env DATASHEET_ROOT=$root PDK_ROOT=$root/pdk tclsh tools/datasheet.tcl {*}$args
+}
+
+# a copy of the stand-in tree with one text replaced in one file
+proc root_edit {name file old new} {
+    global datasheet_cases
+    set channel [open $datasheet_cases/$file]
+    set text [read $channel]
+    close $channel
+    if {[string first $old $text] < 0} {error "no '$old' in $file"}
+    return [root_variant $name $file [string map [list $old $new] $text]]
+}
+
+proc datasheet_interp {} {
+    set child [interp create]
+    $child eval [list source tools/datasheet.tcl]
+    return $child
+}
+
+proc rows_check {page expected} {
+    foreach {label cells} $expected {
+        set found [lrange [liberty_cells $page $label] 1 end]
+        if {$found ne [concat $cells {{`make lib`}}]} {error "$label: $found, expected $cells"}
+    }
+}
+
+case datasheet_cmos_page {
+    set page [sheet $datasheet_cases sync2_rb]
+    check {[string match "# sync2_rb\n\nA stand-in synchroniser for the datasheet tests.*" $page]} "title and function"
+    check {[string first "zivor_cmos has no specification rows for sync2_rb yet." $page] >= 0} "no word on the missing rows"
+    check {[string first "| Corner | Models | VDD | Temperature |" $page] >= 0} "corner header"
+    check {[string first "| ss | ss | 1.08 V | 125 °C |" $page] >= 0} "ss corner"
+    check {[string first "| CLK | input | clock | 3.10 | 2.90 |" $page] >= 0} "CLK row"
+    check {[string first "| D | input | data | 3.80 | 3.70 |" $page] >= 0} "D row"
+    check {[string first "| RESET_B | input | asynchronous reset, active low | 7.50 | 7.20 |" $page] >= 0} "RESET_B row"
+    check {[string first "| Q | output | output |  |  |" $page] >= 0} "Q row"
+    check {[string first "| VDD | inout | supply |  |  |" $page] >= 0} "VDD row"
+    check {[string first "| VSS | inout | ground |  |  |" $page] >= 0} "VSS row"
+    check {[string first "| input gate | N_T1, P_T1 | 0.42 / 0.42 |" $page] >= 0} "no Devices table"
+    check {[string first "not copied" $page] < 0 && [string first "Not copied" $page] < 0} "a section other than Devices was copied"
+    check {[string first "| Figure | tt | ss | Run |" $page] >= 0} "figures header"
+    check {[string first "Limit" $page] < 0} "a Limit column without specification rows"
+    check {[sheet $datasheet_cases --config zivor_cmos sync2_rb] eq $page} "--config gives another page"
+}
+
+# every middle entry of the stand-in differs, so a row read from a swapped table shows
+case datasheet_cmos_rows {
+    rows_check [sheet $datasheet_cases sync2_rb] {
+        "CLK to Q rising, at 180 ps and 15 fF (ps)" {300.0 450.0}
+        "CLK to Q falling, at 180 ps and 15 fF (ps)" {280.0 420.0}
+        "RESET_B to Q falling, at 180 ps and 15 fF (ps)" {330.0 490.0}
+        "Setup, D rising, at 180 ps clock and 180 ps data transition (ps)" {11.0 15.0}
+        "Setup, D falling, at 180 ps clock and 180 ps data transition (ps)" {22.0 25.0}
+        "Hold, D rising, at 180 ps clock and 180 ps data transition (ps)" {33.0 35.0}
+        "Hold, D falling, at 180 ps clock and 180 ps data transition (ps)" {44.0 45.0}
+        "Recovery, RESET_B rising, at 180 ps clock and 180 ps reset transition (ps)" {55.0 57.0}
+        "Removal, RESET_B rising, at 180 ps clock and 180 ps reset transition (ps)" {66.0 68.0}
+        "Minimum pulse width, CLK high, at 180 ps transition (ps)" {110.0 140.0}
+        "Minimum pulse width, CLK low, at 180 ps transition (ps)" {120.0 150.0}
+        "Minimum pulse width, RESET_B low, at 180 ps transition (ps)" {130.0 160.0}
+        "Leakage, cell_leakage_power (nW)" {0.600 2.800}
+        "CLK pin energy, rising, at 180 ps transition (fJ)" {13.0 10.0}
+        "CLK pin energy, falling, at 180 ps transition (fJ)" {24.0 19.0}
+        "Q output energy, rising, at 180 ps and 15 fF (fJ)" {30.0 24.0}
+        "Q output energy, falling, at 180 ps and 15 fF (fJ)" {29.0 23.0}
+    }
+}
+
+# at tt the greatest entry of each table comes first and the least last, at
+# ss the other way round; the transition tables hold 900 ps, which no range may show
+case datasheet_cmos_greatest_least {
+    rows_check [sheet $datasheet_cases sync2_rb] {
+        "CLK to Q, over the table (ps)" {{150.0 to 510.0} {190.0 to 750.0}}
+        "RESET_B to Q, over the table (ps)" {{290.0 to 600.0} {280.0 to 650.0}}
+        "Setup, largest over the table (ps)" {90.0 95.0}
+        "Hold, largest over the table (ps)" {85.0 88.0}
+        "Recovery, largest over the table (ps)" {100.0 120.0}
+        "Removal, largest over the table (ps)" {110.0 130.0}
+        "Leakage over the pin states, least to greatest (nW)" {{0.400 to 0.700} {2.200 to 3.300}}
+    }
+}
+
+# the kit stand-in at 180 ps and 15 fF lies 0.8 of the way from the 0.1 ns row
+# to the 0.2 ns row and halfway from the 0.01 pF column to the 0.02 pF column:
+# tt rise 0.2 * (0.30 + 0.34) / 2 + 0.8 * (0.36 + 0.42) / 2 = 0.376 ns,
+# tt fall 0.2 * 0.26 + 0.8 * 0.32 = 0.308, ss rise 0.2 * 0.475 + 0.8 * 0.575
+# = 0.555 and ss fall 0.2 * 0.42 + 0.8 * 0.51 = 0.492
+case datasheet_kit_hand_value {
+    set page [sheet $datasheet_cases sync2_rb]
+    foreach {label expected} {
+        "CLK to Q rising, tt, at 180 ps and 15 fF (ps)" {300.0 376.0}
+        "CLK to Q falling, tt, at 180 ps and 15 fF (ps)" {280.0 308.0}
+        "CLK to Q rising, ss, at 180 ps and 15 fF (ps)" {450.0 555.0}
+        "CLK to Q falling, ss, at 180 ps and 15 fF (ps)" {420.0 492.0}
+        "Area (µm²)" {37.80 50.00}
+        "Area goal, two sg13g2_dfrbp_1 (µm²)" {{at most 105.24} 100.00}
+    } {
+        set found [lrange [liberty_cells $page $label] 1 end]
+        check {$found eq $expected} "$label: $found, expected $expected"
+    }
+}
+
+# the kit's own typ_1p20V_25C table at 180 ps and 15 fF: between the 0.174 and
+# 0.3294 ns rows (0.0386100 of the way) and the 0.001 and 0.0234 pF columns
+# (0.625 of the way), rise 0.290367875 + 0.0386100 * (0.3288435 - 0.290367875)
+# = 0.2918534 ns and fall 0.267681375 + 0.0386100 * (0.304493375 - 0.267681375)
+# = 0.2691027 ns
+case datasheet_kit_table {
+    set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+    set path $pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+    set child [datasheet_interp]
+    set figures [$child eval [list kit_figures $path sg13g2_dfrbp_1 Q {process tt vdd 1.2 temp 25} 0.18 15]]
+    interp delete $child
+    near [dict get $figures delay rise] 0.2918534 1e-6 "kit rise"
+    near [dict get $figures delay fall] 0.2691027 1e-6 "kit fall"
+    near [dict get $figures area] 52.6176 1e-9 "kit area"
+}
+
+case datasheet_kit_bracket {
+    set child [datasheet_interp]
+    set table {values {{1.0 2.0} {3.0 5.0}} index_1 {0.1 0.2} index_2 {10 20}}
+    check {[$child eval [list bracket {0.1 0.2 0.4} 0.4]] eq {1 1.0}} "the last entry"
+    check {[$child eval [list bracket {0.1 0.2 0.4} 0.1]] eq {0 0.0}} "the first entry"
+    check {[$child eval [list table_value $table 0.2 10]] == 3.0} "a grid point"
+    near [$child eval [list table_value $table 0.15 15]] 2.75 1e-12 "the centre"
+    check {[catch {$child eval [list bracket {0.1 0.2 0.4} 0.4001]} message] && [string match "*lies outside*" $message]} "past the end"
+    check {[catch {$child eval [list bracket {0.1 0.2 0.4} 0.0999]} message] && [string match "*lies outside*" $message]} "before the start"
+    interp delete $child
+}
+
+case datasheet_config_not_listed {
+    sheet_refuses "no cell sync2_rb in the \[library\] cells of signoff/zivor_cml.toml" $datasheet_cases --config zivor_cml sync2_rb
+}
+
+case datasheet_config_unknown {
+    sheet_refuses "cannot read" $datasheet_cases --config nokit sync2_rb
+}
+
+case datasheet_config_twice {
+    set root [root_edit config_twice signoff/zivor_cml.limits.toml {"cml_bias"]} {"cml_bias", "sync2_rb"]}]
+    sheet_refuses "choose one with --config" $root sync2_rb
+    check {[string match "# sync2_rb*" [sheet $root --config zivor_cmos sync2_rb]]} "--config zivor_cmos"
+}
+
+case datasheet_cmos_values_missing {
+    sheet_refuses "cannot read" $datasheet_cases sync2_rb $datasheet_cases/nothere.csv
+}
+
+set cmos_spec "\n\[\[spec\]\]\nname = \"sync2_rb_tau\"\nfigure = \"sync2_rb.tau_ps\"\ncell = \"sync2_rb\"\nmax = 20\nunit = \"ps\"\nabout = \"resolution time constant\"\n"
+
+case datasheet_cmos_spec_row {
+    set channel [open $datasheet_cases/signoff/zivor_cmos.limits.toml]
+    set root [root_variant cmos_spec signoff/zivor_cmos.limits.toml "[read $channel]$cmos_spec"]
+    close $channel
+    set values $datasheet_build/cmos_spec.csv
+    set channel [open $values w]
+    puts $channel "row,where,value,unit,netlist\nsync2_rb_tau,tt,12.5,ps,layout\nsync2_rb_tau,ss,21,ps,layout"
+    close $channel
+    set page [sheet $root sync2_rb $values]
+    check {[figure_cells $page sync2_rb_tau] eq {{Resolution time constant (ps)} 12.50 21.00 {at most 20} {not met at ss} {`make signoff`, sync2_rb_tau}}} \
+        "tau: [figure_cells $page sync2_rb_tau]"
+    check {[string first "The specification rows are from `make signoff` ($values), on the netlist extracted from the layout." $page] >= 0} "origin"
+    check {[lrange [liberty_cells $page "Setup, D rising, at 180 ps clock and 180 ps data transition (ps)"] 1 end] eq {11.0 15.0 {} {} {`make lib`}}} "Liberty row"
+    sheet_refuses "VALUES_CSV is needed" $root sync2_rb
+}
+
+case datasheet_cmos_liberty_garbled {
+    set root [root_variant cmos_garbled lib/zivor_cmos_ss.lib "library (zivor_cmos_ss) \{\n  cell (sync2_rb) \{\n    area : 37.8;\n"]
+    sheet_refuses "unclosed" $root sync2_rb
+}
+
+case datasheet_cmos_no_recovery {
+    set root [root_edit no_recovery lib/zivor_cmos_tt.lib "recovery_rising" "recovery_falling"]
+    sheet_refuses "no recovery_rising timing from CLK on pin RESET_B" $root sync2_rb
+}
+
+case datasheet_cmos_no_reset_width {
+    set root [root_edit no_width lib/zivor_cmos_ss.lib "timing_type : min_pulse_width;\n        fall_constraint (width_3) \{\n          values (\"0.1550" \
+        "timing_type : min_pulse_width;\n        rise_constraint (width_3) \{\n          values (\"0.1550"]
+    sheet_refuses "expected one fall_constraint table, found 0" $root sync2_rb
+}
+
+case datasheet_cmos_leakage_unit {
+    set root [root_edit cmos_unit lib/zivor_cmos_tt.lib {"1nW"} {"1uW"}]
+    sheet_refuses "leakage_power_unit is 1uW, expected 1nW" $root sync2_rb
+}
+
+case datasheet_cmos_leakage_state {
+    set root [root_edit cmos_state lib/zivor_cmos_ss.lib "value : 2.9000;" "value : 2.9x00;"]
+    sheet_refuses "is no number" $root sync2_rb
+}
+
+case datasheet_cmos_no_clear {
+    set root [root_edit cmos_no_clear lib/zivor_cmos_tt.lib "next_state : \"D\";\n      clear : \"!RESET_B\";" "next_state : \"D\";"]
+    sheet_refuses "neither a flip-flop nor a synchroniser" $root sync2_rb
+}
+
+case datasheet_kit_missing {
+    set root [root_variant kit_missing pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib ""]
+    sheet_refuses "no Liberty" $root sync2_rb
+}
+
+case datasheet_kit_no_pdk_root {
+    refuses "PDK_ROOT is not set" env -u PDK_ROOT DATASHEET_ROOT=$datasheet_cases tclsh tools/datasheet.tcl sync2_rb
+}
+
+case datasheet_kit_voltage {
+    set root [root_edit kit_voltage pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+        "nom_voltage : 1.2;" "nom_voltage : 1.5;"]
+    sheet_refuses "nom_voltage of" $root sync2_rb
+}
+
+case datasheet_kit_thresholds {
+    set root [root_edit kit_thresholds pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib \
+        "slew_lower_threshold_pct_rise : 20;" "slew_lower_threshold_pct_rise : 10;"]
+    sheet_refuses "slew_lower is '10'" $root sync2_rb
+}
+
+case datasheet_kit_outside {
+    set root [root_edit kit_outside pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+        {"0.02, 0.1, 0.2, 0.4"} {"0.02, 0.05, 0.1, 0.15"}]
+    sheet_refuses "0.180 lies outside the table's index 0.02 to 0.15" $root sync2_rb
+}
+
+case datasheet_kit_garbled {
+    set root [root_edit kit_garbled pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+        {"0.31, 0.36, 0.42, 0.55"} {"0.31, 0.3x6, 0.42, 0.55"}]
+    sheet_refuses "no number" $root sync2_rb
+}

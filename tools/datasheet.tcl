@@ -1,14 +1,20 @@
 #!/usr/bin/env tclsh
-# usage: tclsh tools/datasheet.tcl CELL VALUES_CSV > doc/datasheets/CELL.md
+# usage: tclsh tools/datasheet.tcl [--config NAME] CELL [VALUES_CSV] > doc/datasheets/CELL.md
+# without --config, the configuration is the one whose [library] cells lists
+# CELL; VALUES_CSV is needed when the cell has specification rows.
 # DATASHEET_ROOT, when set, is read in place of the project's root for the
-# configuration, the pending list, the Liberty, the LEF and the cell's notes
+# configuration, the pending list, the Liberty, the LEF and the cell's notes;
+# the kit's Liberty is read under PDK_ROOT
 
 package require csv
 
 set project [file dirname [file dirname [file normalize [info script]]]]
 source [file join $project char liberty_read.tcl]
 
-set config_name zivor_cml
+set usage "usage: datasheet.tcl \[--config NAME\] CELL \[VALUES_CSV\]"
+
+# the kit cell that a synchroniser's page is set against
+set kit_cell sg13g2_dfrbp_1
 
 proc fail {message} {
     puts stderr "datasheet: $message"
@@ -131,6 +137,7 @@ proc config_read {root path} {
 
     set corners [dict create]
     set specs {}
+    set goals {}
     set cells {}
     set library {}
     foreach part $parts {
@@ -140,10 +147,29 @@ proc config_read {root path} {
             dict set corners $name [dict merge [expr {[dict exists $corners $name] ? [dict get $corners $name] : {}}] $corner]
         }
         if {[dict exists $arrays spec]} {lappend specs {*}[dict get $arrays spec]}
+        if {[dict exists $arrays goal]} {lappend goals {*}[dict get $arrays goal]}
         if {[dict exists $arrays cell]} {lappend cells {*}[dict get $arrays cell]}
         if {[dict exists $part tables library]} {set library [dict merge $library [dict get $part tables library]]}
     }
-    return [dict create corners $corners specs $specs cells $cells library $library]
+    return [dict create corners $corners specs $specs goals $goals cells $cells library $library]
+}
+
+proc library_cells {config} {
+    return [expr {[dict exists $config library cells] ? [dict get $config library cells] : {}}]
+}
+
+# the configuration whose [library] cells lists the cell
+proc config_find {root cell} {
+    set paths [lsort [glob -nocomplain -directory [file join $root signoff] *.toml]]
+    set found {}
+    foreach path $paths {
+        set name [file rootname [file tail $path]]
+        if {[string match *.limits $name]} continue
+        if {$cell in [library_cells [config_read $root signoff/$name.toml]]} {lappend found $name}
+    }
+    if {![llength $found]} {error "no cell $cell in the \[library\] cells of any configuration in signoff"}
+    if {[llength $found] > 1} {error "$cell is listed in [word_list $found]; choose one with --config"}
+    return [lindex $found 0]
 }
 
 # values.csv
@@ -408,30 +434,49 @@ proc unit_check {library name expected} {
     if {$value ne $expected} {error "$name is $value, expected $expected"}
 }
 
-proc liberty_figures {path cell} {
-    set parsed [liberty_read $path]
-    set libraries [liberty_groups $parsed library]
+proc liberty_library {path} {
+    set libraries [liberty_groups [liberty_read $path] library]
     if {[llength $libraries] != 1} {error "$path holds [llength $libraries] library groups"}
-    set library [lindex $libraries 0 3]
-    unit_check $library time_unit 1ns
-    unit_check $library leakage_power_unit 1uW
+    return [lindex $libraries 0 3]
+}
+
+proc load_unit {library} {
     set load_unit [lsearch -inline -index 1 -exact $library capacitive_load_unit]
-    if {[string tolower [join [lindex $load_unit 2] ,]] ne "1,ff"} {error "capacitive_load_unit is not (1, ff) in $path"}
+    return [string tolower [string map {" " ""} [join [lindex $load_unit 2] ,]]]
+}
+
+proc optional_attribute {body name} {
+    if {[catch {liberty_attribute $body $name} value]} {return ""}
+    return $value
+}
+
+# a flip-flop has one ff group and no clear, a synchroniser a chain of ff
+# groups that one pin clears
+proc liberty_figures {path cell} {
+    set library [liberty_library $path]
+    unit_check $library time_unit 1ns
+    if {[load_unit $library] ne "1,ff"} {error "capacitive_load_unit is not (1, ff) in $path"}
     if {![llength [liberty_groups $library cell $cell]]} {error "no cell $cell in $path"}
     set body [liberty_group $library cell $cell]
 
-    set flop [liberty_group $body ff *]
-    set clock [liberty_attribute $flop clocked_on]
-    set data [liberty_attribute $flop next_state]
-    if {![regexp {^\w+$} $clock] || ![regexp {^\w+$} $data]} {error "only a plain clock and data pin can be read"}
-
-    set figures [dict create path $path area [liberty_attribute $body area] \
-        leakage [liberty_attribute $body cell_leakage_power] vcc [liberty_attribute $library nom_voltage] \
-        clock $clock data $data]
-    foreach key {lower upper} {
-        dict set figures slew_$key ""
-        catch {dict set figures slew_$key [liberty_attribute $library slew_${key}_threshold_pct_rise]}
+    set flops [liberty_groups $body ff]
+    set clears [lmap flop $flops {expr {[optional_attribute [lindex $flop 3] clear] ne ""}}]
+    if {[llength $flops] == 1 && $clears eq 0} {
+        set kind flop
+        unit_check $library leakage_power_unit 1uW
+    } elseif {[llength $flops] && 0 ni $clears} {
+        set kind sync
+        unit_check $library leakage_power_unit 1nW
+    } else {
+        error "$cell in $path is neither a flip-flop nor a synchroniser with a clear"
     }
+
+    set figures [dict create path $path kind $kind area [liberty_attribute $body area] \
+        leakage [liberty_attribute $body cell_leakage_power] vcc [liberty_attribute $library nom_voltage]]
+    foreach key {lower upper} {
+        dict set figures slew_$key [optional_attribute $library slew_${key}_threshold_pct_rise]
+    }
+    dict set figures slew_derate [optional_attribute $library slew_derate_from_library]
     foreach key {area leakage vcc} {
         if {![string is double -strict [dict get $figures $key]]} {error "$key '[dict get $figures $key]' in $path is no number"}
     }
@@ -444,14 +489,22 @@ proc liberty_figures {path cell} {
     foreach group [liberty_groups $body pin] {
         set pin [lindex $group 2 0]
         set pin_body [lindex $group 3]
-        set capacitance ""
-        catch {set capacitance [liberty_attribute $pin_body capacitance]}
+        set capacitance [optional_attribute $pin_body capacitance]
         if {$capacitance ne "" && ![string is double -strict $capacitance]} {error "capacitance of $pin is no number"}
         dict set pins $pin $capacitance
         if {[liberty_attribute $pin_body direction] eq "output"} {lappend outputs $pin}
     }
     dict set figures pins $pins
     dict set figures outputs $outputs
+
+    set figures [dict merge $figures [${kind}_pins $body $flops]]
+    foreach key {clock data reset} {
+        if {[dict exists $figures $key] && ![dict exists $pins [dict get $figures $key]]} {
+            error "the $key [dict get $figures $key] of $cell is no pin in $path"
+        }
+    }
+    set clock [dict get $figures clock]
+    set data [dict get $figures data]
 
     foreach output $outputs {
         set timing [liberty_timing $body $output $clock rising_edge]
@@ -465,21 +518,173 @@ proc liberty_figures {path cell} {
             }
         }
     }
-    foreach kind {setup hold} {
-        set timing [liberty_timing $body $data $clock ${kind}_rising]
+    foreach constraint {setup hold} {
+        set timing [liberty_timing $body $data $clock ${constraint}_rising]
         foreach direction {rise fall} {
-            dict set figures $kind $direction [liberty_table $library $timing ${direction}_constraint]
+            dict set figures $constraint $direction [liberty_table $library $timing ${direction}_constraint]
         }
     }
 
     set power [liberty_groups [liberty_group $body pin $clock] internal_power]
     if {[llength $power] != 1} {error "expected one internal_power on $clock, found [llength $power]"}
+    return [${kind}_figures $library $body [lindex $power 0 3] $figures]
+}
+
+# flip-flop
+
+proc flop_pins {body flops} {
+    set flop [lindex $flops 0 3]
+    set clock [liberty_attribute $flop clocked_on]
+    set data [liberty_attribute $flop next_state]
+    if {![regexp {^\w+$} $clock] || ![regexp {^\w+$} $data]} {error "only a plain clock and data pin can be read"}
+    return [dict create clock $clock data $data]
+}
+
+proc flop_figures {library body clock_power figures} {
+    set clock [dict get $figures clock]
     foreach direction {rise fall} {
-        set found [liberty_groups [lindex $power 0 3] ${direction}_power]
+        set found [liberty_groups $clock_power ${direction}_power]
         if {[llength $found] != 1} {error "expected one ${direction}_power on $clock"}
         set rows [liberty_values [lindex $found 0 3]]
         if {[llength $rows] != 1 || [llength [lindex $rows 0]] != 1} {error "${direction}_power of $clock is no single value"}
         dict set figures clock_energy $direction [lindex $rows 0 0]
+    }
+    return $figures
+}
+
+# synchroniser
+
+proc sync_pins {body flops} {
+    set states [lmap flop $flops {lindex $flop 2 0}]
+    foreach key {clocked_on clear} {
+        set found [lsort -unique [lmap flop $flops {liberty_attribute [lindex $flop 3] $key}]]
+        if {[llength $found] != 1} {error "the stages differ in $key: [join $found {, }]"}
+        set common($key) [lindex $found 0]
+    }
+    set clock $common(clocked_on)
+    if {![regexp {^\w+$} $clock]} {error "only a plain clock pin can be read"}
+    if {![regexp {^(!?)(\w+)$} $common(clear) -> inverted reset]} {error "only a plain clear pin can be read"}
+
+    set data {}
+    foreach flop $flops {
+        set next [liberty_attribute [lindex $flop 3] next_state]
+        if {$next ni $states} {lappend data $next}
+    }
+    if {[llength $data] != 1 || ![regexp {^\w+$} [lindex $data 0]]} {
+        error "expected one stage to take a plain data pin, found [llength $data]"
+    }
+    return [dict create clock $clock data [lindex $data 0] reset $reset \
+        active [expr {$inverted eq "!" ? "low" : "high"}] stages [llength $flops]]
+}
+
+proc sync_figures {library body clock_power figures} {
+    set clock [dict get $figures clock]
+    set reset [dict get $figures reset]
+    set active [dict get $figures active]
+    # an active-low reset is released by its rising edge and asserted by a low pulse
+    set release [expr {$active eq "low" ? "rise" : "fall"}]
+    set assert [expr {$active eq "low" ? "fall" : "rise"}]
+
+    foreach output [dict get $figures outputs] {
+        set timing [liberty_timing $body $output $reset clear]
+        dict set figures clear $output [liberty_table $library $timing cell_fall]
+    }
+    foreach kind {recovery removal} {
+        set timing [liberty_timing $body $reset $clock ${kind}_rising]
+        dict set figures $kind [liberty_table $library $timing ${release}_constraint]
+    }
+
+    set timing [liberty_timing $body $clock $clock min_pulse_width]
+    dict set figures width high [liberty_table $library $timing rise_constraint]
+    dict set figures width low [liberty_table $library $timing fall_constraint]
+    set timing [liberty_timing $body $reset $reset min_pulse_width]
+    dict set figures width reset [liberty_table $library $timing ${assert}_constraint]
+
+    foreach direction {rise fall} {
+        dict set figures clock_energy $direction [liberty_table $library $clock_power ${direction}_power]
+    }
+
+    set states {}
+    foreach group [liberty_groups $body leakage_power] {
+        set value [liberty_attribute [lindex $group 3] value]
+        if {![string is double -strict $value]} {error "leakage_power value '$value' is no number"}
+        lappend states $value
+    }
+    if {![llength $states]} {error "no leakage_power state"}
+    dict set figures leakage_states $states
+    return $figures
+}
+
+# the kit cell's clock to output, bilinear in transition and load
+
+proc table_check {library table} {
+    set shape [liberty_group $library lu_table_template [dict get $table template]]
+    if {[liberty_attribute $shape variable_1] ne "input_net_transition"
+        || [liberty_attribute $shape variable_2] ne "total_output_net_capacitance"} {
+        error "template [dict get $table template] is not transition by load"
+    }
+}
+
+# the interval of an index that holds a value, and the share of the way across it
+proc bracket {axis value} {
+    set last [expr {[llength $axis] - 1}]
+    if {$last < 1 || $value < [lindex $axis 0] || $value > [lindex $axis end]} {
+        error "$value lies outside the table's index [lindex $axis 0] to [lindex $axis end]"
+    }
+    for {set index 0} {$index < $last - 1 && $value > [lindex $axis $index+1]} {incr index} {}
+    set low [lindex $axis $index]
+    set high [lindex $axis $index+1]
+    if {!($high > $low)} {error "the table's index does not rise at [lindex $axis $index]"}
+    return [list $index [expr {double($value - $low) / ($high - $low)}]]
+}
+
+proc table_value {table first second} {
+    lassign [bracket [dict get $table index_1] $first] row across
+    lassign [bracket [dict get $table index_2] $second] column down
+    set values [dict get $table values]
+    set near [lindex $values $row]
+    set far [lindex $values $row+1]
+    set near_value [expr {(1 - $down) * [lindex $near $column] + $down * [lindex $near $column+1]}]
+    set far_value [expr {(1 - $down) * [lindex $far $column] + $down * [lindex $far $column+1]}]
+    return [expr {(1 - $across) * $near_value + $across * $far_value}]
+}
+
+# the kit Liberty of a corner, by the kit's naming (typ_1p20V_25C)
+proc kit_liberty_path {settings} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {error "PDK_ROOT is not set, so the kit's Liberty cannot be found"}
+    set process [dict get $settings process]
+    if {![dict exists {tt typ ss slow ff fast} $process]} {error "no kit Liberty for process $process"}
+    set vdd [string map {. p} [format %.2f [dict get $settings vdd]]]
+    set temp [string map {- m} [format %d [dict get $settings temp]]]
+    return [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib \
+        sg13g2_stdcell_[dict get {tt typ ss slow ff fast} $process]_${vdd}V_${temp}C.lib]
+}
+
+# clock to output in ns at a transition in ns and a load in fF, and the area
+proc kit_figures {path cell output settings slew load} {
+    set library [liberty_library $path]
+    unit_check $library time_unit 1ns
+    set scale [dict get {1,pf 1e-3 1,ff 1.0} [load_unit $library]]
+    foreach {key wanted} [list nom_voltage [dict get $settings vdd] nom_temperature [dict get $settings temp]] {
+        if {[liberty_attribute $library $key] != $wanted} {error "$key of $path is [liberty_attribute $library $key], not $wanted"}
+    }
+
+    if {![llength [liberty_groups $library cell $cell]]} {error "no cell $cell in $path"}
+    set body [liberty_group $library cell $cell]
+    set area [liberty_attribute $body area]
+    if {![string is double -strict $area]} {error "area of $cell in $path is no number"}
+    set clock [liberty_attribute [liberty_group $body ff *] clocked_on]
+    set timing [liberty_timing $body $output $clock rising_edge]
+    set figures [dict create area $area clock $clock]
+    foreach key {lower upper} {
+        dict set figures slew_$key [optional_attribute $library slew_${key}_threshold_pct_rise]
+    }
+    dict set figures slew_derate [optional_attribute $library slew_derate_from_library]
+    foreach direction {rise fall} {
+        set table [liberty_table $library $timing cell_$direction]
+        table_check $library $table
+        dict set figures delay $direction [table_value $table $slew [expr {$load * $scale}]]
     }
     return $figures
 }
@@ -525,11 +730,242 @@ proc commit_text {project inputs} {
     return $commit
 }
 
-proc page {cell values_path} {
-    global project config_name env
-    set root [expr {[info exists env(DATASHEET_ROOT)] ? $env(DATASHEET_ROOT) : $project}]
+proc project_root {} {
+    global project env
+    return [expr {[info exists env(DATASHEET_ROOT)] ? $env(DATASHEET_ROOT) : $project}]
+}
+
+# the least to the greatest entry of some tables, in ps
+proc table_range {tables} {
+    set all [all_values $tables]
+    return "[ps [tcl::mathfunc::min {*}$all]] to [ps [tcl::mathfunc::max {*}$all]]"
+}
+
+proc table_largest {tables} {
+    return [ps [tcl::mathfunc::max {*}[all_values $tables]]]
+}
+
+# the middle entry of an index, which must be the same at every corner
+proc middle_label {tables key} {
+    set labels [lsort -unique [lmap table $tables {ps_label [middle_index $table $key]}]]
+    if {[llength $labels] != 1} {error "the corners' Liberty tables have different indices"}
+    return [lindex $labels 0]
+}
+
+proc corner_tables {liberty corners args} {
+    return [lmap corner $corners {dict get $liberty $corner {*}$args}]
+}
+
+proc pin_use {figures pin bias} {
+    if {[dict get $figures kind] eq "flop"} {return [expr {$pin in $bias ? "bias" : "CML level A"}]}
+    if {$pin eq [dict get $figures clock]} {return clock}
+    if {$pin eq [dict get $figures data]} {return data}
+    if {$pin eq [dict get $figures reset]} {return "asynchronous reset, active [dict get $figures active]"}
+    if {$pin in [dict get $figures outputs]} {return output}
+    error "pin $pin is neither clock, data, reset nor output of the synchroniser"
+}
+
+proc number_word {count} {
+    set words {1 one 2 two 3 three 4 four 5 five}
+    return [expr {[dict exists $words $count] ? [dict get $words $count] : $count}]
+}
+
+# clock to output and the data pin's constraints, alike in both kinds
+proc clock_rows {liberty corners point constraint_point} {
+    set first [dict get $liberty [lindex $corners 0]]
+    set clock [dict get $first clock]
+    set data [dict get $first data]
+    set outputs [dict get $first outputs]
+    set rows {}
+    foreach output $outputs {
+        foreach direction {rise fall} word {rising falling} {
+            lappend rows [list "$clock to $output $word, $point (ps)" \
+                [lmap corner $corners {ps [liberty_middle [dict get $liberty $corner delay $output $direction]]}]]
+        }
+    }
+    lappend rows [list "$clock to [join $outputs { or }], over the table (ps)" [lmap corner $corners {
+        table_range [concat {*}[lmap {output tables} [dict get $liberty $corner delay] {dict values $tables}]]
+    }]]
+    foreach kind {setup hold} title {Setup Hold} {
+        foreach direction {rise fall} word {rising falling} {
+            lappend rows [list "$title, $data $word, $constraint_point (ps)" \
+                [lmap corner $corners {ps [liberty_middle [dict get $liberty $corner $kind $direction]]}]]
+        }
+        lappend rows [list "$title, largest over the table (ps)" [lmap corner $corners {
+            table_largest [dict values [dict get $liberty $corner $kind]]
+        }]]
+    }
+    return $rows
+}
+
+proc output_energy_rows {liberty corners point} {
+    set first [dict get $liberty [lindex $corners 0]]
+    set rows {}
+    if {[dict exists $first energy]} {
+        dict for {output tables} [dict get $first energy] {
+            foreach direction {rise fall} word {rising falling} {
+                lappend rows [list "$output output energy, $word, $point (fJ)" [lmap corner $corners {
+                    format %.1f [liberty_middle [dict get $liberty $corner energy $output $direction]]
+                }]]
+            }
+        }
+    }
+    return $rows
+}
+
+# static power and the clock pin's energy of a CML flip-flop
+proc flop_rows {liberty corners point} {
+    set clock [dict get $liberty [lindex $corners 0] clock]
+    set rows {}
+    lappend rows [list "Static power, cell_leakage_power (mW)" [lmap corner $corners {
+        format %.3f [expr {[dict get $liberty $corner leakage] / 1000.0}]
+    }]]
+    lappend rows [list "Supply current, static power over VCC (mA)" [lmap corner $corners {
+        format %.3f [expr {[dict get $liberty $corner leakage] / 1000.0 / [dict get $liberty $corner vcc]}]
+    }]]
+    foreach direction {rise fall} word {rising falling} {
+        lappend rows [list "$clock pin energy, $word (fJ)" [lmap corner $corners {
+            format %.1f [dict get $liberty $corner clock_energy $direction]
+        }]]
+    }
+    return $rows
+}
+
+proc flop_notes {transitions} {
+    return [list \
+        "Clock-to-output delay, setup and hold are read at the middle entry of each Liberty table, and the ranges\
+        span every entry.$transitions" "" \
+        "Static power is the Liberty's cell_leakage_power. For a CML cell it is the supply current times VCC, and\
+        it is nearly all of the cell's power, because the tails draw the same current whether the cell switches or not." "" \
+        "The energies are as written in the Liberty. The output energy is negative because the characteriser takes\
+        out the half C V² that a power tool adds for every output toggle at the full supply, which overstates a\
+        300 mV swing."]
+}
+
+# the reset's timing, pulse widths, leakage and the clock pin's energy of a CMOS synchroniser
+proc sync_rows {liberty corners point} {
+    set first [dict get $liberty [lindex $corners 0]]
+    set clock [dict get $first clock]
+    set reset [dict get $first reset]
+    set active [dict get $first active]
+    set outputs [dict get $first outputs]
+    set release [expr {$active eq "low" ? "rising" : "falling"}]
+    set clock_ps [middle_label [corner_tables $liberty $corners recovery] index_1]
+    set reset_ps [middle_label [corner_tables $liberty $corners recovery] index_2]
+    set reset_point "at $clock_ps ps clock and $reset_ps ps reset transition"
+    set rows {}
+
+    foreach output $outputs {
+        lappend rows [list "$reset to $output falling, $point (ps)" \
+            [lmap corner $corners {ps [liberty_middle [dict get $liberty $corner clear $output]]}]]
+    }
+    lappend rows [list "$reset to [join $outputs { or }], over the table (ps)" [lmap corner $corners {
+        table_range [dict values [dict get $liberty $corner clear]]
+    }]]
+    foreach kind {recovery removal} title {Recovery Removal} {
+        lappend rows [list "$title, $reset $release, $reset_point (ps)" \
+            [lmap corner $corners {ps [liberty_middle [dict get $liberty $corner $kind]]}]]
+        lappend rows [list "$title, largest over the table (ps)" [lmap corner $corners {
+            table_largest [list [dict get $liberty $corner $kind]]
+        }]]
+    }
+    foreach key {high low reset} label [list "$clock high" "$clock low" "$reset $active"] {
+        set width_ps [middle_label [corner_tables $liberty $corners width $key] index_1]
+        lappend rows [list "Minimum pulse width, $label, at $width_ps ps transition (ps)" \
+            [lmap corner $corners {ps [liberty_middle [dict get $liberty $corner width $key]]}]]
+    }
+
+    lappend rows [list "Leakage, cell_leakage_power (nW)" [lmap corner $corners {
+        format %.3f [dict get $liberty $corner leakage]
+    }]]
+    lappend rows [list "Leakage over the pin states, least to greatest (nW)" [lmap corner $corners {
+        set states [dict get $liberty $corner leakage_states]
+        string cat [format %.3f [tcl::mathfunc::min {*}$states]] " to " [format %.3f [tcl::mathfunc::max {*}$states]]
+    }]]
+    foreach direction {rise fall} word {rising falling} {
+        set energy_ps [middle_label [corner_tables $liberty $corners clock_energy $direction] index_1]
+        lappend rows [list "$clock pin energy, $word, at $energy_ps ps transition (fJ)" [lmap corner $corners {
+            format %.1f [liberty_middle [dict get $liberty $corner clock_energy $direction]]
+        }]]
+    }
+    return $rows
+}
+
+proc sync_notes {transitions} {
+    return [list \
+        "Delays, constraints, pulse widths and energies are read at the middle entry of each Liberty table, and the\
+        ranges span every entry.$transitions" "" \
+        "Leakage is the Liberty's cell_leakage_power, the mean over the states of the pins that the Liberty lists\
+        one by one." "" \
+        "The clock pin energy is that of an edge that moves neither stage. The output energy is what the supply\
+        delivers over a clock edge that switches the output, the clock pin's own share included, less the C V²\
+        that a rising output puts into its load. A power tool that also adds the clock pin's entry on such an edge\
+        counts that share twice."]
+}
+
+# a synchroniser against a chain of the kit's flip-flops with reset
+proc kit_section {cell config liberty corners point} {
+    global kit_cell
+    set first [dict get $liberty [lindex $corners 0]]
+    set clock [dict get $first clock]
+    set output [lindex [dict get $first outputs] 0]
+    set stages [dict get $first stages]
+    set delay [dict get $first delay $output rise]
+    set slew [middle_index $delay index_1]
+    set load [middle_index $delay index_2]
+
+    set kit [dict create]
+    set names {}
+    foreach corner $corners {
+        set settings [dict get $config corners $corner]
+        set path [kit_liberty_path $settings]
+        set figures [kit_figures $path $kit_cell $output $settings $slew $load]
+        # the kit's transitions must be measured as the cell's are
+        foreach key {slew_lower slew_upper slew_derate} {
+            if {[dict get $figures $key] ne [dict get $liberty $corner $key]} {
+                error "$key is '[dict get $figures $key]' in $path and '[dict get $liberty $corner $key]' in the cell's Liberty"
+            }
+        }
+        dict set kit $corner $figures
+        lappend names [file tail $path]
+    }
+
+    set goal ""
+    foreach entry [dict get $config goals] {
+        if {[dict exists $entry figure] && [dict get $entry figure] eq "$cell.area_um2" && [dict exists $entry max]} {
+            set goal [dict get $entry max]
+        }
+    }
+
+    set about "$kit_cell is the kit's flip-flop with an asynchronous active-low reset, and a chain of\
+        [number_word $stages] of them is the synchroniser built from standard cells. Its clock-to-output delay is\
+        interpolated bilinearly in transition and load in the kit's Liberty ([join $names { and }]) at the point of\
+        $cell's middle table entry. The kit's Liberty is its own characterisation, not that of char/run.tcl."
+    if {$goal ne ""} {append about " The area goal is the one that `make signoff` judges as $cell.area_um2."}
+    set text [list "## Against $kit_cell" "" $about "" [row [list Figure $cell $kit_cell]] [rule 3]]
+    foreach corner $corners {
+        foreach direction {rise fall} word {rising falling} {
+            lappend text [row [list "$clock to $output $word, $corner, $point (ps)" \
+                [ps [liberty_middle [dict get $liberty $corner delay $output $direction]]] \
+                [ps [dict get $kit $corner delay $direction]]]]
+        }
+    }
+    set kit_areas [lsort -unique [lmap corner $corners {dict get $kit $corner area}]]
+    if {[llength $kit_areas] != 1} {error "the kit's Liberty differ in the area of $kit_cell"}
+    lappend text [row [list "Area (µm²)" [format %.2f [dict get $first area]] [format %.2f [lindex $kit_areas 0]]]]
+    if {$goal ne ""} {
+        lappend text [row [list "Area goal, [number_word $stages] $kit_cell (µm²)" "at most $goal" \
+            [format %.2f [expr {$stages * [lindex $kit_areas 0]}]]]]
+    }
+    return $text
+}
+
+proc page {cell values_path config_name} {
+    global project usage
+    set root [project_root]
     set config_path signoff/$config_name.toml
     set config [config_read $root $config_path]
+    if {$cell ni [library_cells $config]} {error "no cell $cell in the \[library\] cells of $config_path"}
     set corners [dict keys [dict get $config corners]]
     if {![llength $corners]} {error "no corner in $config_path"}
 
@@ -549,7 +985,13 @@ proc page {cell values_path} {
         if {![dict exists $spec cell] || [dict get $spec cell] ne $cell} continue
         set spec
     }]
-    set values [values_read $values_path $corners]
+    if {$values_path ne ""} {
+        set values [values_read $values_path $corners]
+    } elseif {[llength $specs]} {
+        error "$cell has [llength $specs] specification rows in $config_name, so VALUES_CSV is needed ($usage)"
+    } else {
+        set values {}
+    }
     set pending [pending_read [file join $root signoff pending]]
 
     set lef_path ""
@@ -586,14 +1028,18 @@ proc page {cell values_path} {
             if {![dict exists $figures pins $pin]} {error "pin $pin of $lef_path is not in [dict get $figures path]"}
         }
     }
+    set supplies [dict keys [dict filter [dict get $lef pins] script {pin info} {expr {[dict get $info use] eq "power"}}]]
+    if {[llength $supplies] != 1} {error "$lef_path has [llength $supplies] power pins, expected one"}
 
     set first [dict get $liberty [lindex $corners 0]]
-    set clock [dict get $first clock]
-    set data [dict get $first data]
+    set kind [dict get $first kind]
+    set keys [expr {$kind eq "sync" ? {kind clock data outputs reset active stages} : {kind clock data outputs}}]
     set outputs [dict get $first outputs]
     foreach corner $corners {
-        foreach key {clock data outputs} {
-            if {[dict get $liberty $corner $key] ne [dict get $first $key]} {error "the corners' Liberty differ in $key"}
+        foreach key $keys {
+            if {![dict exists $liberty $corner $key] || [dict get $liberty $corner $key] ne [dict get $first $key]} {
+                error "the corners' Liberty differ in $key"
+            }
         }
         set energies [expr {[dict exists $liberty $corner energy] ? [dict keys [dict get $liberty $corner energy]] : {}}]
         set first_energies [expr {[dict exists $first energy] ? [dict keys [dict get $first energy]] : {}}]
@@ -611,13 +1057,19 @@ proc page {cell values_path} {
     set text {}
     lappend text "# $cell" "" [dict get $notes function] ""
     set origin "This page is generated by tools/datasheet.tcl (`make datasheets`) and must not be edited.\
-        Its figures are from commit $commit. The specification rows are from `make signoff` ($values_path)"
-    if {$netlists eq "layout"} {append origin ", on the netlist extracted from the layout"}
-    append origin ". Capacitance, timing and power are from the committed Liberty\
+        Its figures are from commit $commit."
+    if {[llength $specs]} {
+        append origin " The specification rows are from `make signoff` ($values_path)"
+        if {$netlists eq "layout"} {append origin ", on the netlist extracted from the layout"}
+        append origin "."
+    } else {
+        append origin " $config_name has no specification rows for $cell yet."
+    }
+    append origin " Capacitance, timing and power are from the committed Liberty\
         ([join $lib_paths { and }]), which `make lib` writes with char/run.tcl."
     lappend text $origin ""
 
-    lappend text [row {Corner Models VCC Temperature}] [rule 4]
+    lappend text [row [list Corner Models [lindex $supplies 0] Temperature]] [rule 4]
     dict for {corner settings} [dict get $config corners] {
         set models [expr {[dict exists $settings process] ? [dict get $settings process] : ""}]
         foreach {key label} {hbt HBT res resistor cap capacitor} {
@@ -630,14 +1082,15 @@ proc page {cell values_path} {
     lappend text ""
 
     # pins
+    set use_title [expr {$kind eq "flop" ? "Level or use" : "Use"}]
     lappend text "## Pins" "" \
-        [row [concat Pin Direction {{Level or use}} [lmap corner $corners {string cat "Capacitance, $corner (fF)"}]]] \
+        [row [concat Pin Direction [list $use_title] [lmap corner $corners {string cat "Capacitance, $corner (fF)"}]]] \
         [rule [expr {3 + [llength $corners]}]]
     dict for {pin info} [dict get $lef pins] {
         switch [dict get $info use] {
             power {set use supply}
             ground {set use ground}
-            default {set use [expr {$pin in $bias ? "bias" : "CML level A"}]}
+            default {set use [pin_use $first $pin $bias]}
         }
         set capacitances [lmap corner $corners {
             set value [dict get $liberty $corner pins $pin]
@@ -654,7 +1107,8 @@ proc page {cell values_path} {
         [dict get $first area] µm²." ""
 
     # figures
-    set header [concat Figure $corners Limit Status Run]
+    set judging [expr {[llength $specs] ? {Limit Status} : {}}]
+    set header [concat Figure $corners $judging Run]
     lappend text "## Figures" "" [row $header] [rule [llength $header]]
     foreach spec $specs {
         set judged [spec_judge $spec $values $corners $pending $config_name]
@@ -674,70 +1128,46 @@ proc page {cell values_path} {
     set point "at $slew_ps ps and $load_ff fF"
     set constraint_point "at $slew_ps ps clock and $data_ps ps data transition"
 
-    set liberty_rows {}
-    foreach output $outputs {
-        foreach direction {rise fall} word {rising falling} {
-            lappend liberty_rows [list "$clock to $output $word, $point (ps)" \
-                [lmap corner $corners {ps [liberty_middle [dict get $liberty $corner delay $output $direction]]}]]
-        }
-    }
-    lappend liberty_rows [list "$clock to [join $outputs { or }], over the table (ps)" [lmap corner $corners {
-        set all [all_values [concat {*}[lmap {output tables} [dict get $liberty $corner delay] {dict values $tables}]]]
-        string cat [ps [tcl::mathfunc::min {*}$all]] " to " [ps [tcl::mathfunc::max {*}$all]]
-    }]]
-    foreach kind {setup hold} title {Setup Hold} {
-        foreach direction {rise fall} word {rising falling} {
-            lappend liberty_rows [list "$title, $data $word, $constraint_point (ps)" \
-                [lmap corner $corners {ps [liberty_middle [dict get $liberty $corner $kind $direction]]}]]
-        }
-        lappend liberty_rows [list "$title, largest over the table (ps)" [lmap corner $corners {
-            ps [tcl::mathfunc::max {*}[all_values [dict values [dict get $liberty $corner $kind]]]]
-        }]]
-    }
-    lappend liberty_rows [list "Static power, cell_leakage_power (mW)" [lmap corner $corners {
-        format %.3f [expr {[dict get $liberty $corner leakage] / 1000.0}]
-    }]]
-    lappend liberty_rows [list "Supply current, static power over VCC (mA)" [lmap corner $corners {
-        format %.3f [expr {[dict get $liberty $corner leakage] / 1000.0 / [dict get $liberty $corner vcc]}]
-    }]]
-    foreach direction {rise fall} word {rising falling} {
-        lappend liberty_rows [list "$clock pin energy, $word (fJ)" [lmap corner $corners {
-            format %.1f [dict get $liberty $corner clock_energy $direction]
-        }]]
-    }
-    if {[dict exists $first energy]} {
-        dict for {output tables} [dict get $first energy] {
-            foreach direction {rise fall} word {rising falling} {
-                lappend liberty_rows [list "$output output energy, $word, $point (fJ)" [lmap corner $corners {
-                    format %.1f [liberty_middle [dict get $liberty $corner energy $output $direction]]
-                }]]
-            }
-        }
-    }
+    set liberty_rows [concat [clock_rows $liberty $corners $point $constraint_point] \
+        [${kind}_rows $liberty $corners $point] [output_energy_rows $liberty $corners $point]]
     foreach entry $liberty_rows {
         lassign $entry label cells
-        lappend text [row [concat [list $label] $cells [list "" "" "`make lib`"]]]
+        lappend text [row [concat [list $label] $cells [lrepeat [llength $judging] ""] [list "`make lib`"]]]
     }
 
     set transitions ""
     if {[dict get $first slew_lower] ne "" && [dict get $first slew_upper] ne ""} {
         set transitions " Transitions run from [dict get $first slew_lower] to [dict get $first slew_upper] %."
     }
-    lappend text "" \
-        "A row judged at several settings shows its worst value at each corner and the setting where it occurred.\
-        A row with no value is not measured, with its reason from signoff/pending where a row there covers it." "" \
-        "Clock-to-output delay, setup and hold are read at the middle entry of each Liberty table, and the ranges\
-        span every entry.$transitions" "" \
-        "Static power is the Liberty's cell_leakage_power. For a CML cell it is the supply current times VCC, and\
-        it is nearly all of the cell's power, because the tails draw the same current whether the cell switches or not." "" \
-        "The energies are as written in the Liberty. The output energy is negative because the characteriser takes\
-        out the half C V² that a power tool adds for every output toggle at the full supply, which overstates a\
-        300 mV swing."
+    lappend text ""
+    if {[llength $specs]} {
+        lappend text \
+            "A row judged at several settings shows its worst value at each corner and the setting where it occurred.\
+            A row with no value is not measured, with its reason from signoff/pending where a row there covers it." ""
+    }
+    lappend text {*}[${kind}_notes $transitions]
+
+    if {$kind eq "sync"} {
+        lappend text "" {*}[kit_section $cell $config $liberty $corners $point]
+    }
     return [join $text "\n"]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {fail "usage: datasheet.tcl CELL VALUES_CSV"}
-    if {[catch {page {*}$argv} text]} {fail $text}
+    set arguments $argv
+    set config_name ""
+    if {[lindex $arguments 0] eq "--config"} {
+        if {[llength $arguments] < 2} {fail $usage}
+        set config_name [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+    }
+    if {[llength $arguments] < 1 || [llength $arguments] > 2 || [string match -* [lindex $arguments 0]]} {fail $usage}
+    lassign $arguments cell values_path
+    if {[catch {
+        if {$config_name eq ""} {set config_name [config_find [project_root] $cell]}
+        page $cell $values_path $config_name
+    } text]} {
+        fail $text
+    }
     puts $text
 }

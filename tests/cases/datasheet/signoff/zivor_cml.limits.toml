@@ -1,6 +1,9 @@
 kind = "cells"
 kit = "ihp-sg13g2"
 
+[library]
+cells = ["cml_dff_di_1", "cml_bias"]
+
 [[corner]]
 name = "tt"
 process = "tt"

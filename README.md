@@ -43,7 +43,7 @@ Other targets:
 | `make layout` | regenerates each committed .mag from its `layout.tcl` |
 | `make lib` | characterises the cells on the netlists that `signoff extract` writes and builds `build/lib/zivor_cml_tt.lib`, `zivor_cmos_tt.lib` and their `_ss` twins; `JOBS` sets how many ngspice runs go side by side (default: every core) |
 | `make update-views` | copies freshly built CDL, LEF, Liberty and Verilog over the committed ones after a change |
-| `make datasheets` | writes `doc/datasheets/CELL.md` from the Liberty, the cell notes and the spec values of the last `make signoff` |
+| `make datasheets` | writes `doc/datasheets/CELL.md` for each characterised cell from the Liberty, the cell notes, the spec values of the last `make signoff` and, for a synchroniser, the kit's Liberty |
 | `make study-review` | runs the second-review cases R1 and R3 and writes `studies/review/report.md` |
 | `make study-kit` | runs cml_dff_di_1 and the kit's sg13g2_dfrbp_1 at tt and writes `studies/kit_compare/report.md` |
 

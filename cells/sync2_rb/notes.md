@@ -11,7 +11,7 @@ Two-flop synchroniser with an asynchronous active-low reset, drawn as a row cell
 | VDD | inout | 1.2 V supply |
 | VSS | inout | ground |
 
-## Circuit
+## Devices
 
 One clock buffer (CKN = !CLK, CKP = !CKN) serves both stages. Each stage is a master-slave flip-flop of the team's own:
 
