@@ -210,3 +210,9 @@ case kit_compare_lef {
     check {[catch {lef_size $cases/flop.lef flop_garbled}]} "a height of x passed"
     check {[catch {lef_size $cases/flop.lef flop_no_size}]} "a macro without SIZE passed"
 }
+
+# whole-number indices must not divide as integers
+case kit_compare_whole_indices {
+    set table {index_1 {0 10} index_2 {0 4} values {{0 0} {100 100}}}
+    near [table_value $table 5 1] 50.0 1e-9 "value halfway along index_1"
+}

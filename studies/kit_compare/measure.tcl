@@ -102,7 +102,7 @@ proc bracket {axis value} {
     for {set index 0} {$index < $last - 1 && $value > [lindex $axis $index+1]} {incr index} {}
     set low [lindex $axis $index]
     set high [lindex $axis $index+1]
-    return [list $index [expr {($value - $low) / ($high - $low)}]]
+    return [list $index [expr {double($value - $low) / ($high - $low)}]]
 }
 
 proc table_value {table slew load} {
