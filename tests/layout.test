@@ -14,6 +14,7 @@ foreach script [lsort [glob cells/*/layout.tcl]] {
     case layout_$cell {
         set path cells/$cell/$cell.mag
         set committed [slurp $path]
+        set stamp [file mtime $path]
         # the script must write the file anew, so a script that stops early fails here
         file delete $path
         catch {exec {*}$magic $script < /dev/null} log
@@ -25,5 +26,7 @@ foreach script [lsort [glob cells/*/layout.tcl]] {
             if {$built eq ""} {error "$script wrote no $path: [string range $log end-300 end]"}
             error "$script writes a different $path; run make layout and commit it"
         }
+        # an unchanged file keeps its time, so make does not extract and characterise again
+        file mtime $path $stamp
     }
 }
