@@ -182,3 +182,35 @@ proc liberty_middle {table} {
     set row [lindex $rows [expr {[llength $rows] / 2}]]
     return [lindex $row [expr {[llength $row] / 2}]]
 }
+
+# the interval of an index that holds a value, and the share of the way across it
+proc liberty_bracket {axis value} {
+    set last [expr {[llength $axis] - 1}]
+    if {$last < 1 || $value < [lindex $axis 0] || $value > [lindex $axis end]} {
+        error "$value lies outside the table's index [lindex $axis 0] to [lindex $axis end]"
+    }
+    for {set index 0} {$index < $last - 1 && $value > [lindex $axis $index+1]} {incr index} {}
+    set low [lindex $axis $index]
+    set high [lindex $axis $index+1]
+    if {!($high > $low)} {error "the table's index does not rise at [lindex $axis $index]"}
+    # an index of whole numbers must not divide as integers
+    return [list $index [expr {double($value - $low) / ($high - $low)}]]
+}
+
+# bilinear inside a two-index table; a point outside it is refused
+proc liberty_interpolate {table first second} {
+    lassign [liberty_bracket [dict get $table index_1] $first] row across
+    lassign [liberty_bracket [dict get $table index_2] $second] column down
+    set values [dict get $table values]
+    set corners {}
+    foreach r [list $row [expr {$row + 1}]] {
+        foreach c [list $column [expr {$column + 1}]] {
+            set value [lindex $values $r $c]
+            if {![string is double -strict $value]} {error "table has no value at row $r, column $c"}
+            lappend corners $value
+        }
+    }
+    lassign $corners near_low near_high far_low far_high
+    return [expr {(1 - $across) * ((1 - $down) * $near_low + $down * $near_high)
+        + $across * ((1 - $down) * $far_low + $down * $far_high)}]
+}

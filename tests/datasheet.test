@@ -419,12 +419,12 @@ case datasheet_kit_table {
 case datasheet_kit_bracket {
     set child [datasheet_interp]
     set table {values {{1.0 2.0} {3.0 5.0}} index_1 {0.1 0.2} index_2 {10 20}}
-    check {[$child eval [list bracket {0.1 0.2 0.4} 0.4]] eq {1 1.0}} "the last entry"
-    check {[$child eval [list bracket {0.1 0.2 0.4} 0.1]] eq {0 0.0}} "the first entry"
-    check {[$child eval [list table_value $table 0.2 10]] == 3.0} "a grid point"
-    near [$child eval [list table_value $table 0.15 15]] 2.75 1e-12 "the centre"
-    check {[catch {$child eval [list bracket {0.1 0.2 0.4} 0.4001]} message] && [string match "*lies outside*" $message]} "past the end"
-    check {[catch {$child eval [list bracket {0.1 0.2 0.4} 0.0999]} message] && [string match "*lies outside*" $message]} "before the start"
+    check {[$child eval [list liberty_bracket {0.1 0.2 0.4} 0.4]] eq {1 1.0}} "the last entry"
+    check {[$child eval [list liberty_bracket {0.1 0.2 0.4} 0.1]] eq {0 0.0}} "the first entry"
+    check {[$child eval [list liberty_interpolate $table 0.2 10]] == 3.0} "a grid point"
+    near [$child eval [list liberty_interpolate $table 0.15 15]] 2.75 1e-12 "the centre"
+    check {[catch {$child eval [list liberty_bracket {0.1 0.2 0.4} 0.4001]} message] && [string match "*lies outside*" $message]} "past the end"
+    check {[catch {$child eval [list liberty_bracket {0.1 0.2 0.4} 0.0999]} message] && [string match "*lies outside*" $message]} "before the start"
     interp delete $child
 }
 

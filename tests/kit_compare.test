@@ -214,5 +214,5 @@ case kit_compare_lef {
 # whole-number indices must not divide as integers
 case kit_compare_whole_indices {
     set table {index_1 {0 10} index_2 {0 4} values {{0 0} {100 100}}}
-    near [table_value $table 5 1] 50.0 1e-9 "value halfway along index_1"
+    near [liberty_interpolate $table 5 1] 50.0 1e-9 "value halfway along index_1"
 }

@@ -625,30 +625,6 @@ proc table_check {library table} {
     }
 }
 
-# the interval of an index that holds a value, and the share of the way across it
-proc bracket {axis value} {
-    set last [expr {[llength $axis] - 1}]
-    if {$last < 1 || $value < [lindex $axis 0] || $value > [lindex $axis end]} {
-        error "$value lies outside the table's index [lindex $axis 0] to [lindex $axis end]"
-    }
-    for {set index 0} {$index < $last - 1 && $value > [lindex $axis $index+1]} {incr index} {}
-    set low [lindex $axis $index]
-    set high [lindex $axis $index+1]
-    if {!($high > $low)} {error "the table's index does not rise at [lindex $axis $index]"}
-    return [list $index [expr {double($value - $low) / ($high - $low)}]]
-}
-
-proc table_value {table first second} {
-    lassign [bracket [dict get $table index_1] $first] row across
-    lassign [bracket [dict get $table index_2] $second] column down
-    set values [dict get $table values]
-    set near [lindex $values $row]
-    set far [lindex $values $row+1]
-    set near_value [expr {(1 - $down) * [lindex $near $column] + $down * [lindex $near $column+1]}]
-    set far_value [expr {(1 - $down) * [lindex $far $column] + $down * [lindex $far $column+1]}]
-    return [expr {(1 - $across) * $near_value + $across * $far_value}]
-}
-
 # the kit Liberty of a corner, by the kit's naming (typ_1p20V_25C)
 proc kit_liberty_path {settings} {
     global env
@@ -684,7 +660,7 @@ proc kit_figures {path cell output settings slew load} {
     foreach direction {rise fall} {
         set table [liberty_table $library $timing cell_$direction]
         table_check $library $table
-        dict set figures delay $direction [table_value $table $slew [expr {$load * $scale}]]
+        dict set figures delay $direction [liberty_interpolate $table $slew [expr {$load * $scale}]]
     }
     return $figures
 }

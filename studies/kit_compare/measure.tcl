@@ -93,34 +93,6 @@ proc liberty_number {body name} {
     return $value
 }
 
-# straight-line interpolation inside the table; a point outside it is refused
-proc bracket {axis value} {
-    set last [expr {[llength $axis] - 1}]
-    if {$last < 1 || $value < [lindex $axis 0] || $value > [lindex $axis end]} {
-        error "$value lies outside the table's index [lindex $axis 0] to [lindex $axis end]"
-    }
-    for {set index 0} {$index < $last - 1 && $value > [lindex $axis $index+1]} {incr index} {}
-    set low [lindex $axis $index]
-    set high [lindex $axis $index+1]
-    return [list $index [expr {double($value - $low) / ($high - $low)}]]
-}
-
-proc table_value {table slew load} {
-    lassign [bracket [dict get $table index_1] $slew] row u
-    lassign [bracket [dict get $table index_2] $load] column v
-    set values [dict get $table values]
-    set corners {}
-    foreach r [list $row [expr {$row + 1}]] {
-        foreach c [list $column [expr {$column + 1}]] {
-            set value [lindex $values $r $c]
-            if {![string is double -strict $value]} {error "table has no value at row $r, column $c"}
-            lappend corners $value
-        }
-    }
-    lassign $corners a b c d
-    return [expr {(1 - $u) * ((1 - $v) * $a + $v * $b) + $u * ((1 - $v) * $c + $v * $d)}]
-}
-
 # index_1 must be the input transition and index_2 the output load
 proc transition_by_load {library timing name} {
     set table [liberty_table $library $timing $name]
@@ -138,7 +110,7 @@ proc liberty_clock_to_q {path cell pin clock slew load} {
     set timing [liberty_timing [liberty_group $library cell $cell] $pin $clock rising_edge]
     set delays {}
     foreach {edge table} {rise cell_rise fall cell_fall} {
-        set value [table_value [transition_by_load $library $timing $table] [expr {$slew / 1e3}] [expr {$load / 1e3}]]
+        set value [liberty_interpolate [transition_by_load $library $timing $table] [expr {$slew / 1e3}] [expr {$load / 1e3}]]
         dict set delays $edge [expr {$value * 1e3}]
     }
     return $delays
