@@ -179,8 +179,9 @@ proc net_label {name x y} {
 # and the output contact 7.095 right of it, so that stages chain at 7.35 on
 # a shared contact. The FC and T2 gates of each type reach their clock track
 # through a gap in the other type's diffusion. Returns the reset via x, the
-# slave inverter's gate x and the stage's right Activ edge.
-proc flop_stage {x0 names} {
+# slave inverter's gate x and the stage's right Activ edge. slave_gate is the
+# width of the slave's input gate, which a last stage widens for a faster Q.
+proc flop_stage {x0 names {slave_gate 0.42}} {
     global track_low track_high nmos_contact pmos_contact mid_wire mid_low mid_mid mid_high
 
     foreach key {t1 fcn fcp fd nr nm t2p t2n gc gd gr si} \
@@ -192,14 +193,14 @@ proc flop_stage {x0 names} {
     strip n [list [list $x(t1) 0.42] [list $x(fcn) 0.74]] [shift $x0 -0.255 0.255 0.795]
     strip n [list [list $x(fd) 0.74] [list $x(nr) 0.74] [list $x(nm) 0.74]] [shift $x0 1.365 2.955] \
         [list [shift $x0 1.755 1.915]]
-    strip n [list [list $x(t2n) 0.42] [list $x(gc) 0.42] [list $x(gd) 0.42] [list $x(gr) 0.42] [list $x(si) 0.42]] \
+    strip n [list [list $x(t2n) $slave_gate] [list $x(gc) 0.42] [list $x(gd) 0.42] [list $x(gr) 0.42] [list $x(si) 0.42]] \
         [shift $x0 3.895 4.435 7.095] [list [shift $x0 6.30 6.46]]
 
     # PMOS strips
     strip p [list [list $x(t1) 0.42]] [shift $x0 -0.255 0.255]
     strip p [list [list $x(fcp) 1.0] [list $x(fd) 1.0] [list $x(nr) 0.42] [list $x(nm) 0.74]] [shift $x0 0.825 2.375] \
         [list [shift $x0 1.755 1.915] [shift $x0 2.835 2.995]]
-    strip p [list [list $x(t2p) 0.42]] [shift $x0 3.355 3.865]
+    strip p [list [list $x(t2p) $slave_gate]] [shift $x0 3.355 3.865]
     strip p [list [list $x(gc) 0.42] [list $x(gd) 0.42] [list $x(gr) 0.42]] [shift $x0 4.435 4.945 6.185] \
         [list [shift $x0 5.635 5.795]]
     strip p [list [list $x(si) 0.64]] [shift $x0 7.095] [list [shift $x0 6.545 6.705]]
@@ -215,7 +216,7 @@ proc flop_stage {x0 names} {
     poly_contact $x(fcp) $track_low
     gate_poly $x(t2p) $track_low 3.22
     poly_contact $x(t2p) $track_low
-    gate_poly $x(t2n) 0.56 $track_high
+    gate_poly $x(t2n) [expr {$slave_gate > 0.5 ? 0.52 : 0.56}] $track_high
     poly_contact $x(t2n) $track_high
     gate_poly $x(gc) $track_low 1.34
     poly_contact $x(gc) $track_low

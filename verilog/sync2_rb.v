@@ -16,13 +16,13 @@ module sync2_rb (CLK, D, RESET_B, Q);
     end
 
   specify
-    (posedge CLK => (Q +: D)) = (0.3125, 0.2967);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.3348, 0.3348);
-    $setuphold(posedge CLK, posedge D, -0.0044, 0.0817);
-    $setuphold(posedge CLK, negedge D, 0.0499, -0.0234);
-    $recrem(posedge RESET_B, posedge CLK, -0.0759, 0.1042);
-    $width(posedge CLK, 0.1970);
-    $width(negedge CLK, 0.2160);
-    $width(negedge RESET_B, 0.2687);
+    (posedge CLK => (Q +: D)) = (0.2984, 0.2673);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.3288, 0.3288);
+    $setuphold(posedge CLK, posedge D, -0.0063, 0.0829);
+    $setuphold(posedge CLK, negedge D, 0.0489, -0.0228);
+    $recrem(posedge RESET_B, posedge CLK, -0.0784, 0.1059);
+    $width(posedge CLK, 0.1958);
+    $width(negedge CLK, 0.2188);
+    $width(negedge RESET_B, 0.2820);
   endspecify
 endmodule

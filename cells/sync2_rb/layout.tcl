@@ -28,7 +28,7 @@ vwire $ckp_out $nmos_contact $track_high 0.13 0.08
 
 # the two stages, A feeding B on a shared contact
 set a [flop_stage 2.525 {m A_M mb A_MB s A_S sn A_SN}]
-set b [flop_stage 9.875 {m B_M mb B_MB s B_S sn B_SN}]
+set b [flop_stage 9.875 {m B_M mb B_MB s B_S sn B_SN} 0.74]
 
 # output inverter, its gate on a poly branch from B's slave inverter gate
 set q_gate [expr {[dict get $b si] + 0.91}]

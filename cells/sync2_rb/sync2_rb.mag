@@ -22,7 +22,7 @@ rect 2070 140 2096 288
 rect 2286 140 2312 288
 rect 2372 140 2398 288
 rect 2502 140 2528 288
-rect 2792 148 2818 232
+rect 2792 140 2818 288
 rect 2900 148 2926 232
 rect 3062 148 3088 232
 rect 3148 148 3174 232
@@ -46,7 +46,7 @@ rect 2178 414 2204 614
 rect 2286 414 2312 614
 rect 2372 524 2398 608
 rect 2502 460 2528 608
-rect 2684 524 2710 608
+rect 2684 460 2710 608
 rect 2900 524 2926 608
 rect 3062 524 3088 608
 rect 3148 524 3174 608
@@ -147,12 +147,13 @@ rect 2582 166 2596 198
 rect 2528 152 2596 166
 rect 2528 140 2574 152
 rect 2326 30 2358 140
-rect 2746 212 2792 232
+rect 2746 212 2792 288
 rect 2724 198 2792 212
 rect 2724 166 2738 198
 rect 2770 166 2792 198
 rect 2724 152 2792 166
-rect 2746 148 2792 152
+rect 2746 140 2792 152
+rect 2818 232 2864 288
 rect 2818 198 2900 232
 rect 2818 166 2846 198
 rect 2878 166 2900 198
@@ -166,6 +167,7 @@ rect 3356 166 3378 198
 rect 3410 166 3424 198
 rect 3356 152 3424 166
 rect 3356 148 3402 152
+rect 2818 140 2864 148
 rect 3235 30 3267 148
 rect 3466 140 3512 288
 rect 3538 212 3584 288
@@ -288,13 +290,13 @@ rect 2616 590 2684 604
 rect 2616 558 2630 590
 rect 2662 558 2684 590
 rect 2616 544 2684 558
-rect 2638 524 2684 544
+rect 2638 460 2684 544
 rect 2710 604 2756 608
 rect 2710 590 2778 604
 rect 2710 558 2732 590
 rect 2764 558 2778 590
 rect 2710 544 2778 558
-rect 2710 524 2756 544
+rect 2710 460 2756 544
 rect 3102 608 3134 720
 rect 3284 608 3316 720
 rect 3466 639 3498 720
@@ -714,8 +716,8 @@ rect 2286 104 2312 140
 rect 2161 74 2221 88
 rect 2372 104 2398 140
 rect 2502 104 2528 140
-rect 2684 134 2710 524
-rect 2792 232 2818 622
+rect 2684 134 2710 460
+rect 2792 288 2818 622
 rect 2900 608 2926 622
 rect 3062 608 3088 644
 rect 3148 608 3174 644
@@ -748,7 +750,7 @@ rect 3512 288 3538 319
 rect 2667 120 2727 134
 rect 2667 88 2681 120
 rect 2713 88 2727 120
-rect 2792 112 2818 148
+rect 2792 104 2818 140
 rect 2900 134 2926 148
 rect 2883 120 2943 134
 rect 2667 74 2727 88

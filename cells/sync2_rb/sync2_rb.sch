@@ -421,7 +421,7 @@ C {devices/lab_pin.sym} 220 670 0 1 {name=l135 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 640 0 1 {name=l136 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 640 0 0 {name=NB_T2
 l=0.13u
-w=0.42u
+w=0.74u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -433,7 +433,7 @@ C {devices/lab_pin.sym} 420 670 0 1 {name=l139 sig_type=std_logic lab=B_MB}
 C {devices/lab_pin.sym} 420 640 0 1 {name=l140 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 640 0 0 {name=PB_T2
 l=0.13u
-w=0.42u
+w=0.74u
 ng=1
 m=1
 model=sg13_lv_pmos
