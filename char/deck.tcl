@@ -6,24 +6,6 @@ source [file join [file dirname [info script]] wave.tcl]
 
 set netlist_folder [expr {[info exists env(NETLISTS)] ? $env(NETLISTS) : "build/extracted"}]
 
-# a pin's drive: logic value at the start, then {time value ramp} at each change,
-# time being the middle of a straight ramp over the full swing
-proc pwl_points {high low initial changes {digits %.6g}} {
-    set value [expr {$initial ? $high : $low}]
-    set points [list 0 $value]
-    set last 0
-    foreach change [lsort -real -index 0 $changes] {
-        lassign $change time next ramp
-        set begin [expr {$time - $ramp / 2.0}]
-        if {$begin <= $last} {error "drive changes overlap at $time"}
-        set next_value [expr {$next ? $high : $low}]
-        lappend points [format $digits $begin] $value [format $digits [expr {$time + $ramp / 2.0}]] $next_value
-        set last [expr {$time + $ramp / 2.0}]
-        set value $next_value
-    }
-    return $points
-}
-
 proc spice_name {port} {
     return [string tolower $port]
 }

@@ -10,6 +10,19 @@ proc fail {message} {
     exit 1
 }
 
+# one $setuphold line for each edge of the data pin, from the tables' middle entries
+proc setuphold_lines {library body data clock} {
+    set setup [liberty_timing $body $data $clock setup_rising]
+    set hold [liberty_timing $body $data $clock hold_rising]
+    set lines {}
+    foreach edge {posedge negedge} direction {rise fall} {
+        set setup_value [liberty_middle [liberty_table $library $setup ${direction}_constraint]]
+        set hold_value [liberty_middle [liberty_table $library $hold ${direction}_constraint]]
+        lappend lines "    \$setuphold(posedge $clock, $edge $data, $setup_value, $hold_value);"
+    }
+    return $lines
+}
+
 proc verilog_flop {liberty cell} {
     set library [lindex [liberty_groups $liberty library] 0 3]
     set body [liberty_group $library cell $cell]
@@ -32,13 +45,7 @@ proc verilog_flop {liberty cell} {
         set fall [liberty_middle [liberty_table $library $timing cell_fall]]
         lappend text "    (posedge $clock => ($pin $sense $data)) = ($rise, $fall);"
     }
-    set setup [liberty_timing $body $data $clock setup_rising]
-    set hold [liberty_timing $body $data $clock hold_rising]
-    foreach edge {posedge negedge} direction {rise fall} {
-        set setup_value [liberty_middle [liberty_table $library $setup ${direction}_constraint]]
-        set hold_value [liberty_middle [liberty_table $library $hold ${direction}_constraint]]
-        lappend text "    \$setuphold(posedge $clock, $edge $data, $setup_value, $hold_value);"
-    }
+    lappend text {*}[setuphold_lines $library $body $data $clock]
     lappend text "  endspecify" "endmodule"
     return [join $text "\n"]
 }
@@ -101,13 +108,7 @@ proc verilog_sync {liberty cell} {
     set clear [liberty_middle [liberty_table $library [liberty_timing $body $output $reset clear] cell_fall]]
     lappend text "    (negedge $reset => ($output +: 1'b0)) = ($clear, $clear);"
 
-    set setup [liberty_timing $body $data $clock setup_rising]
-    set hold [liberty_timing $body $data $clock hold_rising]
-    foreach edge {posedge negedge} direction {rise fall} {
-        set setup_value [liberty_middle [liberty_table $library $setup ${direction}_constraint]]
-        set hold_value [liberty_middle [liberty_table $library $hold ${direction}_constraint]]
-        lappend text "    \$setuphold(posedge $clock, $edge $data, $setup_value, $hold_value);"
-    }
+    lappend text {*}[setuphold_lines $library $body $data $clock]
     set recovery [liberty_middle [liberty_table $library [liberty_timing $body $reset $clock recovery_rising] rise_constraint]]
     set removal [liberty_middle [liberty_table $library [liberty_timing $body $reset $clock removal_rising] rise_constraint]]
     lappend text "    \$recrem(posedge $reset, posedge $clock, $recovery, $removal);"

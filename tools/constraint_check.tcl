@@ -164,23 +164,6 @@ proc constraint_stop {kind edge change pin_ramp reference} {
     return $stop
 }
 
-proc constraint_pwl {drive vdd} {
-    set changes [lassign $drive initial]
-    set level [expr {$initial ? $vdd : 0.0}]
-    set points [list 0 $level]
-    set last 0.0
-    foreach change [lsort -real -index 0 $changes] {
-        lassign $change time next ramp
-        set begin [expr {$time - $ramp / 2.0}]
-        if {$begin <= $last} {error "drive changes overlap at $time s"}
-        set last [expr {$time + $ramp / 2.0}]
-        lappend points [format %.12g $begin] $level
-        set level [expr {$next ? $vdd : 0.0}]
-        lappend points [format %.12g $last] $level
-    }
-    return $points
-}
-
 # one transient in its own folder; the run goes 10 ps past stop because
 # wrdata rounds its times, and stop must lie inside the waveform
 proc constraint_simulate {folder title corner netlist ports drives stop} {
@@ -192,7 +175,7 @@ proc constraint_simulate {folder title corner netlist ports drives stop} {
         ".include [file normalize $netlist]" "vsupply vdd 0 $vdd" "xdut [join $nodes] $constraint_check(cell)" \
         "cload q 0 $constraint_check(load)"]
     dict for {pin drive} $drives {
-        lappend lines "v[string tolower $pin] [string tolower $pin] 0 pwl([join [constraint_pwl $drive $vdd]])"
+        lappend lines "v[string tolower $pin] [string tolower $pin] 0 pwl([join [pwl_points $vdd 0.0 [lindex $drive 0] [lrange $drive 1 end] %.12g]])"
     }
     lappend lines .control "set wr_singlescale" "set wr_vecnames" \
         "tran 1p [format %.12g [expr {$stop + 10e-12}]] 0 $constraint_check(step)" \

@@ -60,3 +60,21 @@ proc figure {figures key} {
     if {![dict exists $figures $key]} {error "no figure $key"}
     return [dict get $figures $key]
 }
+
+# a pin's drive: logic value at the start, then {time value ramp} at each change,
+# time being the middle of a straight ramp over the full swing
+proc pwl_points {high low initial changes {digits %.6g}} {
+    set value [expr {$initial ? $high : $low}]
+    set points [list 0 $value]
+    set last 0
+    foreach change [lsort -real -index 0 $changes] {
+        lassign $change time next ramp
+        set begin [expr {$time - $ramp / 2.0}]
+        if {$begin <= $last} {error "drive changes overlap at $time"}
+        set next_value [expr {$next ? $high : $low}]
+        lappend points [format $digits $begin] $value [format $digits [expr {$time + $ramp / 2.0}]] $next_value
+        set last [expr {$time + $ramp / 2.0}]
+        set value $next_value
+    }
+    return $points
+}
