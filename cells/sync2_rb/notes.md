@@ -43,7 +43,7 @@ The Liberty holds the two stages as two ff groups (IQ1 from D, IQ from IQ1), bot
 | setup, hold, recovery | least offset between the 50 % points at which the first stage (A_SN) still reaches 50 % within 1.1 times its delay with the pin moved 0.6 ns away, and ends within 10 % of its rail; bisection to 1 ps |
 | removal | least offset at which the edge is ignored (A_SN never reaches 10 % of VDD) |
 | minimum pulse width | a CLK pulse must move both stages, and a RESET_B pulse must clear both, each within 10 % of the rail |
-| pin capacitance | charge over swing, the mean of both edges and both clock levels (D: 0.7 fF with CLK high, 6.3 fF with CLK low) |
+| pin capacitance | charge over swing, the mean of both edges and both clock levels (at tt, D takes 1.25 fF with CLK high and 6.3 fF with CLK low, `make lib` at d5220cb) |
 | leakage | power from VDD and every high input, in each of 20 held states, each held 1 ms |
 | Q energy | supply energy of the CLK edge that switches Q, less C V² of a rising Q |
 | CLK energy | supply energy of a CLK edge that moves neither stage, by transition |
