@@ -14,17 +14,21 @@ CHARACTERISED := cml_dff_di_1
 CMOS_CHARACTERISED := sync2_rb
 CORNERS := tt ss
 CONFIGS := zivor_cml zivor_cmos
+# the routed block and the row cells it places
+BLOCK_CELLS := sync2_rb rstsync_ad
+PLATFORM := /opt/orfs/flow/platforms/ihp-sg13g2
+BLOCK_THREADS ?= 2
 # ngspice runs side by side in the characteriser, one thread each
 JOBS ?= $(shell nproc)
 
-.PHONY: all views cdl gds lef lib verilog devices layout signoff test datasheets update-views study-review study-kit clean
+.PHONY: all views cdl gds lef lib verilog block devices layout signoff test datasheets update-views study-review study-kit clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 .SECONDARY:
 
 all: signoff
 
-views: cdl gds lef lib verilog
+views: cdl gds lef lib verilog block
 
 cdl: $(SCHEMATICS:%=build/cdl/%.cdl)
 gds: $(DRAWN:%=build/gds/%.gds)
@@ -32,6 +36,7 @@ lef: $(DRAWN:%=build/lef/%.lef)
 lib: $(CORNERS:%=build/lib/zivor_cml_%.lib) $(CORNERS:%=build/lib/zivor_cmos_%.lib)
 verilog: $(CHARACTERISED:%=build/verilog/%.v) $(CMOS_CHARACTERISED:%=build/verilog/%.v)
 devices: build/devices/done
+block: build/block/zivor_slice.odb build/block/zivor_slice.gds build/block/zivor_slice.v
 
 # the committed .mag files are regenerated from their scripts on request
 layout: build/devices/done
@@ -90,6 +95,25 @@ $(CHARACTERISED:%=build/verilog/%.v): build/verilog/%.v: build/lib/zivor_cml_tt.
 $(CMOS_CHARACTERISED:%=build/verilog/%.v): build/verilog/%.v: build/lib/zivor_cmos_tt.lib char/verilog.tcl char/liberty_read.tcl char/cells.tcl
 	mkdir -p build/verilog
 	tclsh char/verilog.tcl $< $* > $@
+
+build/block/zivor_slice.odb build/block/zivor_slice.def build/block/zivor_slice.v &: flow/zivor_slice.tcl \
+		flow/zivor_slice.v $(BLOCK_CELLS:%=lef/%.lef)
+	mkdir -p build/block
+	PLATFORM_DIR=$(PLATFORM) ROW_LEFS="$(BLOCK_CELLS:%=lef/%.lef)" THREADS=$(BLOCK_THREADS) /usr/bin/time -o build/block/time.txt \
+	  -f 'place and route: %e s wall, %U s user, %S s system on $(BLOCK_THREADS) threads' \
+	  openroad -no_init -exit flow/zivor_slice.tcl > build/block/pnr.log 2>&1 < /dev/null \
+	  || { tail -n 20 build/block/pnr.log; exit 1; }
+	cat build/block/time.txt >> build/block/pnr.log
+	grep -E '^(detailed route|antenna) violations|^instances|^Design area' build/block/pnr.log
+	cat build/block/time.txt
+
+build/block/zivor_slice.gds: build/block/zivor_slice.def flow/stream.py $(BLOCK_CELLS:%=lef/%.lef) \
+		$(BLOCK_CELLS:%=build/gds/%.gds)
+	klayout -zz -r flow/stream.py -rd tech=$(KLAYOUT_PATH)/tech/sg13g2.lyt \
+	  -rd lefs="$(PLATFORM)/lef/sg13g2_tech.lef $(PLATFORM)/lef/sg13g2_stdcell.lef $(BLOCK_CELLS:%=lef/%.lef)" \
+	  -rd gds="$(KIT)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds $(BLOCK_CELLS:%=build/gds/%.gds)" \
+	  -rd def_file=$< -rd top=zivor_slice -rd out=$@ > build/block/stream.log 2>&1 \
+	  || { cat build/block/stream.log; exit 1; }
 
 signoff: views
 	@status=0; for config in $(CONFIGS); do \
