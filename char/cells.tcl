@@ -39,7 +39,9 @@ set char_library [dict get $char_libraries zivor_cml]
 
 # area from the layout, in um2, or "lef" for the SIZE of the cell's LEF in
 # LEFS (default lef); pairs are the differential pins as true and complement;
-# first_stage is the net inside a synchroniser that its constraint runs watch
+# first_stage is the net inside a synchroniser that its constraint runs watch;
+# a synchroniser with no data pin has its first stage tied to VDD, and may
+# give its own clock_plan, clear_sides and leakage states (see char/sync.tcl)
 set char_cells {
     cml_dff_di_1 {
         kind flop
@@ -61,6 +63,23 @@ set char_cells {
         outputs {Q {Q}}
         stages 2
         first_stage A_SN
+    }
+    rstsync_ad {
+        kind sync
+        library zivor_cmos
+        area lef
+        ports {CLK RESET_B RST_N VDD VSS}
+        data {}
+        clock {CLK}
+        reset {RESET_B}
+        outputs {RST_N {RST_N}}
+        stages 2
+        first_stage A_SN
+        clock_plan {1 - 1 rise_held 1 clock}
+        clear_sides {{1 1} {0 1}}
+        states {
+            {0 1 1 0 0} {1 1 1 0 1} {0 1 1 0 1} {1 1 1 1 1} {0 1 1 1 1} {0 1 0 0 0} {1 1 0 0 0} {1 1 1 0 0}
+        }
     }
 }
 

@@ -14,7 +14,7 @@ proc spice_name {port} {
 proc cell_inputs {cell} {
     set groups [list [cell_info $cell data] [cell_info $cell clock]]
     if {[cell_has $cell reset]} {lappend groups [cell_info $cell reset]}
-    return $groups
+    return [lsearch -all -inline -not -exact $groups {}]
 }
 
 # drives: pin -> {initial changes}, complements follow their pin;

@@ -260,8 +260,19 @@ proc sync_width_row {job} {
     return [list [lmap slew [library_info slews] {expr {[worst_side [dict get $job $slew] width] * 1e9}}]]
 }
 
+# a tied data input (an empty name) is left out
 proc sync_when {pins levels} {
-    return [join [lmap pin $pins level $levels {expr {$level ? $pin : "!$pin"}}] " & "]
+    set terms {}
+    foreach pin $pins level $levels {
+        if {$pin ne ""} {lappend terms [expr {$level ? $pin : "!$pin"}]}
+    }
+    return [join $terms " & "]
+}
+
+# the output's directions that clock edges move it in, rise before fall
+proc sync_directions {job} {
+    set first [dict get $job [lindex [library_info slews] 0] [lindex [library_info loads] 0]]
+    return [lsearch -all -inline -exact -not [lsort -decreasing [dict keys $first]] clock]
 }
 
 # results: job kind -> arguments -> result, as run.tcl reads them
@@ -297,14 +308,14 @@ proc liberty_sync {cell vdd results} {
     set stages [cell_info $cell stages]
     for {set stage 1} {$stage <= $stages} {incr stage} {
         set name [expr {$stage == $stages ? "IQ" : "IQ$stage"}]
-        set next [expr {$stage == 1 ? $data : "IQ[expr {$stage - 1}]"}]
+        set next [expr {$stage > 1 ? "IQ[expr {$stage - 1}]" : $data eq "" ? "1" : $data}]
         lappend text "    ff ($name, ${name}N) \{" "      clocked_on : \"$clock\";" "      next_state : \"$next\";" \
             "      clear : \"!$reset\";" "    \}"
     }
 
     # pin capacitance is the mean over both edges and the clock levels measured
     set capacitance [dict get $results pins]
-    foreach pin [list $clock $data $reset] {
+    foreach pin [lsearch -all -inline -not -exact [list $clock $data $reset] ""] {
         set values {}
         dict for {level edges} [dict get $capacitance $pin] {lappend values {*}[dict values $edges]}
         lappend text "    pin ($pin) \{" "      direction : input;" "      capacitance : [format %.4f [mean $values]];"
@@ -351,7 +362,8 @@ proc liberty_sync {cell vdd results} {
         "      max_capacitance : [lindex [library_info loads] end];" \
         "      timing () \{" "        related_pin : \"$clock\";" "        timing_type : rising_edge;" \
         "        timing_sense : non_unate;"
-    foreach direction {rise fall} {
+    set directions [sync_directions $clock_job]
+    foreach direction $directions {
         lappend text {*}[liberty_table_text "        " cell_$direction delay_$size [sync_delay_rows $clock_job $direction delay] %.4f] \
             {*}[liberty_table_text "        " ${direction}_transition delay_$size [sync_delay_rows $clock_job $direction slew] %.4f]
     }
@@ -360,7 +372,7 @@ proc liberty_sync {cell vdd results} {
         {*}[liberty_table_text "        " cell_fall delay_$size [sync_clear_rows $clear_job delay] %.4f] \
         {*}[liberty_table_text "        " fall_transition delay_$size [sync_clear_rows $clear_job slew] %.4f] \
         "      \}" "      internal_power () \{" "        related_pin : \"$clock\";"
-    foreach direction {rise fall} {
+    foreach direction $directions {
         lappend text {*}[liberty_table_text "        " ${direction}_power energy_$size [sync_energy_rows $clock_job $direction $vdd] %.3f]
     }
     lappend text "      \}" "    \}" "  \}"

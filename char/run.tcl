@@ -33,8 +33,10 @@ proc job_list {cell} {
         }
         sync {
             foreach slew [library_info slews] {lappend jobs [list clock $slew] [list clear $slew]}
-            foreach kind {setup hold} {
-                foreach direction {rise fall} {lappend jobs [list timing $kind $direction]}
+            if {[cell_info $cell data] ne ""} {
+                foreach kind {setup hold} {
+                    foreach direction {rise fall} {lappend jobs [list timing $kind $direction]}
+                }
             }
             lappend jobs {timing recovery rise} {timing removal rise}
             lappend jobs {width clock high} {width clock low} {width reset low} {pins} {states}

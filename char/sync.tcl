@@ -1,5 +1,6 @@
 # jobs for CMOS synchronisers (kind sync): a chain of reset flip-flops
-# with one clock, one data input and an active-low asynchronous reset
+# with one clock, one data input and an active-low asynchronous reset; a
+# cell with no data pin (data {}) has its first stage's input tied to VDD
 
 # schedule in s; every run starts in reset, which is released at sync(release)
 set sync(release) 0.05e-9
@@ -22,7 +23,22 @@ proc sync_settle {corner load} {
 }
 
 proc sync_pins {cell} {
-    return [list [cell_info $cell clock] [cell_info $cell data] [cell_info $cell reset]]
+    return [list [cell_info $cell clock] [lindex [cell_info $cell data] 0] [cell_info $cell reset]]
+}
+
+# the pins that the runs drive
+proc sync_driven {cell} {
+    return [lsearch -all -inline -not -exact [sync_pins $cell] ""]
+}
+
+proc sync_tied {cell} {
+    return [expr {[lindex [sync_pins $cell] 1] eq ""}]
+}
+
+# a cell's own list where it has one, else the kind's
+proc sync_setting {cell key} {
+    if {[cell_has $cell $key]} {return [cell_info $cell $key]}
+    return $::sync($key)
 }
 
 # the first stage's output inside the cell, and the cell's output
@@ -35,15 +51,15 @@ proc sync_output {cell} {
 }
 
 proc sync_vectors {cell} {
-    set vectors [lmap pin [sync_pins $cell] {string cat v([spice_name $pin])}]
+    set vectors [lmap pin [sync_driven $cell] {string cat v([spice_name $pin])}]
     lappend vectors v([sync_first $cell]) v([sync_output $cell]) i(vcell)
-    foreach pin [sync_pins $cell] {lappend vectors i(v[spice_name $pin])}
+    foreach pin [sync_driven $cell] {lappend vectors i(v[spice_name $pin])}
     return $vectors
 }
 
 proc sync_open {folder cell corner} {
-    lassign [sync_pins $cell] clock data reset
-    set drives [dict create $clock {0 {}} $data {0 {}} $reset {0 {}}]
+    set drives [dict create]
+    foreach pin [sync_driven $cell] {dict set drives $pin {0 {}}}
     return [session_open $folder $cell $corner $drives [lindex [library_info loads] 0]]
 }
 
@@ -60,7 +76,29 @@ proc sync_run {session cell corner name points load stop {step ""}} {
 proc plan_start {cell data_level} {
     global sync
     lassign [sync_pins $cell] clock data reset
-    return [dict create $clock {0 {}} $data [list $data_level {}] $reset [list 0 [list [list $sync(release) 1 $sync(ramp)]]]]
+    set plan [dict create $clock {0 {}} $reset [list 0 [list [list $sync(release) 1 $sync(ramp)]]]]
+    if {$data ne ""} {
+        dict set plan $data [list $data_level {}]
+    } elseif {!$data_level} {
+        error "the first stage of $cell takes a constant 1"
+    }
+    return $plan
+}
+
+# the data level, which a tied input keeps at 1
+proc plan_data {planName cell time value} {
+    upvar $planName plan
+    set data [lindex [sync_pins $cell] 1]
+    if {$data ne ""} {
+        plan_add plan $data $time $value $::sync(ramp)
+    } elseif {!$value} {
+        error "the first stage of $cell takes a constant 1"
+    }
+}
+
+proc plan_data_level {plan cell} {
+    set data [lindex [sync_pins $cell] 1]
+    return [expr {$data eq "" ? 1 : [plan_level $plan $data]}]
 }
 
 proc plan_add {planName pin time value ramp} {
@@ -136,7 +174,8 @@ proc sync_energy {wave corner start stop} {
 # the supply's energy over the edge.  Each rising edge takes the data level
 # given and the ones named are measured; held means that the first stage
 # keeps its value on that edge, moved that it changes too, and clock that
-# neither stage moves (the clock pin's own energy, rise and the fall after)
+# neither stage moves (the clock pin's own energy, rise and the fall after);
+# a tied first stage gives only the rise
 set sync(clock_plan) {1 - 1 rise_held 1 clock 0 - 0 fall_held 1 - 0 rise_moved 1 fall_moved}
 
 proc job_clock {folder corner cell slew} {
@@ -153,9 +192,9 @@ proc job_clock {folder corner cell slew} {
         set plan [plan_start $cell 1]
         set time $sync(ready)
         set windows {}
-        foreach {value measure} $sync(clock_plan) {
-            if {$value != [plan_level $plan $data]} {
-                plan_add plan $data [expr {$time + $sync(ramp) / 2.0}] $value $sync(ramp)
+        foreach {value measure} [sync_setting $cell clock_plan] {
+            if {$value != [plan_data_level $plan $cell]} {
+                plan_data plan $cell [expr {$time + $sync(ramp) / 2.0}] $value
                 set time [expr {$time + $sync(ramp) + $pause}]
             }
             set rise [expr {$time + $ramp / 2.0}]
@@ -212,10 +251,10 @@ proc job_clear {folder corner cell slew} {
         set plan [plan_start $cell 1]
         set time $sync(ready)
         set windows {}
-        foreach side $sync(clear_sides) {
+        foreach side [sync_setting $cell clear_sides] {
             lassign $side clock_level data_level
-            if {[plan_level $plan $data] != 1} {
-                plan_add plan $data [expr {$time + $sync(ramp) / 2.0}] 1 $sync(ramp)
+            if {[plan_data_level $plan $cell] != 1} {
+                plan_data plan $cell [expr {$time + $sync(ramp) / 2.0}] 1
                 set time [expr {$time + $sync(ramp) + $pause}]
             }
             foreach last {0 1} {
@@ -227,7 +266,7 @@ proc job_clear {folder corner cell slew} {
                 }
             }
             if {$data_level != 1} {
-                plan_add plan $data [expr {$time + $sync(ramp) / 2.0}] 0 $sync(ramp)
+                plan_data plan $cell [expr {$time + $sync(ramp) / 2.0}] 0
                 set time [expr {$time + $sync(ramp) + $pause}]
             }
             set fall [expr {$time + $ramp / 2.0}]
@@ -274,7 +313,7 @@ proc timing_run {session cell corner kind value offset clock_slew data_slew refe
         set ready [expr {$ready + 2 * $sync(ramp) + $pause + $sync(margin)}]
         if {$kind eq "hold"} {
             # the data pin takes its value only now, so the first stage needs time to take it in
-            plan_add plan $data [expr {$ready + $sync(ramp) / 2.0}] 0 $sync(ramp)
+            plan_data plan $cell [expr {$ready + $sync(ramp) / 2.0}] 0
             set ready [expr {$ready + $sync(ramp)}]
             set lead $pause
         }
@@ -418,7 +457,10 @@ proc job_timing {folder corner cell kind direction} {
 }
 
 # a pulse run: a clock pulse must move both stages (the first from 1 to 0,
-# the output from 0 to 1), a reset pulse must clear both from 1
+# the output from 0 to 1), a reset pulse must clear both from 1.  A tied
+# first stage only ever takes 1, so its clock pulse is tried on the first
+# edge after reset, which moves the first stage, and on the second, which
+# moves the output
 proc width_pass {session cell corner pin level side slew width} {
     global sync
     set vdd [corner_vdd $corner]
@@ -430,16 +472,25 @@ proc width_pass {session cell corner pin level side slew width} {
 
     set plan [plan_start $cell 1]
     set time $sync(ready)
-    plan_add plan $clock [expr {$time + $sync(ramp) / 2.0}] 1 $sync(ramp)
-    set time [expr {$time + $sync(ramp) + $settle}]
-    if {$pin eq "reset" || $level eq "high"} {
-        plan_add plan $clock [expr {$time + $sync(ramp) / 2.0}] 0 $sync(ramp)
-        set time [expr {$time + $sync(ramp) + $pause}]
+    if {$side eq "first"} {
+        # a low pulse needs the clock high already, which it is from the start, in reset
+        if {$level eq "low"} {dict set plan $clock {1 {}}}
+    } else {
+        plan_add plan $clock [expr {$time + $sync(ramp) / 2.0}] 1 $sync(ramp)
+        set time [expr {$time + $sync(ramp) + $settle}]
+        if {$pin eq "reset" || $level eq "high"} {
+            plan_add plan $clock [expr {$time + $sync(ramp) / 2.0}] 0 $sync(ramp)
+            set time [expr {$time + $sync(ramp) + $pause}]
+        }
     }
     if {$pin eq "clock"} {
-        plan_add plan $data [expr {$time + $sync(ramp) / 2.0}] 0 $sync(ramp)
-        set time [expr {$time + $sync(ramp) + $pause}]
-        set expected {0 1}
+        if {[sync_tied $cell]} {
+            set expected [expr {$side eq "first" ? {1 0} : {1 1}}]
+        } else {
+            plan_data plan $cell [expr {$time + $sync(ramp) / 2.0}] 0
+            set time [expr {$time + $sync(ramp) + $pause}]
+            set expected {0 1}
+        }
         set pulsed $clock
     } else {
         plan_add plan $clock [expr {$time + $sync(ramp) / 2.0}] 1 $sync(ramp)
@@ -468,7 +519,11 @@ proc width_pass {session cell corner pin level side slew width} {
 proc job_width {folder corner cell pin level} {
     global sync
     set session [sync_open $folder $cell $corner]
-    set sides [expr {$pin eq "reset" ? {0 1} : {-}}]
+    if {$pin eq "reset"} {
+        set sides {0 1}
+    } else {
+        set sides [expr {[sync_tied $cell] ? {first second} : {-}}]
+    }
     set result [dict create]
     foreach side $sides {
         set found {}
@@ -492,10 +547,12 @@ proc job_pins {folder corner cell} {
     lassign [sync_pins $cell] clock data reset
     set pause [sync_settle $corner 0]
     set session [sync_open $folder $cell $corner]
-    set plan [plan_start $cell 0]
+    set plan [plan_start $cell [sync_tied $cell]]
     set time $sync(ready)
     set windows {}
-    foreach {pin clock_level} [list $data 0 $clock 0 $data 1 $reset 1 $reset 0] {
+    set order [list $data 0 $clock 0 $data 1 $reset 1 $reset 0]
+    if {[sync_tied $cell]} {set order [list $clock 0 $reset 1 $reset 0]}
+    foreach {pin clock_level} $order {
         if {$pin ne $clock && [plan_level $plan $clock] != $clock_level} {
             plan_add plan $clock [expr {$time + $sync(ramp) / 2.0}] $clock_level $sync(ramp)
             set time [expr {$time + $sync(ramp) + $pause}]
@@ -539,7 +596,7 @@ proc states_power {wave pins levels time vdd} {
     set times [wave_column $wave time]
     set power [expr {-[wave_at $times [wave_column $wave i(vcell)] $time] * $vdd}]
     foreach pin $pins level $levels {
-        if {$level} {set power [expr {$power - [wave_at $times [wave_column $wave i(v[spice_name $pin])] $time] * $vdd}]}
+        if {$pin ne "" && $level} {set power [expr {$power - [wave_at $times [wave_column $wave i(v[spice_name $pin])] $time] * $vdd}]}
     }
     return $power
 }
@@ -557,11 +614,16 @@ proc job_states {folder corner cell} {
     set vdd [corner_vdd $corner]
     set pins [sync_pins $cell]
     set session [sync_open $folder $cell $corner]
-    set plan [plan_start $cell 0]
+    set states [sync_setting $cell states]
+    set plan [plan_start $cell [lindex $states 0 1]]
     set time $sync(ready)
     set reads {}
-    foreach state $sync(states) {
+    foreach state $states {
         foreach pin $pins level [lrange $state 0 2] {
+            if {$pin eq ""} {
+                if {!$level} {error "state $state needs a data pin"}
+                continue
+            }
             if {[plan_level $plan $pin] != $level} {
                 plan_add plan $pin [expr {$time + $sync(ramp) / 2.0}] $level $sync(ramp)
                 set time [expr {$time + $sync(ramp) + 1e-9}]

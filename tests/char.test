@@ -555,6 +555,105 @@ case char_verilog_sync_short_width {
     refuses "3 values for 4 index_1 entries" tclsh char/verilog.tcl tests/cases/char/sync_short_width.lib sync2_rb
 }
 
+# rstsync_ad's first stage is tied to VDD, so only CLK and RESET_B are driven
+case char_sync_tied_pins_stand_in {
+    set saved $netlist_folder
+    set netlist_folder tests/cases/char
+    set crashed [catch {job_pins build/tests/char/tied_pins tt rstsync_ad} result]
+    set netlist_folder $saved
+    if {$crashed} {error $result}
+    check {[lsort [dict keys $result]] eq {CLK RESET_B}} "pins measured: [dict keys $result]"
+    foreach pin {CLK RESET_B} expected {2.0 5.0} {
+        dict for {level edges} [dict get $result $pin] {
+            dict for {value measured} $edges {near $measured $expected 0.05 "$pin, clock $level, edge to $value"}
+        }
+    }
+}
+
+case char_sync_tied_takes_no_zero {
+    check {[catch {plan_start rstsync_ad 0} message]} "a tied first stage was given a 0"
+    check {[string match "*takes a constant 1*" $message]} $message
+    set plan [plan_start rstsync_ad 1]
+    check {[catch {plan_data plan rstsync_ad 1e-9 0} message]} "a tied first stage was given a 0 later"
+    check {[plan_data_level $plan rstsync_ad] == 1} "a tied first stage reads [plan_data_level $plan rstsync_ad]"
+}
+
+# the clock only raises a tied cell's output, and its pulses have first and second sides
+proc sync_tied_sample {} {
+    set results [sync_sample]
+    dict for {slew loads} [dict get $results clock] {
+        dict for {load entry} $loads {
+            dict unset results clock $slew $load fall
+            dict unset results clock $slew $load rise moved
+        }
+    }
+    dict for {slew loads} [dict get $results clear] {
+        dict for {load sides} $loads {
+            foreach side {{1 0} {0 0}} {dict unset results clear $slew $load $side}
+        }
+    }
+    foreach level {high low} {
+        dict for {slew sides} [dict get $results width clock $level] {
+            set width [dict get $sides - width]
+            dict set results width clock $level $slew [dict create first [dict create width $width] \
+                second [dict create width [expr {$width + 2e-12}]]]
+        }
+    }
+    dict unset results timing setup
+    dict unset results timing hold
+    dict set results pins [dict create CLK {0 {1 2.0 0 2.2}} RESET_B {1 {0 6.0 1 6.0} 0 {0 7.0 1 7.0}}]
+    dict set results states [dict create {0 1 1 0 0} 1.0e-9 {1 1 1 1 1} 3.0e-9]
+    return $results
+}
+
+proc sync_tied_liberty {} {
+    set ::env(LEFS) tests/cases/char/lef
+    set text [liberty_header zivor_cmos_tt tt 1.2 25 [sync_templates]]
+    set crashed [catch {lappend text {*}[liberty_sync rstsync_ad 1.2 [sync_tied_sample]] "\}"} message]
+    unset ::env(LEFS)
+    if {$crashed} {error $message}
+    return [join $text "\n"]
+}
+
+case char_liberty_sync_tied {
+    set parsed [liberty_group [liberty_parse [sync_tied_liberty]] library zivor_cmos_tt]
+    set cell [liberty_group $parsed cell rstsync_ad]
+    check {[liberty_attribute [liberty_group $cell ff IQ1,IQ1N] next_state] eq "1"} "the first stage does not take 1"
+    check {[lsort [lmap group [liberty_groups $cell pin] {lindex $group 2}]] eq {CLK RESET_B RST_N}} "pins"
+    set timing [liberty_timing $cell RST_N CLK rising_edge]
+    check {[catch {liberty_table $parsed $timing cell_fall}]} "a falling clock arc was written"
+    near [lindex [dict get [liberty_table $parsed $timing cell_rise] values] 1 2] 0.112 1e-9 "clock to output"
+    set width [liberty_table $parsed [liberty_timing $cell CLK CLK min_pulse_width] rise_constraint]
+    near [lindex [dict get $width values] 0 0] 0.082 1e-9 "the second edge's wider clock pulse"
+    foreach group [liberty_groups $cell leakage_power] {
+        set when [liberty_attribute [lindex $group 3] when]
+        check {![string match "*D*" [string map {RESET_B {}} $when]]} "leakage on a data pin: $when"
+    }
+    check {[catch {liberty_timing $cell RESET_B CLK setup_rising}]} "a setup arc was written"
+    set power [lindex [liberty_groups [liberty_group $cell pin RST_N] internal_power] 0 3]
+    check {[catch {liberty_group $power fall_power energy_4x4}]} "a falling output energy was written"
+}
+
+case char_verilog_sync_tied {
+    file mkdir build/tests/char
+    set channel [open build/tests/char/tied_tt.lib w]
+    puts $channel [sync_tied_liberty]
+    close $channel
+    set text [exec tclsh char/verilog.tcl build/tests/char/tied_tt.lib rstsync_ad]
+    foreach line {
+        "module rstsync_ad (CLK, RESET_B, RST_N);"
+        "input CLK, RESET_B;"
+        "IQ1 <= 1'b1;"
+        "RST_N <= IQ1;"
+        "(posedge CLK => (RST_N +: 1'b1)) = 0.1220;"
+        "(negedge RESET_B => (RST_N +: 1'b0))"
+        {$recrem(posedge RESET_B, posedge CLK, 0.0250, 0.0250);}
+    } {
+        check {[string first $line $text] >= 0} "no '$line' in $text"
+    }
+    check {[string first setuphold $text] < 0} "a tied cell has a setup and hold check: $text"
+}
+
 case char_run_cmos_no_corner {
     refuses "no corner nokit" env NETLISTS=tests/cases/char tclsh char/run.tcl build/tests/char/lib zivor_cmos nokit
 }

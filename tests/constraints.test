@@ -1,7 +1,7 @@
 source tools/constraint_check.tcl
 
-proc constraints {name liberty netlist corner} {
-    return [list env CONSTRAINT_RUNS=build/tests/constraints/$name tclsh tools/constraint_check.tcl $liberty $netlist $corner]
+proc constraints {name liberty netlist corner {cell sync2_rb}} {
+    return [list env CONSTRAINT_RUNS=build/tests/constraints/$name tclsh tools/constraint_check.tcl $liberty $netlist $corner $cell]
 }
 
 set extracted build/extracted/sync2_rb.spice
@@ -59,7 +59,14 @@ case constraints_unknown_corner {
     refuses "no corner nokit" {*}[constraints unknown_corner lib/zivor_cmos_tt.lib $extracted nokit]
 }
 case constraints_usage {
-    refuses "usage" tclsh tools/constraint_check.tcl lib/zivor_cmos_tt.lib $extracted
+    refuses "usage" tclsh tools/constraint_check.tcl lib/zivor_cmos_tt.lib $extracted tt
+}
+case constraints_unknown_cell {
+    refuses "no cell nokit_dff" {*}[constraints unknown_cell lib/zivor_cmos_tt.lib $extracted tt nokit_dff]
+}
+# the netlist of one cell given for another
+case constraints_wrong_netlist {
+    refuses "no subcircuit rstsync_ad" {*}[constraints wrong_netlist lib/zivor_cmos_tt.lib $extracted tt rstsync_ad]
 }
 
 # ngspice stops at wrdata with no vector for the first stage

@@ -1,13 +1,16 @@
 #!/usr/bin/env tclsh
-# usage: tclsh tools/constraint_check.tcl LIBERTY NETLIST CORNER
+# usage: tclsh tools/constraint_check.tcl LIBERTY NETLIST CORNER CELL
 # runs go to build/constraint_check/CORNER, or to CONSTRAINT_RUNS when it is set
 
 source [file join [file dirname [info script]] spice.tcl]
 source [file join [file dirname [info script]] .. char liberty_read.tcl]
 source [file join [file dirname [info script]] .. char wave.tcl]
 
-set constraint_check(cell) sync2_rb
-set constraint_check(ports) {CLK D RESET_B Q VDD VSS}
+# a cell with no data pin has its first stage tied to VDD
+set constraint_check(cells) {
+    sync2_rb {ports {CLK D RESET_B Q VDD VSS} data D output Q}
+    rstsync_ad {ports {CLK RESET_B RST_N VDD VSS} data {} output RST_N}
+}
 set constraint_check(stage) a_sn
 
 # name, kind, direction, pin, timing type, and the value that the first stage
@@ -51,6 +54,13 @@ set constraint_check(least) 3e-12
 set constraint_check(pushout) 0.10
 set constraint_check(settled) 0.10
 
+proc constraint_cell {cell} {
+    global constraint_check
+    if {![dict exists $constraint_check(cells) $cell]} {error "no cell $cell"}
+    set constraint_check(cell) $cell
+    dict for {key value} [dict get $constraint_check(cells) $cell] {set constraint_check($key) $value}
+}
+
 proc constraint_corner {corner key} {
     global constraint_check
     if {![dict exists $constraint_check(corners) $corner]} {error "no corner $corner"}
@@ -90,6 +100,7 @@ proc constraint_tables {path corner} {
     set cell [liberty_group $library cell $constraint_check(cell)]
     set found {}
     foreach {name kind direction pin type value} $constraint_check(tables) {
+        if {$pin eq "D" && $constraint_check(data) eq ""} continue
         set table [liberty_table $library [liberty_timing $cell $pin CLK $type] ${direction}_constraint]
         set template [liberty_group $library lu_table_template [dict get $table template]]
         if {[liberty_attribute $template variable_1] ne "related_pin_transition"
@@ -126,7 +137,8 @@ proc constraint_ramp {slew} {
 proc constraint_schedule {kind value offset clock_ramp pin_ramp} {
     global constraint_check
     set ramp $constraint_check(ramp)
-    set drives [dict create CLK 0 D [expr {$kind eq "setup" && $value ? 0 : 1}] RESET_B 0]
+    set drives [dict create CLK 0 RESET_B 0]
+    if {$constraint_check(data) ne ""} {dict set drives D [expr {$kind eq "setup" && $value ? 0 : 1}]}
     set time $constraint_check(release)
     if {$kind in {setup hold}} {dict lappend drives RESET_B [list $time 1 $ramp]}
     set time [expr {$time + $constraint_check(settle)}]
@@ -173,13 +185,14 @@ proc constraint_simulate {folder title corner netlist ports drives stop} {
     set lines [list $title ".temp [constraint_corner $corner temp]" \
         ".lib cornerMOSlv.lib [constraint_corner $corner section]" ".option seed=1 reltol=1e-4 method=gear" \
         ".include [file normalize $netlist]" "vsupply vdd 0 $vdd" "xdut [join $nodes] $constraint_check(cell)" \
-        "cload q 0 $constraint_check(load)"]
+        "cload [string tolower $constraint_check(output)] 0 $constraint_check(load)"]
     dict for {pin drive} $drives {
         lappend lines "v[string tolower $pin] [string tolower $pin] 0 pwl([join [pwl_points $vdd 0.0 [lindex $drive 0] [lrange $drive 1 end] %.12g]])"
     }
     lappend lines .control "set wr_singlescale" "set wr_vecnames" \
         "tran 1p [format %.12g [expr {$stop + 10e-12}]] 0 $constraint_check(step)" \
-        "wrdata wave.txt v(clk) v(d) v(reset_b) v(xdut.$constraint_check(stage))" .endc .end
+        "wrdata wave.txt [join [lmap pin [dict keys $drives] {string cat v([string tolower $pin])}]] v(xdut.$constraint_check(stage))" \
+        .endc .end
 
     file delete -force $folder
     return [constraint_wave $folder [spice_exec $folder [join $lines "\n"]]]
@@ -280,13 +293,14 @@ proc constraint_table {runs corner netlist ports table} {
     return [list $passed $line]
 }
 
-proc constraint_run {liberty netlist corner} {
+proc constraint_run {liberty netlist corner cell} {
     global env constraint_references
     array unset constraint_references
+    constraint_cell $cell
     constraint_corner $corner vdd
     set ports [constraint_ports $netlist]
     set tables [constraint_tables $liberty $corner]
-    set runs [expr {[info exists env(CONSTRAINT_RUNS)] ? $env(CONSTRAINT_RUNS) : "build/constraint_check/$corner"}]
+    set runs [expr {[info exists env(CONSTRAINT_RUNS)] ? $env(CONSTRAINT_RUNS) : "build/constraint_check/$cell/$corner"}]
 
     set failed 0
     foreach table $tables {
@@ -299,8 +313,8 @@ proc constraint_run {liberty netlist corner} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh tools/constraint_check.tcl LIBERTY NETLIST CORNER"
+    if {[llength $argv] != 4} {
+        puts stderr "usage: tclsh tools/constraint_check.tcl LIBERTY NETLIST CORNER CELL"
         exit 1
     }
     if {[catch {constraint_run {*}$argv} passed]} {
