@@ -23,7 +23,7 @@ Every item that is not met or not built stands in `signoff/pending` with its rea
 
 ## Tools
 
-The project needs these tools on the PATH, as the `chip` machine has them: `signoff`, Magic 8.3, KLayout, xschem, ngspice 45, Netgen, tclsh and python3 with its venv module, and the IHP SG13G2 kit in `$PDK_ROOT`. `make test` installs liberty-parser into `build/venv` for the check of the reset arcs (`tools/liberty_arcs.py`). The users asked for xschem 3.4. The machine serves xschem 3.4.7, and the schematics are written for it.
+The project needs these tools on the PATH, as the `chip` machine has them: `signoff`, Magic 8.3, KLayout, xschem, ngspice 45, Netgen, Icarus Verilog 13 (iverilog and vvp), tclsh and python3 with its venv module, and the IHP SG13G2 kit in `$PDK_ROOT`. `make test` installs liberty-parser into `build/venv` for the check of the reset arcs (`tools/liberty_arcs.py`). The users asked for xschem 3.4. The machine serves xschem 3.4.7, and the schematics are written for it.
 
 `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
