@@ -34,6 +34,10 @@ foreach name {enable2_select1 select3_reset_direct enable3_reset_bypassed
         reset2_early_outside} {
     case block_$name "caught \[block_edited $name\]"
 }
+# wiring faults that leave every enable as it was; listed in tests/misses
+foreach name {enable3_reset_port select1_reset_copy2 enable1_reset_copy2} {
+    case block_$name "caught \[block_edited $name\]"
+}
 foreach name {enable3_reset_slow_inside enable2_select_slow_inside select2_late_inside select1_early_inside
         reset2_early_inside} {
     case block_$name "icarus_verdict \[block_edited $name\] \$block_minimum"
