@@ -1,0 +1,11 @@
+VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN two_gates ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 9600 7560 ) ;
+COMPONENTS 2 ;
+    - gate1 sg13g2_inv_1 + PLACED ( 960 0 ) N ;
+    - gate2 zivor_gate + PLACED ( 2880 3780 ) FS ;
+END COMPONENTS
+END DESIGN
