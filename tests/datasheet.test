@@ -527,3 +527,172 @@ case datasheet_kit_garbled {
         {"0.31, 0.36, 0.42, 0.55"} {"0.31, 0.3x6, 0.42, 0.55"}]
     sheet_refuses "no number" $root sync2_rb
 }
+
+# rstsync_ad, whose first stage is tied to 1: no data pin, and only a rising arc from CLK
+
+proc section {page title} {
+    set start [string first "\n## $title\n" $page]
+    if {$start < 0} {error "no section $title"}
+    set end [string first "\n## " $page [expr {$start + 1}]]
+    return [string range $page $start [expr {$end < 0 ? "end" : $end - 1}]]
+}
+
+case datasheet_tied_page {
+    set page [sheet $datasheet_cases --config zivor_cmos rstsync_ad]
+    check {[string match "# rstsync_ad\n\nA stand-in reset synchroniser for the datasheet tests.*" $page]} "title and function"
+    check {[string first "| CLK | input | clock | 3.20 | 3.00 |" $page] >= 0} "CLK row"
+    check {[string first "| RESET_B | input | asynchronous reset, active low | 8.10 | 7.80 |" $page] >= 0} "RESET_B row"
+    check {[string first "| RST_N | output | output |  |  |" $page] >= 0} "RST_N row"
+    check {[string first "| D |" $page] < 0} "a D row"
+    check {[string first "CLK to RST_N rising, at 180 ps and 15 fF (ps)" $page] >= 0} "no rise row"
+    foreach absent {"CLK to RST_N falling" "Setup" "Hold" "data transition" "RST_N output energy, falling"} {
+        check {[string first $absent $page] < 0} "the page has '$absent'"
+    }
+    check {[string first "The first stage's input is tied high, so a clock edge can only raise RST_N" $page] >= 0} "no word on the tied stage"
+    check {[string first "its area as 36.288 µm²" $page] >= 0} "no Liberty area"
+    check {[sheet $datasheet_cases rstsync_ad] eq $page} "without --config another page"
+}
+
+case datasheet_tied_rows {
+    rows_check [sheet $datasheet_cases rstsync_ad] {
+        "CLK to RST_N rising, at 180 ps and 15 fF (ps)" {310.0 460.0}
+        "RESET_B to RST_N falling, at 180 ps and 15 fF (ps)" {335.0 500.0}
+        "Recovery, RESET_B rising, at 180 ps clock and 180 ps reset transition (ps)" {56.0 58.0}
+        "Removal, RESET_B rising, at 180 ps clock and 180 ps reset transition (ps)" {67.0 69.0}
+        "Minimum pulse width, CLK high, at 180 ps transition (ps)" {115.0 145.0}
+        "Minimum pulse width, CLK low, at 180 ps transition (ps)" {125.0 155.0}
+        "Minimum pulse width, RESET_B low, at 180 ps transition (ps)" {135.0 165.0}
+        "Leakage, cell_leakage_power (nW)" {0.610 2.900}
+        "CLK pin energy, rising, at 180 ps transition (fJ)" {13.5 10.5}
+        "CLK pin energy, falling, at 180 ps transition (fJ)" {24.5 19.5}
+        "RST_N output energy, rising, at 180 ps and 15 fF (fJ)" {32.0 25.0}
+    }
+}
+
+# at tt the greatest entry of each table comes first and the least last, at ss
+# the other way round; the transition tables hold 900 ps, which no range may show
+case datasheet_tied_greatest_least {
+    rows_check [sheet $datasheet_cases rstsync_ad] {
+        "CLK to RST_N, over the table (ps)" {{160.0 to 520.0} {260.0 to 710.0}}
+        "RESET_B to RST_N, over the table (ps)" {{295.0 to 610.0} {290.0 to 660.0}}
+        "Recovery, largest over the table (ps)" {105.0 125.0}
+        "Removal, largest over the table (ps)" {115.0 135.0}
+        "Leakage over the pin states, least to greatest (nW)" {{0.410 to 0.720} {2.100 to 3.400}}
+    }
+}
+
+# the kit stand-in's clear table at 180 ps and 15 fF, 0.8 of the way from the
+# 0.1 ns row to the 0.2 ns row and halfway across the 0.01 to 0.02 pF columns:
+# tt 0.2 * (0.30 + 0.34) / 2 + 0.8 * (0.34 + 0.38) / 2 = 0.352 ns and
+# ss 0.2 * (0.42 + 0.47) / 2 + 0.8 * (0.47 + 0.53) / 2 = 0.489 ns
+case datasheet_tied_kit_hand_value {
+    set kit [section [sheet $datasheet_cases rstsync_ad] "Against sg13g2_dfrbp_1"]
+    foreach {label expected} {
+        "CLK to RST_N rising, tt, at 180 ps and 15 fF (ps)" {310.0 376.0}
+        "RESET_B to RST_N falling, tt, at 180 ps and 15 fF (ps)" {335.0 352.0}
+        "CLK to RST_N rising, ss, at 180 ps and 15 fF (ps)" {460.0 555.0}
+        "RESET_B to RST_N falling, ss, at 180 ps and 15 fF (ps)" {500.0 489.0}
+        "Area (µm²)" {36.29 50.00}
+        "Area goal, two sg13g2_dfrbp_1 (µm²)" {{at most 105.24} 100.00}
+    } {
+        set found [lrange [liberty_cells $kit $label] 1 end]
+        check {$found eq $expected} "$label: $found, expected $expected"
+    }
+    check {[string first "CLK to RST_N falling" $kit] < 0} "a falling CLK row in the kit table"
+    check {[string first "with the first D tied high" $kit] >= 0} "no word on the tied D"
+}
+
+# the kit's own RESET_B to Q table at 180 ps and 15 fF, at the same place in
+# the grid as datasheet_kit_table: 0.35287125 + 0.0386100 * (0.410927625 -
+# 0.35287125) = 0.3551128 ns
+case datasheet_tied_kit_table {
+    set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+    set path $pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+    set child [datasheet_interp]
+    set figures [$child eval [list kit_figures $path sg13g2_dfrbp_1 Q {process tt vdd 1.2 temp 25} 0.18 15 1]]
+    set plain [$child eval [list kit_figures $path sg13g2_dfrbp_1 Q {process tt vdd 1.2 temp 25} 0.18 15]]
+    interp delete $child
+    check {[dict get $figures reset] eq "RESET_B"} "reset pin [dict get $figures reset]"
+    near [dict get $figures clear] 0.3551128 1e-6 "kit clear"
+    check {![dict exists $plain clear]} "the clear arc is read without being asked for"
+    near [dict get $figures delay rise] 0.2918534 1e-6 "kit rise"
+}
+
+# the synchroniser with a data pin keeps both clock rows and gets no reset row
+case datasheet_tied_sync2_rb_kit {
+    set page [sheet $datasheet_cases sync2_rb]
+    set kit [section $page "Against sg13g2_dfrbp_1"]
+    check {[string first "RESET_B to Q falling, tt" $kit] < 0} "a reset row in sync2_rb's kit table"
+    check {[string first "CLK to Q falling, ss, at 180 ps and 15 fF (ps)" $kit] >= 0} "no falling row"
+    check {[string first "tied high" $page] < 0} "sync2_rb is said to be tied"
+    check {[string first "Its clock-to-output delay is interpolated bilinearly" $kit] >= 0} "the kit paragraph changed"
+}
+
+case datasheet_tied_no_clock_arc {
+    set root [root_edit tied_no_arc lib/zivor_cmos_ss.lib \
+        "timing_type : rising_edge;\n        timing_sense : non_unate;\n        cell_rise (delay_3x3) \{\n          values (\"0.2600, 0.3100, 0.3600\"" \
+        "timing_type : falling_edge;\n        timing_sense : non_unate;\n        cell_rise (delay_3x3) \{\n          values (\"0.2600, 0.3100, 0.3600\""]
+    sheet_refuses "no rising_edge timing from CLK on pin RST_N" $root rstsync_ad
+}
+
+case datasheet_tied_no_rise_table {
+    set root [root_edit tied_no_rise lib/zivor_cmos_tt.lib \
+        "cell_rise (delay_3x3) \{\n          values (\"0.5200" "cell_fall (delay_3x3) \{\n          values (\"0.5200"]
+    sheet_refuses "expected one cell_rise table, found 0" $root rstsync_ad
+}
+
+set tied_rise_tt "values (\"0.5200, 0.2100, 0.2600\", \"0.2700, 0.3100, 0.3600\", \"0.3700, 0.4100, 0.1600\");\n        \}"
+
+case datasheet_tied_fall_arc {
+    set root [root_edit tied_fall lib/zivor_cmos_tt.lib $tied_rise_tt \
+        "$tied_rise_tt\n        cell_fall (delay_3x3) \{\n          values (\"0.2\", \"0.2\", \"0.2\");\n        \}"]
+    sheet_refuses "has cell_fall from CLK, which a stage tied to 1 cannot give" $root rstsync_ad
+}
+
+case datasheet_tied_fall_power {
+    set energy "values (\"24.0, 24.5, 26.0\", \"24.2, 25.0, 25.5\", \"24.4, 24.6, 24.8\");\n        \}"
+    set root [root_edit tied_fall_power lib/zivor_cmos_ss.lib $energy \
+        "$energy\n        fall_power (energy_3x3) \{\n          values (\"1.0, 1.0, 1.0\", \"1.0, 1.0, 1.0\", \"1.0, 1.0, 1.0\");\n        \}"]
+    sheet_refuses "has fall_power from CLK, which a stage tied to 1 cannot give" $root rstsync_ad
+}
+
+case datasheet_tied_constant_zero {
+    set root [root_edit tied_zero lib/zivor_cmos_tt.lib {next_state : "1";} {next_state : "0";}]
+    sheet_refuses "takes the constant 0, which only 1 can be" $root rstsync_ad
+}
+
+case datasheet_tied_liberty_garbled {
+    set root [root_variant tied_garbled lib/zivor_cmos_tt.lib "library (zivor_cmos_tt) \{\n  cell (rstsync_ad) \{\n    area : 36.288;\n"]
+    sheet_refuses "unclosed" $root rstsync_ad
+}
+
+case datasheet_tied_liberty_value {
+    set root [root_edit tied_value lib/zivor_cmos_ss.lib {"0.3700, 0.4600, 0.4800"} {"0.3700, 0.4x00, 0.4800"}]
+    sheet_refuses "no number" $root rstsync_ad
+}
+
+case datasheet_tied_clear_indices {
+    set root [root_edit tied_indices lib/zivor_cmos_tt.lib "cell_fall (delay_3x3) \{\n          values (\"0.6100" \
+        "cell_fall (delay_3x3) \{\n          index_2 (\"1, 10, 50\");\n          values (\"0.6100"]
+    sheet_refuses "the middle index_2 of RESET_B to RST_N differs from that of CLK to RST_N at tt" $root rstsync_ad
+}
+
+# sync2_rb's page does not read the kit's clear arc, so it still comes out without one
+case datasheet_tied_kit_no_clear {
+    set root [root_edit tied_kit_no_clear pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib \
+        "timing_type : clear;" "timing_type : preset;"]
+    sheet_refuses "no clear timing from RESET_B on pin Q" $root rstsync_ad
+    check {[string match "# sync2_rb*" [sheet $root sync2_rb]]} "sync2_rb's page needs the kit's clear arc"
+}
+
+case datasheet_tied_kit_thresholds {
+    set root [root_edit tied_kit_thresholds pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+        "slew_upper_threshold_pct_rise : 80;" "slew_upper_threshold_pct_rise : 70;"]
+    sheet_refuses "slew_upper is '70'" $root rstsync_ad
+}
+
+case datasheet_tied_kit_garbled {
+    set root [root_edit tied_kit_garbled pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib \
+        {"0.42, 0.47, 0.53, 0.66"} {"0.42, 0.47, 0.5x3, 0.66"}]
+    sheet_refuses "no number" $root rstsync_ad
+}

@@ -13,8 +13,9 @@ source [file join $project char liberty_read.tcl]
 
 set usage "usage: datasheet.tcl \[--config NAME\] CELL \[VALUES_CSV\]"
 
-# the kit cell that a synchroniser's page is set against
+# the kit cell that a synchroniser's page is set against, and its output
 set kit_cell sg13g2_dfrbp_1
+set kit_output Q
 
 proc fail {message} {
     puts stderr "datasheet: $message"
@@ -499,29 +500,41 @@ proc liberty_figures {path cell} {
 
     set figures [dict merge $figures [${kind}_pins $body $flops]]
     foreach key {clock data reset} {
-        if {[dict exists $figures $key] && ![dict exists $pins [dict get $figures $key]]} {
+        if {[dict exists $figures $key] && [dict get $figures $key] ne "" && ![dict exists $pins [dict get $figures $key]]} {
             error "the $key [dict get $figures $key] of $cell is no pin in $path"
         }
     }
     set clock [dict get $figures clock]
     set data [dict get $figures data]
 
+    # with its first stage tied to 1, a clock edge can only raise the output
+    set directions [expr {$data eq "" ? {rise} : {rise fall}}]
     foreach output $outputs {
         set timing [liberty_timing $body $output $clock rising_edge]
         foreach direction {rise fall} {
-            dict set figures delay $output $direction [liberty_table $library $timing cell_$direction]
+            if {$direction in $directions} {
+                dict set figures delay $output $direction [liberty_table $library $timing cell_$direction]
+            } elseif {[llength [liberty_groups $timing cell_$direction]]} {
+                error "$output of $cell has cell_$direction from $clock, which a stage tied to 1 cannot give"
+            }
         }
         foreach power [liberty_groups [liberty_group $body pin $output] internal_power] {
             if {[catch {liberty_attribute [lindex $power 3] related_pin} related] || $related ne $clock} continue
             foreach direction {rise fall} {
-                dict set figures energy $output $direction [liberty_table $library [lindex $power 3] ${direction}_power]
+                if {$direction in $directions} {
+                    dict set figures energy $output $direction [liberty_table $library [lindex $power 3] ${direction}_power]
+                } elseif {[llength [liberty_groups [lindex $power 3] ${direction}_power]]} {
+                    error "$output of $cell has ${direction}_power from $clock, which a stage tied to 1 cannot give"
+                }
             }
         }
     }
-    foreach constraint {setup hold} {
-        set timing [liberty_timing $body $data $clock ${constraint}_rising]
-        foreach direction {rise fall} {
-            dict set figures $constraint $direction [liberty_table $library $timing ${direction}_constraint]
+    if {$data ne ""} {
+        foreach constraint {setup hold} {
+            set timing [liberty_timing $body $data $clock ${constraint}_rising]
+            foreach direction {rise fall} {
+                dict set figures $constraint $direction [liberty_table $library $timing ${direction}_constraint]
+            }
         }
     }
 
@@ -565,15 +578,19 @@ proc sync_pins {body flops} {
     if {![regexp {^\w+$} $clock]} {error "only a plain clock pin can be read"}
     if {![regexp {^(!?)(\w+)$} $common(clear) -> inverted reset]} {error "only a plain clear pin can be read"}
 
-    set data {}
+    # a reset synchroniser's first stage takes the constant 1 and leaves no data pin
+    set inputs {}
     foreach flop $flops {
         set next [liberty_attribute [lindex $flop 3] next_state]
-        if {$next ni $states} {lappend data $next}
+        if {$next ni $states} {lappend inputs $next}
     }
-    if {[llength $data] != 1 || ![regexp {^\w+$} [lindex $data 0]]} {
-        error "expected one stage to take a plain data pin, found [llength $data]"
+    if {[llength $inputs] != 1 || ![regexp {^\w+$} [lindex $inputs 0]]} {
+        error "expected one stage to take a plain data pin or the constant 1, found [llength $inputs]"
     }
-    return [dict create clock $clock data [lindex $data 0] reset $reset \
+    set data [lindex $inputs 0]
+    if {$data eq "1"} {set data ""}
+    if {[string is digit -strict $data]} {error "a stage takes the constant $data, which only 1 can be"}
+    return [dict create clock $clock data $data reset $reset \
         active [expr {$inverted eq "!" ? "low" : "high"}] stages [llength $flops]]
 }
 
@@ -637,8 +654,9 @@ proc kit_liberty_path {settings} {
         sg13g2_stdcell_[dict get {tt typ ss slow ff fast} $process]_${vdd}V_${temp}C.lib]
 }
 
-# clock to output in ns at a transition in ns and a load in fF, and the area
-proc kit_figures {path cell output settings slew load} {
+# clock to output in ns at a transition in ns and a load in fF, and the area;
+# with clear, also the reset pin to output falling at the same point
+proc kit_figures {path cell output settings slew load {clear 0}} {
     set library [liberty_library $path]
     unit_check $library time_unit 1ns
     set scale [dict get {1,pf 1e-3 1,ff 1.0} [load_unit $library]]
@@ -650,7 +668,8 @@ proc kit_figures {path cell output settings slew load} {
     set body [liberty_group $library cell $cell]
     set area [liberty_attribute $body area]
     if {![string is double -strict $area]} {error "area of $cell in $path is no number"}
-    set clock [liberty_attribute [liberty_group $body ff *] clocked_on]
+    set flop [liberty_group $body ff *]
+    set clock [liberty_attribute $flop clocked_on]
     set timing [liberty_timing $body $output $clock rising_edge]
     set figures [dict create area $area clock $clock]
     foreach key {lower upper} {
@@ -661,6 +680,13 @@ proc kit_figures {path cell output settings slew load} {
         set table [liberty_table $library $timing cell_$direction]
         table_check $library $table
         dict set figures delay $direction [liberty_interpolate $table $slew [expr {$load * $scale}]]
+    }
+    if {$clear} {
+        if {![regexp {^!?(\w+)$} [optional_attribute $flop clear] -> reset]} {error "$cell in $path has no plain clear pin"}
+        set table [liberty_table $library [liberty_timing $body $output $reset clear] cell_fall]
+        table_check $library $table
+        dict set figures reset $reset
+        dict set figures clear [liberty_interpolate $table $slew [expr {$load * $scale}]]
     }
     return $figures
 }
@@ -741,6 +767,10 @@ proc pin_use {figures pin bias} {
     error "pin $pin is neither clock, data, reset nor output of the synchroniser"
 }
 
+proc direction_word {direction} {
+    return [dict get {rise rising fall falling} $direction]
+}
+
 proc number_word {count} {
     set words {1 one 2 two 3 three 4 four 5 five}
     return [expr {[dict exists $words $count] ? [dict get $words $count] : $count}]
@@ -754,14 +784,15 @@ proc clock_rows {liberty corners point constraint_point} {
     set outputs [dict get $first outputs]
     set rows {}
     foreach output $outputs {
-        foreach direction {rise fall} word {rising falling} {
-            lappend rows [list "$clock to $output $word, $point (ps)" \
+        foreach direction [dict keys [dict get $first delay $output]] {
+            lappend rows [list "$clock to $output [direction_word $direction], $point (ps)" \
                 [lmap corner $corners {ps [liberty_middle [dict get $liberty $corner delay $output $direction]]}]]
         }
     }
     lappend rows [list "$clock to [join $outputs { or }], over the table (ps)" [lmap corner $corners {
         table_range [concat {*}[lmap {output tables} [dict get $liberty $corner delay] {dict values $tables}]]
     }]]
+    if {$data eq ""} {return $rows}
     foreach kind {setup hold} title {Setup Hold} {
         foreach direction {rise fall} word {rising falling} {
             lappend rows [list "$title, $data $word, $constraint_point (ps)" \
@@ -779,8 +810,8 @@ proc output_energy_rows {liberty corners point} {
     set rows {}
     if {[dict exists $first energy]} {
         dict for {output tables} [dict get $first energy] {
-            foreach direction {rise fall} word {rising falling} {
-                lappend rows [list "$output output energy, $word, $point (fJ)" [lmap corner $corners {
+            foreach direction [dict keys $tables] {
+                lappend rows [list "$output output energy, [direction_word $direction], $point (fJ)" [lmap corner $corners {
                     format %.1f [liberty_middle [dict get $liberty $corner energy $output $direction]]
                 }]]
             }
@@ -807,7 +838,7 @@ proc flop_rows {liberty corners point} {
     return $rows
 }
 
-proc flop_notes {transitions} {
+proc flop_notes {figures transitions} {
     return [list \
         "Clock-to-output delay, setup and hold are read at the middle entry of each Liberty table, and the ranges\
         span every entry.$transitions" "" \
@@ -830,6 +861,18 @@ proc sync_rows {liberty corners point} {
     set reset_ps [middle_label [corner_tables $liberty $corners recovery] index_2]
     set reset_point "at $clock_ps ps clock and $reset_ps ps reset transition"
     set rows {}
+
+    # the reset row is labelled with the clock arc's point
+    foreach corner $corners {
+        foreach output $outputs {
+            foreach key {index_1 index_2} {
+                if {[middle_index [dict get $liberty $corner clear $output] $key]
+                    != [middle_index [dict get $liberty $corner delay $output rise] $key]} {
+                    error "the middle $key of $reset to $output differs from that of $clock to $output at $corner"
+                }
+            }
+        }
+    }
 
     foreach output $outputs {
         lappend rows [list "$reset to $output falling, $point (ps)" \
@@ -867,25 +910,36 @@ proc sync_rows {liberty corners point} {
     return $rows
 }
 
-proc sync_notes {transitions} {
-    return [list \
-        "Delays, constraints, pulse widths and energies are read at the middle entry of each Liberty table, and the\
-        ranges span every entry.$transitions" "" \
+proc sync_notes {figures transitions} {
+    set text [list "Delays, constraints, pulse widths and energies are read at the middle entry of each Liberty table,\
+        and the ranges span every entry.$transitions" ""]
+    if {[dict get $figures data] eq ""} {
+        set output [join [dict get $figures outputs] " and "]
+        lappend text "The first stage's input is tied high, so a clock edge can only raise $output, and $output falls\
+            only through [dict get $figures reset]. The Liberty therefore has no falling arc from\
+            [dict get $figures clock], and with no data pin it has no setup or hold." ""
+    }
+    lappend text \
         "Leakage is the Liberty's cell_leakage_power, the mean over the states of the pins that the Liberty lists\
         one by one." "" \
         "The clock pin energy is that of an edge that moves neither stage. The output energy is what the supply\
         delivers over a clock edge that switches the output, the clock pin's own share included, less the C V²\
         that a rising output puts into its load. A power tool that also adds the clock pin's entry on such an edge\
-        counts that share twice."]
+        counts that share twice."
+    return $text
 }
 
-# a synchroniser against a chain of the kit's flip-flops with reset
+# a synchroniser against a chain of the kit's flip-flops with reset; a reset
+# synchroniser is also set against the kit's reset to output, which is the
+# edge that it exists for
 proc kit_section {cell config liberty corners point} {
-    global kit_cell
+    global kit_cell kit_output
     set first [dict get $liberty [lindex $corners 0]]
     set clock [dict get $first clock]
+    set reset [dict get $first reset]
     set output [lindex [dict get $first outputs] 0]
     set stages [dict get $first stages]
+    set tied [expr {[dict get $first data] eq ""}]
     set delay [dict get $first delay $output rise]
     set slew [middle_index $delay index_1]
     set load [middle_index $delay index_2]
@@ -895,7 +949,7 @@ proc kit_section {cell config liberty corners point} {
     foreach corner $corners {
         set settings [dict get $config corners $corner]
         set path [kit_liberty_path $settings]
-        set figures [kit_figures $path $kit_cell $output $settings $slew $load]
+        set figures [kit_figures $path $kit_cell $kit_output $settings $slew $load $tied]
         # the kit's transitions must be measured as the cell's are
         foreach key {slew_lower slew_upper slew_derate} {
             if {[dict get $figures $key] ne [dict get $liberty $corner $key]} {
@@ -913,17 +967,29 @@ proc kit_section {cell config liberty corners point} {
         }
     }
 
-    set about "$kit_cell is the kit's flip-flop with an asynchronous active-low reset, and a chain of\
-        [number_word $stages] of them is the synchroniser built from standard cells. Its clock-to-output delay is\
-        interpolated bilinearly in transition and load in the kit's Liberty ([join $names { and }]) at the point of\
-        $cell's middle table entry. The kit's Liberty is its own characterisation, not that of char/run.tcl."
+    if {$tied} {
+        set about "$kit_cell is the kit's flip-flop with an asynchronous active-low reset. The kit has no reset\
+            synchroniser, and the one built from standard cells is a chain of [number_word $stages] of them with\
+            the first D tied high. Its delays from [dict get $kit [lindex $corners 0] clock] and from\
+            [dict get $kit [lindex $corners 0] reset] to $kit_output are"
+    } else {
+        set about "$kit_cell is the kit's flip-flop with an asynchronous active-low reset, and a chain of\
+            [number_word $stages] of them is the synchroniser built from standard cells. Its clock-to-output delay is"
+    }
+    append about " interpolated bilinearly in transition and load in the kit's Liberty ([join $names { and }]) at the\
+        point of $cell's middle table entry. The kit's Liberty is its own characterisation, not that of char/run.tcl."
     if {$goal ne ""} {append about " The area goal is the one that `make signoff` judges as $cell.area_um2."}
     set text [list "## Against $kit_cell" "" $about "" [row [list Figure $cell $kit_cell]] [rule 3]]
     foreach corner $corners {
-        foreach direction {rise fall} word {rising falling} {
-            lappend text [row [list "$clock to $output $word, $corner, $point (ps)" \
+        foreach direction [dict keys [dict get $liberty $corner delay $output]] {
+            lappend text [row [list "$clock to $output [direction_word $direction], $corner, $point (ps)" \
                 [ps [liberty_middle [dict get $liberty $corner delay $output $direction]]] \
                 [ps [dict get $kit $corner delay $direction]]]]
+        }
+        if {$tied} {
+            lappend text [row [list "$reset to $output falling, $corner, $point (ps)" \
+                [ps [liberty_middle [dict get $liberty $corner clear $output]]] \
+                [ps [dict get $kit $corner clear]]]]
         }
     }
     set kit_areas [lsort -unique [lmap corner $corners {dict get $kit $corner area}]]
@@ -1096,8 +1162,11 @@ proc page {cell values_path config_name} {
 
     set points [lsort -unique [lmap corner $corners {
         set delay [dict get $liberty $corner delay [lindex $outputs 0] rise]
-        set constraint [dict get $liberty $corner setup rise]
-        list [ps_label [middle_index $delay index_1]] [middle_index $delay index_2] [ps_label [middle_index $constraint index_2]]
+        set point [list [ps_label [middle_index $delay index_1]] [middle_index $delay index_2]]
+        if {[dict get $first data] ne ""} {
+            lappend point [ps_label [middle_index [dict get $liberty $corner setup rise] index_2]]
+        }
+        set point
     }]]
     if {[llength $points] != 1} {error "the corners' Liberty tables have different indices"}
     lassign [lindex $points 0] slew_ps load_ff data_ps
@@ -1121,7 +1190,7 @@ proc page {cell values_path config_name} {
             "A row judged at several settings shows its worst value at each corner and the setting where it occurred.\
             A row with no value is not measured, with its reason from signoff/pending where a row there covers it." ""
     }
-    lappend text {*}[${kind}_notes $transitions]
+    lappend text {*}[${kind}_notes $first $transitions]
 
     if {$kind eq "sync"} {
         lappend text "" {*}[kit_section $cell $config $liberty $corners $point]

@@ -185,4 +185,119 @@ library (zivor_cmos_ss) {
       }
     }
   }
+  cell (rstsync_ad) {
+    area : 36.288;
+    cell_leakage_power : 2.9000;
+    leakage_power () {
+      when : "!CLK & RESET_B & !RST_N";
+      value : 2.1000;
+    }
+    leakage_power () {
+      when : "CLK & RESET_B & RST_N";
+      value : 3.0000;
+    }
+    leakage_power () {
+      when : "!CLK & !RESET_B & !RST_N";
+      value : 3.4000;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    ff (IQ1, IQ1N) {
+      clocked_on : "CLK";
+      next_state : "1";
+      clear : "!RESET_B";
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "IQ1";
+      clear : "!RESET_B";
+    }
+    pin (CLK) {
+      direction : input;
+      capacitance : 3.0;
+      clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) {
+          values ("0.1310, 0.1450, 0.2110");
+        }
+        fall_constraint (width_3) {
+          values ("0.1360, 0.1550, 0.2160");
+        }
+      }
+      internal_power () {
+        rise_power (energy_3) {
+          values ("9.5, 10.5, 11.5");
+        }
+        fall_power (energy_3) {
+          values ("18.5, 19.5, 20.5");
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : input;
+      capacitance : 7.8;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (constraint_3x3) {
+          values ("0.0500, 0.0510, 0.0520", "0.0530, 0.0580, 0.0540", "0.0550, 0.0560, 0.1250");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (constraint_3x3) {
+          values ("0.0600, 0.0610, 0.0620", "0.0630, 0.0690, 0.0640", "0.0650, 0.0660, 0.1350");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (width_3) {
+          values ("0.1560, 0.1650, 0.2250");
+        }
+      }
+    }
+    pin (RST_N) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 50;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_3x3) {
+          values ("0.2600, 0.3100, 0.3600", "0.3700, 0.4600, 0.4800", "0.4900, 0.5100, 0.7100");
+        }
+        rise_transition (delay_3x3) {
+          values ("0.9000, 0.9000, 0.9000", "0.9000, 0.9000, 0.9000", "0.9000, 0.9000, 0.9000");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : clear;
+        timing_sense : positive_unate;
+        cell_fall (delay_3x3) {
+          values ("0.2900, 0.4100, 0.4200", "0.4300, 0.5000, 0.4400", "0.4500, 0.4600, 0.6600");
+        }
+        fall_transition (delay_3x3) {
+          values ("0.9000, 0.9000, 0.9000", "0.9000, 0.9000, 0.9000", "0.9000, 0.9000, 0.9000");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_3x3) {
+          values ("24.0, 24.5, 26.0", "24.2, 25.0, 25.5", "24.4, 24.6, 24.8");
+        }
+      }
+    }
+  }
 }

@@ -185,4 +185,119 @@ library (zivor_cmos_tt) {
       }
     }
   }
+  cell (rstsync_ad) {
+    area : 36.288;
+    cell_leakage_power : 0.6100;
+    leakage_power () {
+      when : "!CLK & RESET_B & !RST_N";
+      value : 0.7200;
+    }
+    leakage_power () {
+      when : "CLK & RESET_B & RST_N";
+      value : 0.5500;
+    }
+    leakage_power () {
+      when : "!CLK & !RESET_B & !RST_N";
+      value : 0.4100;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    ff (IQ1, IQ1N) {
+      clocked_on : "CLK";
+      next_state : "1";
+      clear : "!RESET_B";
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "IQ1";
+      clear : "!RESET_B";
+    }
+    pin (CLK) {
+      direction : input;
+      capacitance : 3.2;
+      clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) {
+          values ("0.1010, 0.1150, 0.1910");
+        }
+        fall_constraint (width_3) {
+          values ("0.1060, 0.1250, 0.1960");
+        }
+      }
+      internal_power () {
+        rise_power (energy_3) {
+          values ("12.5, 13.5, 14.5");
+        }
+        fall_power (energy_3) {
+          values ("23.5, 24.5, 25.5");
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : input;
+      capacitance : 8.1;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (constraint_3x3) {
+          values ("0.1050, 0.0510, 0.0520", "0.0530, 0.0560, 0.0540", "0.0560, 0.0570, 0.0580");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (constraint_3x3) {
+          values ("0.1150, 0.0610, 0.0620", "0.0630, 0.0670, 0.0640", "0.0650, 0.0660, 0.0680");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (width_3) {
+          values ("0.1260, 0.1350, 0.2050");
+        }
+      }
+    }
+    pin (RST_N) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 50;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_3x3) {
+          values ("0.5200, 0.2100, 0.2600", "0.2700, 0.3100, 0.3600", "0.3700, 0.4100, 0.1600");
+        }
+        rise_transition (delay_3x3) {
+          values ("0.9000, 0.9000, 0.9000", "0.9000, 0.9000, 0.9000", "0.9000, 0.9000, 0.9000");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : clear;
+        timing_sense : positive_unate;
+        cell_fall (delay_3x3) {
+          values ("0.6100, 0.3150, 0.3250", "0.3300, 0.3350, 0.3450", "0.3550, 0.3650, 0.2950");
+        }
+        fall_transition (delay_3x3) {
+          values ("0.9000, 0.9000, 0.9000", "0.9000, 0.9000, 0.9000", "0.9000, 0.9000, 0.9000");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_3x3) {
+          values ("31.0, 31.5, 33.0", "31.2, 32.0, 32.5", "31.4, 31.6, 31.8");
+        }
+      }
+    }
+  }
 }

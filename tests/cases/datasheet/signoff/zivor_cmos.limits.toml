@@ -2,7 +2,7 @@ kind = "cells"
 kit = "ihp-sg13g2"
 
 [library]
-cells = ["sync2_rb", "sync3_rb"]
+cells = ["sync2_rb", "sync3_rb", "rstsync_ad"]
 
 [[corner]]
 name = "tt"
@@ -22,4 +22,8 @@ max = 157.86
 
 [[goal]]
 figure = "sync2_rb.area_um2"
+max = 105.24
+
+[[goal]]
+figure = "rstsync_ad.area_um2"
 max = 105.24

@@ -1,5 +1,5 @@
 /* a stand-in for the kit's Liberty in the datasheet tests, with the kit's units
-   and the clock-to-output tables of one flip-flop on a 4 by 4 grid */
+   and the clock-to-output and clear tables of one flip-flop on a 4 by 4 grid */
 library (sg13g2_stdcell_slow_1p08V_125C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -49,6 +49,21 @@ library (sg13g2_stdcell_slow_1p08V_125C) {
             "0.36, 0.40, 0.44, 0.58", \
             "0.44, 0.48, 0.54, 0.68", \
             "0.33, 0.37, 0.42, 0.55" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (TIMING_DELAY_4x4) {
+          index_1 ("0.02, 0.1, 0.2, 0.4");
+          index_2 ("0.001, 0.01, 0.02, 0.05");
+          values ( \
+            "0.35, 0.39, 0.43, 0.55", \
+            "0.38, 0.42, 0.47, 0.60", \
+            "0.42, 0.47, 0.53, 0.66", \
+            "0.50, 0.56, 0.62, 0.77" \
           );
         }
       }

@@ -1,5 +1,5 @@
 /* a stand-in for the kit's Liberty in the datasheet tests, with the kit's units
-   and the clock-to-output tables of one flip-flop on a 4 by 4 grid */
+   and the clock-to-output and clear tables of one flip-flop on a 4 by 4 grid */
 library (sg13g2_stdcell_typ_1p20V_25C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -49,6 +49,21 @@ library (sg13g2_stdcell_typ_1p20V_25C) {
             "0.22, 0.25, 0.27, 0.38", \
             "0.26, 0.29, 0.35, 0.45", \
             "0.33, 0.37, 0.42, 0.55" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (TIMING_DELAY_4x4) {
+          index_1 ("0.02, 0.1, 0.2, 0.4");
+          index_2 ("0.001, 0.01, 0.02, 0.05");
+          values ( \
+            "0.25, 0.28, 0.31, 0.40", \
+            "0.27, 0.30, 0.34, 0.44", \
+            "0.30, 0.34, 0.38, 0.48", \
+            "0.36, 0.40, 0.45, 0.56" \
           );
         }
       }
