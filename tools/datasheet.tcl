@@ -920,8 +920,9 @@ proc sync_notes {figures transitions} {
             [dict get $figures clock], and with no data pin it has no setup or hold." ""
     }
     lappend text \
-        "Leakage is the Liberty's cell_leakage_power, the mean over the states of the pins that the Liberty lists\
-        one by one." "" \
+        "Leakage is the Liberty's cell_leakage_power, the mean over the states held in characterisation. Each\
+        state that the Liberty lists is one state of the pins, averaged over the levels of the first stage that\
+        were held with it." "" \
         "The clock pin energy is that of an edge that moves neither stage. The output energy is what the supply\
         delivers over a clock edge that switches the output, the clock pin's own share included, less the C V²\
         that a rising output puts into its load. A power tool that also adds the clock pin's entry on such an edge\
