@@ -1,0 +1,42 @@
+# rstsync_ad
+
+Reset synchroniser, drawn as a row cell that abuts sg13g2_stdcell. RST_N falls as soon as RESET_B falls, whatever CLK does, and rises on the second rising edge of CLK after RESET_B rises. The cell is sync2_rb with the first stage's data input tied to VDD.
+
+| Pin | Direction | Use |
+|---|---|---|
+| CLK | input | clock, rising edge |
+| RESET_B | input | asynchronous reset, active low |
+| RST_N | output | synchronised reset, active low |
+| VDD | inout | 1.2 V supply |
+| VSS | inout | ground |
+
+## Devices
+
+The devices, their names and their nets are those of sync2_rb. One clock buffer (CKN = !CLK, CKP = !CKN) serves both stages, and each stage is the team's reset flip-flop:
+
+| Part | Devices | Width N / P (µm) |
+|---|---|---|
+| input gate, open while CLK is low (from VDD in A, from A_SN in B) | N_T1, P_T1 | 0.42 / 0.42 |
+| master NAND with RESET_B (M to MB) | N_NM, N_NR, P_NM, P_NR | 0.74, 0.74 / 0.74, 0.42 |
+| master feedback inverter, on while CLK is high | N_FC, N_FD, P_FC, P_FD | 0.74 / 1.0 |
+| slave gate, open while CLK is high | N_T2, P_T2 | 0.42 / 0.42 in A, 0.74 / 0.74 in B |
+| slave inverter (S to SN) | N_SI, P_SI | 0.42 / 0.64 |
+| slave feedback NAND with RESET_B, on while CLK is low | N_GC, N_GD, N_GR, P_GC, P_GD, P_GR | 0.42 / 0.42 |
+| clock buffer | N_CKN, P_CKN, N_CKP, P_CKP | 0.74 / 1.12 |
+| output inverter on B_S, driving RST_N | N_Q, P_Q | 0.74 / 1.12 |
+
+Every device is L = 0.13 µm, 46 in all. Stage A keeps its input gate rather than a plain pull-up on A_M, so its master loop carries the same load as in sync2_rb.
+
+## Reset
+
+While RESET_B is low, the master NAND of each stage holds MB high. While CLK is high the slave gate copies MB into S, and while CLK is low the slave NAND holds S high itself, so RST_N is low in both phases.
+
+After RESET_B rises, the first rising CLK edge moves the high input into stage A (A_SN rises) and the second moves it into stage B, which raises RST_N. A release close to a CLK edge can leave stage A metastable, and stage B gives it one clock period to resolve.
+
+## Layout
+
+The cell is 37 sites wide (17.76 µm). Stage A starts at the left edge and the clock buffer sits at the right end, where N_CKN and P_CKN share their source diffusion and its rail leg with the output inverter. This saves one site over the sync2_rb arrangement. The CKN and CKP tracks run from the buffer back to stage A, so stage B is clocked slightly before stage A, which is the safe order for the hold margin from A_SN into B.
+
+Stage A's input node is tied to VDD by a PMOS diffusion leg to the well tap instead of a metal1 link. The CKP track ends on PA_T1's poly pad 0.045 µm to the right of the input wire, which leaves no room for metal1 up to the rail. The input wire therefore carries VDD but is not joined to the rail in metal, and Magic's LEF lists it as a second VDD shape.
+
+RESET_B runs on one Metal2 line across both stages, as in sync2_rb, and is pinned on Metal1 at stage A's slave reset via.
