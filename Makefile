@@ -11,7 +11,7 @@ DRAWN := cml_dff_di_1 cml_bias sync2_rb rstsync_ad
 ROW_CELLS := sync2_rb rstsync_ad
 SCHEMATICS := cml_dff_di_1 cml_bias sync2_rb rstsync_ad
 CHARACTERISED := cml_dff_di_1
-CMOS_CHARACTERISED := sync2_rb
+CMOS_CHARACTERISED := sync2_rb rstsync_ad
 CORNERS := tt ss
 CONFIGS := zivor_cml zivor_cmos
 # ngspice runs side by side in the characteriser, one thread each

@@ -22,6 +22,18 @@ foreach corner {tt ss} {
     }]
 }
 
+# rstsync_ad has no data pin, so only its recovery and removal are judged
+foreach corner {tt ss} {
+    case constraints_rstsync_ad_$corner [string map [list CORNER $corner] {
+        set output [exec {*}[constraints rstsync_ad_CORNER lib/zivor_cmos_CORNER.lib build/extracted/rstsync_ad.spice \
+            CORNER rstsync_ad] 2>@1]
+        foreach name {recovery removal} {
+            check {[string match "*  pass" [table_line $output $name]]} [table_line $output $name]
+        }
+        check {[string match "*2 of 2 tables pass at CORNER*" $output]} $output
+    }]
+}
+
 # -4.4 ps moved by 5 ps, as 30 % of it is less
 case constraints_short_setup {
     check {[catch {exec {*}[constraints short_setup tests/cases/constraints/short_setup.lib $extracted tt] 2>@1} output]} \

@@ -26,5 +26,6 @@ case arcs_kit_flip_flop {
 }
 
 foreach corner {tt ss} {
-    case arcs_zivor_cmos_$corner "exec build/venv/bin/python tools/liberty_arcs.py lib/zivor_cmos_$corner.lib sync2_rb:RESET_B:CLK"
+    case arcs_zivor_cmos_$corner "exec build/venv/bin/python tools/liberty_arcs.py lib/zivor_cmos_$corner.lib \
+        sync2_rb:RESET_B:CLK rstsync_ad:RESET_B:CLK"
 }

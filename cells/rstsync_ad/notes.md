@@ -40,3 +40,19 @@ The cell is 37 sites wide (17.76 µm). Stage A starts at the left edge and the c
 Stage A's input node is tied to VDD by a PMOS diffusion leg to the well tap instead of a metal1 link. The CKP track ends on PA_T1's poly pad 0.045 µm to the right of the input wire, which leaves no room for metal1 up to the rail. The input wire therefore carries VDD but is not joined to the rail in metal, and Magic's LEF lists it as a second VDD shape.
 
 RESET_B runs on one Metal2 line across both stages, as in sync2_rb, and is pinned on Metal1 at stage A's slave reset via.
+
+## Characterisation
+
+char/run.tcl characterises the cell on the netlist that `signoff extract` writes, with the grid, corners, thresholds and definitions of sync2_rb. Stage A only ever takes a 1, so a CLK edge can raise RST_N but never lower it. The Liberty therefore holds a rising CLK arc only (cell_rise, rise_transition and rise_power), no setup or hold, and a first ff group whose next_state is "1". The Verilog model has the same two registers, the first loading 1'b1.
+
+| Figure | Definition where it differs from sync2_rb |
+|---|---|
+| CLK to RST_N | the second edge after the release, with stage A already at 1 |
+| RESET_B to RST_N | RST_N falling from 1, the slower of CLK high and CLK low |
+| minimum CLK pulse width | the wider of two pulses, the first edge after the release (stage A must take the 1) and the second (RST_N must rise) |
+| pin capacitance | CLK and RESET_B only |
+| leakage | 8 held states, walked one input change at a time |
+
+At tt, at the middle entry (180 ps transition, 15 fF), CLK to RST_N is 305.9 ps and RESET_B to RST_N is 329.7 ps. Recovery is -85.4 ps and removal 113.1 ps at 180 ps on both pins (`make lib` at commit d332e30 with the characteriser of 1d5a180).
+
+signoff's arcs check leaves the recovery and removal of this cell unsimulated, as for sync2_rb, and tools/constraint_check.tcl simulates the middle entry of both tables at tt and ss.
