@@ -22,6 +22,13 @@ proc sync_settle {corner load} {
     return [expr {[library_pace $corner] * (0.2e-9 + $load * 14e-12)}]
 }
 
+# the time a master latch takes to follow its input once the clock has
+# fallen, or once the data pin has moved with the clock low; a clock edge
+# measured sooner would take in the rest of that switching
+proc sync_master {corner} {
+    return [expr {[library_pace $corner] * 0.6e-9}]
+}
+
 proc sync_pins {cell} {
     return [list [cell_info $cell clock] [lindex [cell_info $cell data] 0] [cell_info $cell reset]]
 }
@@ -184,7 +191,7 @@ proc job_clock {folder corner cell slew} {
     lassign [sync_pins $cell] clock data
     set output [sync_output $cell]
     set ramp [ramp $slew]
-    set pause [sync_settle $corner 0]
+    set master [sync_master $corner]
     set session [sync_open $folder $cell $corner]
     set result [dict create]
     foreach load [library_info loads] {
@@ -195,13 +202,13 @@ proc job_clock {folder corner cell slew} {
         foreach {value measure} [sync_setting $cell clock_plan] {
             if {$value != [plan_data_level $plan $cell]} {
                 plan_data plan $cell [expr {$time + $sync(ramp) / 2.0}] $value
-                set time [expr {$time + $sync(ramp) + $pause}]
+                set time [expr {$time + $sync(ramp) + $master}]
             }
             set rise [expr {$time + $ramp / 2.0}]
             set fall [expr {$rise + $ramp + $settle}]
             plan_add plan $clock $rise 1 $ramp
             plan_add plan $clock $fall 0 $ramp
-            set time [expr {$fall + $ramp / 2.0 + $pause}]
+            set time [expr {$fall + $ramp / 2.0 + $master}]
             lappend windows $measure [expr {$rise - $ramp / 2.0}] [expr {$fall - $ramp / 2.0}] $time
         }
         set wave [sync_run $session $cell $corner load$load [plan_points $plan $vdd] $load [expr {$time + $sync(margin)}]]

@@ -16,7 +16,7 @@ module sync2_rb (CLK, D, RESET_B, Q);
     end
 
   specify
-    (posedge CLK => (Q +: D)) = (0.2984, 0.2673);
+    (posedge CLK => (Q +: D)) = (0.2983, 0.2673);
     (negedge RESET_B => (Q +: 1'b0)) = (0.3288, 0.3288);
     $setuphold(posedge CLK, posedge D, -0.0063, 0.0829);
     $setuphold(posedge CLK, negedge D, 0.0489, -0.0228);

@@ -45,7 +45,7 @@ The Liberty holds the two stages as two ff groups (IQ1 from D, IQ from IQ1), bot
 | minimum pulse width | a CLK pulse must move both stages, and a RESET_B pulse must clear both, each within 10 % of the rail |
 | pin capacitance | charge over swing, the mean of both edges and both clock levels (at tt, D takes 1.25 fF with CLK high and 6.3 fF with CLK low, `make lib` at d5220cb) |
 | leakage | power from VDD and every high input, in each of 20 held states, each held 1 ms |
-| Q energy | supply energy of the CLK edge that switches Q, less C V² of a rising Q |
+| Q energy | supply energy of the CLK edge that switches Q, less C V² of a rising Q; the edge comes at least 0.6 ns (0.9 ns at ss) after the clock fall or D change before it, so that no master latch is still switching |
 | CLK energy | supply energy of a CLK edge that moves neither stage, by transition |
 
 Q's energy includes the clock's own energy on that edge, because signoff's arcs check counts the whole edge for an output arc. A power tool that adds the CLK entry as well counts it twice on each edge that switches Q.
