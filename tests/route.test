@@ -66,8 +66,11 @@ case route_netlist_without_supply_pins {
     check {[regexp {sync2_rb select1_sync} $text]} "build/block/zivor_slice.v lacks select1_sync"
     check {![regexp {\.(VDD|VSS)\(} $text]} "an instance in build/block/zivor_slice.v has a supply pin"
 }
+# the kit's models draw a 'sorry' line for each ifnone path, which is left out of the message
 case route_netlist_compiles {
     set models $kit/libs.ref/sg13g2_stdcell/verilog
-    exec iverilog -g2012 -o build/tests/route/zivor_slice.vvp $models/sg13g2_stdcell.v $models/sg13g2_udp.v \
-        {*}[glob verilog/*.v] build/block/zivor_slice.v 2>@1
+    if {[catch {exec iverilog -g2012 -o build/tests/route/zivor_slice.vvp $models/sg13g2_stdcell.v \
+            $models/sg13g2_udp.v {*}[glob verilog/*.v] build/block/zivor_slice.v 2>@1} out]} {
+        error [join [lsearch -all -inline -not [split $out "\n"] "*sorry: ifnone*"] "\n"]
+    }
 }

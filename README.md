@@ -23,7 +23,7 @@ Every item that is not met or not built stands in `signoff/pending` with its rea
 
 ## Tools
 
-The project needs these tools on the PATH, as the `chip` machine has them: `signoff`, Magic 8.3, KLayout, xschem, ngspice 45, Netgen, Icarus Verilog 13 (iverilog and vvp), tclsh and python3 with its venv module, and the IHP SG13G2 kit in `$PDK_ROOT`. `make test` installs liberty-parser into `build/venv` for the check of the reset arcs (`tools/liberty_arcs.py`). The users asked for xschem 3.4. The machine serves xschem 3.4.7, and the schematics are written for it.
+The project needs these tools on the PATH, as the `chip` machine has them: `signoff`, Magic 8.3, KLayout, xschem, ngspice 45, Netgen, OpenROAD, Icarus Verilog 13 (iverilog and vvp), tclsh, python3 with its venv module and GNU time (`/usr/bin/time`), the IHP SG13G2 kit in `$PDK_ROOT`, and the OpenROAD flow's ihp-sg13g2 platform folder in `/opt/orfs/flow/platforms/ihp-sg13g2`, from which the control block takes its technology LEF, the standard-cell LEF, the routing tracks and the supply grid. `make test` installs liberty-parser into `build/venv` for the check of the reset arcs (`tools/liberty_arcs.py`). The users asked for xschem 3.4. The machine serves xschem 3.4.7, and the schematics are written for it.
 
 `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
@@ -42,6 +42,7 @@ Other targets:
 |---|---|
 | `make layout` | regenerates each committed .mag from its `layout.tcl` |
 | `make lib` | characterises the cells on the netlists that `signoff extract` writes and builds `build/lib/zivor_cml_tt.lib`, `zivor_cmos_tt.lib` and their `_ss` twins; `JOBS` sets how many ngspice runs go side by side (default: every core) |
+| `make block` | places and routes the slice's control side and writes `build/block/zivor_slice.odb`, `.def`, `.gds` and a Verilog netlist without supply pins |
 | `make update-views` | copies freshly built CDL, LEF, Liberty and Verilog over the committed ones after a change |
 | `make datasheets` | writes `doc/datasheets/CELL.md` for each characterised cell from the Liberty, the cell notes, the spec values of the last `make signoff` and, for a synchroniser, the kit's Liberty |
 | `make study-review` | runs the second-review cases R1 and R3 and writes `studies/review/report.md` |
@@ -58,6 +59,7 @@ Other targets:
 | cdl/, lef/, lib/, verilog/ | generated views, committed |
 | char/ | the characteriser (Tcl driving ngspice) and the Verilog writer |
 | benches/ | ngspice benches that print the specification's figures |
+| flow/ | the slice's structural netlist, its place-and-route script, the GDS stream script and the testbench |
 | signoff/ | configurations, the locked limits and the pending list |
 | tools/ | netlisting, layout export, LEF clean-up and the ngspice runner |
 | studies/ | studies with their decks and short reports |
