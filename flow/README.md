@@ -37,7 +37,7 @@ The script runs these steps in order:
 
 Fillers are placed after routing, so that antenna diodes can still find free sites. Decap cells are not used because they can break the kit's M1.b rule.
 
-The script stops with an error when the router's report lists a violation, when a net is left unrouted, or when `check_antennas` finds a violation. The router's report is read by `flow/drt_report.tcl`, which refuses any line it does not know and any violation without its box. The thread count is fixed by `BLOCK_THREADS` in the Makefile (default 2). In a trial with a stand-in for rstsync_ad, one and two threads gave the same DEF.
+The script stops with an error when the router's report lists a violation, when a net is left unrouted, or when `check_antennas` finds a violation. The router's report is read by `flow/drt_report.tcl`, which refuses any line it does not know and any violation without its box. The thread count is fixed by `BLOCK_THREADS` in the Makefile (default 2). One and two threads gave the same DEF at commit 79d3993.
 
 The Verilog netlist is written without supply pins and without filler cells, so it compiles under Icarus with the kit's `sg13g2_stdcell.v` and `sg13g2_udp.v` (`iverilog -g2012`). Its module still has VDD and VSS ports, because the grid's pins are ports of the block.
 
@@ -45,7 +45,7 @@ The stream script reads the DEF with the technology LEF and the cells' LEFs, usi
 
 ## Results
 
-These figures come from `make block` at commit 2b32a38 with two threads.
+These figures come from `make block` at commit 79d3993 with two threads.
 
 | Figure | Value |
 |---|---|
@@ -57,7 +57,7 @@ These figures come from `make block` at commit 2b32a38 with two threads.
 | Signal wire | 421 µm: 106 µm on Metal2, 310 µm on Metal3, 3 µm on Metal4 |
 | Router violations | 0 |
 | Antenna violations | 0 |
-| Place and route | 11.9 s wall, 20.7 s user and 0.6 s system CPU, of which pin access took 10 s wall and 19 s CPU |
+| Place and route | 9.7 s wall, 17.0 s user and 0.5 s system CPU, of which pin access took 8 s wall and 15 s CPU; 19.8 s wall on one thread |
 | Stream | 3.0 s wall |
 
-`signoff run signoff/zivor_cmos.toml --only routed -v` on this GDS passed DRC (no marker in the kit's KLayout deck) and LVS (294 devices match), and found rstsync_ad and sync2_rb used as now drawn. Its items for sync3_rb and rstsync_tmr fail because these cells have no layout yet.
+`signoff run signoff/zivor_cmos.toml --only routed -v` on this GDS passed DRC (no marker in the kit's KLayout deck) and LVS (294 devices match), and found rstsync_ad and sync2_rb used as now drawn. Its items for sync3_rb and rstsync_tmr fail because these cells have no layout yet. The control testbench, run by `tclsh tools/icarus.tcl build/block/zivor_slice.v build/icarus_routed` on the routed netlist, ended with 3585 checks and 0 mismatches.
