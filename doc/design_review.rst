@@ -44,7 +44,7 @@ First review
      - Skewed select lines lose data for one CLK_CTL period when copies are changed.
      - major
      - Make-before-break, with the wait stated in the datasheet.
-     - An Icarus case with one synchroniser a cycle late. Not built yet (``slice:select_skew``). The case will run ``verilog/sync2_rb.v``, whose two registers match the cell in signoff's logic check at tt and ss (``make signoff``).
+     - An Icarus case with one synchroniser a cycle late. Not built yet for the slice (``slice:select_skew``). The case will run ``verilog/sync2_rb.v``, whose two registers match the cell in signoff's logic check at tt and ss (``make signoff``). The control block's bench (``flow/tb/zivor_slice_tb.v``, run on the routed netlist by ``tests/block.test``) has a case where S1 changes 0.1 ns before a CLK_CTL edge and S2 0.1 ns after it, and EN2 rose one period (10 ns) after EN1.
    * - 7
      - ``cmos2cml`` had no legal input stage for a 1.2 V input.
      - major
@@ -101,7 +101,7 @@ These cases were found by reading the plan. Each holds for the plan as written, 
    * - R2
      - One strike on the single voted reset of ``rstsync_tmr`` lowers all three enables at once, so all three copies take in zeros and the voter agrees on wrong bits.
      - Each copy has its own ``rstsync_tmr`` and reset net, feeding only that copy's synchroniser and AND gate. Any CMOS control node still shared is struck in the shared-node row.
-     - The shared-node row of the redundancy study, pending under ``study:redundancy``.
+     - The shared-node row of the redundancy study, pending under ``study:redundancy``. The routed control block (``make block``) gives each copy its own ``rstsync_ad``, standing in for ``rstsync_tmr``, and its own reset net. The block's Icarus bench cannot tell one copy's reset net from another's, because the nets move together in simulation, so those wiring faults stay in ``tests/misses``.
    * - R3
      - A 1 pC strike on copy 1's ``cml_and2`` data transistor forward-biases its base-collector junction and pulls the shared D port down by more than the swing, so all three copies can capture a wrong bit.
      - Each copy's data and clock inputs are isolated from the shared ports (for example by emitter followers), and the port strike is repeated on the slice's own input cells.

@@ -1,7 +1,7 @@
 source tools/icarus.tcl
 
-# the routed netlist takes this place once the flow writes it
-set block_netlist flow/zivor_slice.v
+# the routed netlist, which make block writes and make test builds first
+set block_netlist build/block/zivor_slice.v
 set block_minimum 3500
 
 proc block_run {name netlist} {

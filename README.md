@@ -17,7 +17,10 @@ Zivor is a radiation-hardened current-mode logic (CML) cell library for the IHP 
 | cmos2cml | CMOS to CML level converter | not built |
 | sync2_rb | two-flop synchroniser with an asynchronous reset, row cell | schematic, layout (18.24 by 3.78 µm), LEF, Liberty at tt and ss, Verilog and datasheet |
 | sync3_rb | three-flop synchroniser with reset | not built |
-| rstsync_ad, rstsync_tmr | reset synchronisers | not built |
+| rstsync_ad | reset synchroniser, asserts at once and releases on the second clock edge, row cell | schematic, layout (17.76 by 3.78 µm), LEF, Liberty at tt and ss, Verilog and datasheet |
+| rstsync_tmr | three reset synchronisers and a majority voter | not built |
+
+The slice's control side (three rstsync_ad, three sync2_rb and three of the kit's AND gates) is placed and routed by `make block`, and `flow/README.md` describes it.
 
 Every item that is not met or not built stands in `signoff/pending` with its reason. The slice's rules are in `doc/slice.rst`, and `doc/design_review.rst` follows each review finding to the test that covers it.
 
