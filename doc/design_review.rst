@@ -64,7 +64,7 @@ First review
      - The upset rows as planned would take CI past 60 minutes on two cores.
      - blocker
      - CI strikes only each node's recorded worst case. The full study is a make target.
-     - The CI time on two cores, measured by each issue that adds runs. ``.ci/run`` on a clean clone at commit 42eaab4 took 109 s under ``taskset -c 0,1`` and 45 s on eight cores. The characterisation of ``cml_dff_di_1`` (``make lib``) adds 240 CPU-seconds for both corners (124 s on two cores, at commit 4d771b0), and the PRBS7 rate search adds about 55 CPU-seconds to each of the 18 runs of the cell's bench. ``.ci/run`` on a clean clone at commit b97f846 took 915 s under ``taskset -c 0,1``, of which signoff's spec check took 596 s. A rate search of that cost in every CML cell's bench would take CI past 60 minutes on two cores, so the search must be made cheaper before the other cells' benches take it up. The characterisation of ``sync2_rb`` (``make lib``, at commit ebe282f) adds 724 CPU-seconds for both corners, 100 s on eight cores, and the check of its constraint tables (``tests/constraints.test``) about 45 CPU-seconds. ``.ci/run`` on a clean clone at commit b542591, with ``sync2_rb`` built and characterised, took 1214 s under ``taskset -c 0,1``. No upset run exists yet.
+     - The CI time on two cores, measured by each issue that adds runs. ``.ci/run`` on a clean clone at commit 42eaab4 took 109 s under ``taskset -c 0,1`` and 45 s on eight cores. The characterisation of ``cml_dff_di_1`` (``make lib``) adds 240 CPU-seconds for both corners (124 s on two cores, at commit 4d771b0), and the PRBS7 rate search adds about 55 CPU-seconds to each of the 18 runs of the cell's bench. ``.ci/run`` on a clean clone at commit b97f846 took 915 s under ``taskset -c 0,1``, of which signoff's spec check took 596 s. A rate search of that cost in every CML cell's bench would take CI past 60 minutes on two cores, so the search must be made cheaper before the other cells' benches take it up. The characterisation of ``sync2_rb`` (``make lib``, at commit ebe282f) adds 724 CPU-seconds for both corners, 100 s on eight cores, and the check of its constraint tables (``tests/constraints.test``) about 45 CPU-seconds. ``.ci/run`` on a clean clone at commit b542591, with ``sync2_rb`` built and characterised, took 1214 s under ``taskset -c 0,1``. ``.ci/run`` on a clean clone at commit d0ea02a, with ``rstsync_ad`` characterised and the control block placed and routed (``make block``), took 2478 s under ``taskset -c 0,1``. The CMOS characterisation took 799 s of it on two cores (1088 job-seconds for ``sync2_rb`` and 506 for ``rstsync_ad``), and place and route 9.9 s. The 1088 job-seconds of ``sync2_rb`` are 1.5 times the 718 CPU-seconds that its characterisation took at JOBS=6 on eight cores (commit f2b32fe), so the next cells' characterisation and benches must be budgeted from two-core runs. No upset run exists yet.
    * - 11
      - The extracted-slice run did not fit 10 CPU-minutes.
      - major
