@@ -44,7 +44,7 @@ First review
      - Skewed select lines lose data for one CLK_CTL period when copies are changed.
      - major
      - Make-before-break, with the wait stated in the datasheet.
-     - An Icarus case with one synchroniser a cycle late. Not built yet for the slice (``slice:select_skew``). The case will run ``verilog/sync2_rb.v``, whose two registers match the cell in signoff's logic check at tt and ss (``make signoff``). The control block's bench (``flow/tb/zivor_slice_tb.v``, run on the routed netlist by ``tests/block.test``) has a case where S1 changes 0.1 ns before a CLK_CTL edge and S2 0.1 ns after it, and EN2 rose one period (10 ns) after EN1.
+     - An Icarus case with one synchroniser a cycle late. Not built yet for the slice (``slice:select_skew``). The case will run ``verilog/sync2_rb.v``, whose two registers match the cell in signoff's logic check at tt and ss (``make signoff``). The control block's bench (``flow/tb/zivor_slice_tb.v``, run on the routed netlist by ``tests/block.test``) has a case where S1 changes 0.1 ns before a CLK_CTL edge and S2 0.1 ns after it, and EN2 rose one period (10 ns) after EN1 (``tclsh tools/icarus.tcl build/block/zivor_slice.v`` on the netlist of ``make block``, at commit cca5b80).
    * - 7
      - ``cmos2cml`` had no legal input stage for a 1.2 V input.
      - major

@@ -55,4 +55,4 @@ char/run.tcl characterises the cell on the netlist that `signoff extract` writes
 
 At tt, at the middle entry (180 ps transition, 15 fF), CLK to RST_N is 305.9 ps and RESET_B to RST_N is 329.7 ps. Recovery is -85.4 ps and removal 113.1 ps at 180 ps on both pins (`make lib` at commit 5c95cdc).
 
-signoff's arcs check leaves the recovery, removal and RST_N energy of this cell unsimulated. tools/constraint_check.tcl simulates the middle entry of the recovery and removal tables at tt and ss, and tools/energy_check.tcl the middle entry of the RST_N energy (at 5c95cdc, 25.63 fJ in the Liberty against 25.70 fJ simulated at tt, and 20.48 against 20.55 fJ at ss).
+signoff's arcs check leaves the recovery, removal and RST_N energy of this cell unsimulated. tools/constraint_check.tcl simulates the middle entry of the recovery and removal tables at tt and ss, and tools/energy_check.tcl the middle entry of the RST_N energy, both in `make test` (tests/constraints.test and tests/energy.test). At commit cca5b80 the energy was 25.63 fJ in the Liberty against 25.70 fJ simulated at tt, and 20.48 against 20.55 fJ at ss.
