@@ -20,8 +20,10 @@ PLATFORM := /opt/orfs/flow/platforms/ihp-sg13g2
 BLOCK_THREADS ?= 2
 # ngspice runs side by side in the characteriser, one thread each
 JOBS ?= $(shell nproc)
+# each recipe's cpu time, for the cost ledger (tools/ledger.tcl)
+TIMED = /usr/bin/time -f 'wall %e user %U system %S' -o $(CURDIR)/build/cost/views/$(1).time
 
-.PHONY: all views cdl gds lef lib verilog block devices layout signoff test datasheets update-views study-review study-kit clean
+.PHONY: all views cdl gds lef lib verilog block devices layout signoff test ledger datasheets update-views study-review study-kit clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 .SECONDARY:
@@ -47,25 +49,28 @@ layout: build/devices/done
 build/home/.xschem:
 	mkdir -p $@
 
-build/cdl/%.cdl: cells/$$*/$$*.sch tools/cdl.tcl | build/home/.xschem
+build/cost/views:
+	mkdir -p $@
+
+build/cdl/%.cdl: cells/$$*/$$*.sch tools/cdl.tcl | build/home/.xschem build/cost/views
 	mkdir -p build/xschem build/cdl
 	rm -f build/xschem/$*.spice
-	cd build/xschem && $(XSCHEM) -o $(CURDIR)/build/xschem \
+	cd build/xschem && $(call TIMED,cdl_$*) env $(XSCHEM) -o $(CURDIR)/build/xschem \
 	  --command 'xschem netlist; set out [open $*.messages w]; puts $$out [xschem get infowindow_text]; close $$out; exit' \
 	  $(CURDIR)/$< < /dev/null > $*.netlist.log 2>&1
 	tclsh tools/cdl.tcl $< build/xschem/$*.spice build/xschem/$*.messages > $@
 
-build/devices/done: cells/devices/devices.py cells/devices/devices.tcl
+build/devices/done: cells/devices/devices.py cells/devices/devices.tcl | build/cost/views
 	mkdir -p build/devices
-	klayout -zz -r cells/devices/devices.py > build/devices/klayout.log 2>&1
-	$(MAGIC) cells/devices/devices.tcl > build/devices/magic.log 2>&1 < /dev/null
+	$(call TIMED,devices_klayout) klayout -zz -r cells/devices/devices.py > build/devices/klayout.log 2>&1
+	$(call TIMED,devices_magic) $(MAGIC) cells/devices/devices.tcl > build/devices/magic.log 2>&1 < /dev/null
 	touch $@
 
 row = $(if $(filter $(1),$(ROW_CELLS)),$(2),$(3))
 
 build/gds/%.gds build/magic/%.lef: cells/$$*/$$*.mag tools/views.tcl build/devices/done
 	mkdir -p build/gds build/magic
-	CELL=$* ROW=$(call row,$*,1,0) $(MAGIC) tools/views.tcl > build/magic/$*.log 2>&1 < /dev/null
+	CELL=$* ROW=$(call row,$*,1,0) $(call TIMED,gds_$*) $(MAGIC) tools/views.tcl > build/magic/$*.log 2>&1 < /dev/null
 	test -s build/gds/$*.gds && test -s build/magic/$*.lef
 
 build/lef/%.lef: build/magic/%.lef tools/lef.tcl
@@ -74,7 +79,8 @@ build/lef/%.lef: build/magic/%.lef tools/lef.tcl
 
 # the netlist that signoff's own checks simulate, which the characteriser must use too
 build/extracted/%.spice: cells/$$*/$$*.mag cdl/$$*.cdl build/devices/done
-	signoff extract signoff/$(call row,$*,zivor_cmos,zivor_cml).toml $* > build/extract.$*.log 2>&1
+	mkdir -p build/cost/views
+	$(call TIMED,extract_$*) signoff extract signoff/$(call row,$*,zivor_cmos,zivor_cml).toml $* > build/extract.$*.log 2>&1
 	test -s $@
 
 build/lib/zivor_cml_tt.lib build/lib/zivor_cml_ss.lib &: char/*.tcl tools/spice.tcl \
@@ -98,28 +104,37 @@ $(CMOS_CHARACTERISED:%=build/verilog/%.v): build/verilog/%.v: build/lib/zivor_cm
 
 build/block/zivor_slice.odb build/block/zivor_slice.def build/block/zivor_slice.v &: flow/zivor_slice.tcl \
 		flow/zivor_slice.v $(BLOCK_CELLS:%=lef/%.lef)
-	mkdir -p build/block
-	PLATFORM_DIR=$(PLATFORM) ROW_LEFS="$(BLOCK_CELLS:%=lef/%.lef)" THREADS=$(BLOCK_THREADS) /usr/bin/time -o build/block/time.txt \
-	  -f 'place and route: %e s wall, %U s user, %S s system on $(BLOCK_THREADS) threads' \
+	mkdir -p build/block build/cost
+	PLATFORM_DIR=$(PLATFORM) ROW_LEFS="$(BLOCK_CELLS:%=lef/%.lef)" THREADS=$(BLOCK_THREADS) /usr/bin/time -o build/cost/block.time \
+	  -f 'wall %e user %U system %S' \
 	  openroad -no_init -exit flow/zivor_slice.tcl > build/block/pnr.log 2>&1 < /dev/null \
 	  || { tail -n 20 build/block/pnr.log; exit 1; }
+	awk '{printf "place and route: %s s wall, %s s user, %s s system on $(BLOCK_THREADS) threads\n", $$2, $$4, $$6}' \
+	  build/cost/block.time > build/block/time.txt
 	cat build/block/time.txt >> build/block/pnr.log
 	grep -E '^(detailed route|antenna) violations|^instances|^Design area' build/block/pnr.log
 	cat build/block/time.txt
 
 build/block/zivor_slice.gds: build/block/zivor_slice.def flow/stream.py $(BLOCK_CELLS:%=lef/%.lef) \
 		$(BLOCK_CELLS:%=build/gds/%.gds)
-	klayout -zz -r flow/stream.py -rd tech=$(KLAYOUT_PATH)/tech/sg13g2.lyt \
+	mkdir -p build/cost/views
+	$(call TIMED,stream) klayout -zz -r flow/stream.py -rd tech=$(KLAYOUT_PATH)/tech/sg13g2.lyt \
 	  -rd lefs="$(PLATFORM)/lef/sg13g2_tech.lef $(PLATFORM)/lef/sg13g2_stdcell.lef $(BLOCK_CELLS:%=lef/%.lef)" \
 	  -rd gds="$(KIT)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds $(BLOCK_CELLS:%=build/gds/%.gds)" \
 	  -rd def_file=$< -rd top=zivor_slice -rd out=$@ > build/block/stream.log 2>&1 \
 	  || { cat build/block/stream.log; exit 1; }
 
+# both configurations side by side, each timed whole for the cost ledger
 signoff: views
+	@mkdir -p build/cost
+	@for config in $(CONFIGS); do \
+	  { /usr/bin/time -f 'wall %e user %U system %S' -o build/cost/signoff_$$config.time \
+	    signoff run signoff/$$config.toml > build/$$config.signoff.log 2>&1; \
+	    echo $$? > build/$$config.signoff.status; } & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
-	  signoff run signoff/$$config.toml > build/$$config.signoff.log 2>&1; code=$$?; \
 	  tail -n 40 build/$$config.signoff.log; \
-	  [ $$code -eq 0 ] || status=1; \
+	  [ "$$(cat build/$$config.signoff.status)" = 0 ] || status=1; \
 	done; exit $$status
 
 # liberty-parser, for the check of the reset arcs
@@ -129,7 +144,12 @@ build/venv/done:
 	touch $@
 
 test: views build/venv/done
-	tclsh tests/run.tcl
+	@mkdir -p build/cost
+	/usr/bin/time -f 'wall %e user %U system %S' -o build/cost/tests.time tclsh tests/run.tcl
+
+# what each cell and fixed step of the last .ci/run cost, with the projection
+ledger:
+	tclsh tools/ledger.tcl build
 
 # after make signoff, whose spec values the pages read; a page names the commit it was made at
 datasheets:

@@ -160,7 +160,9 @@ proc pool_fill {limit} {
         set pool(queue) [lassign $pool(queue) job]
         lassign $job folder command
         file mkdir $folder
-        set channel [open |[list {*}$command 2>@1] r]
+        # the cost ledger reads each job's cpu time from time.txt
+        set timed [list /usr/bin/time -o $folder/time.txt -f "wall %e user %U system %S" {*}$command]
+        set channel [open |[list {*}$timed 2>@1] r]
         fconfigure $channel -blocking 0
         set pool(log,$channel) ""
         fileevent $channel readable [list pool_read $channel $folder $limit]

@@ -20,9 +20,25 @@ set failed 0
 set missed 0
 set failures {}
 
+# clock ticks of cpu time spent by this process and the children it has waited for;
+# the fields after the command name are state, ppid and so on, utime being the 12th
+proc cpu_ticks {} {
+    set channel [open /proc/self/stat]
+    set text [read $channel]
+    close $channel
+    set fields [string range $text [expr {[string last ")" $text] + 2}] end]
+    lassign [lrange $fields 11 14] user system children_user children_system
+    return [expr {$user + $system + $children_user + $children_system}]
+}
+set ticks_per_second [expr {double([exec getconf CLK_TCK])}]
+set case_costs {}
+set current_file ""
+
 proc case {name script} {
-    global passed failed missed failures misses
+    global passed failed missed failures misses case_costs current_file
+    set before [cpu_ticks]
     set code [catch {uplevel #0 $script} message]
+    lappend case_costs [list $current_file $name [expr {([cpu_ticks] - $before) / $::ticks_per_second}]]
     set known [expr {$name in $misses}]
     if {$code == 0} {
         incr passed
@@ -58,8 +74,18 @@ set only [lindex $argv 0]
 foreach file [lsort [glob tests/*.test]] {
     if {$only ne "" && ![string match *$only* $file]} continue
     puts "-- $file"
+    set current_file [file tail $file]
     source $file
 }
+
+# cpu seconds of each case, for the cost ledger
+file mkdir build/tests
+set channel [open build/tests/cost.tsv w]
+foreach cost $case_costs {
+    lassign $cost file name seconds
+    puts $channel [join [list $file $name [format %.2f $seconds]] \t]
+}
+close $channel
 
 puts ""
 if {$missed} {puts "listed misses: $missed (tests/misses)"}
