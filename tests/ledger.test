@@ -38,7 +38,8 @@ proc ledger_tree {name settings} {
     set root [file normalize build/tests/ledger/$name]
     file delete -force $root
 
-    ledger_write $root/signoff/zivor_cml.limits.toml "\[library\]\ncells = \[[join [lmap cell [dict get $settings cml] {string cat \"$cell\"}] {, }]\]\n"
+    set corners "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 3.3\ntemp = 25\n\n\[\[corner\]\]\nname = \"ss\"\nvdd = 3.135\ntemp = 125\n"
+    ledger_write $root/signoff/zivor_cml.limits.toml "\[library\]\ncells = \[[join [lmap cell [dict get $settings cml] {string cat \"$cell\"}] {, }]\]\n\n$corners"
     ledger_write $root/signoff/zivor_cmos.limits.toml "\[library\]\ncells = \[\"sync2_rb\", \"rstsync_ad\"\]\n"
     ledger_write $root/signoff/pending [dict get $settings pending]
     foreach cell [dict get $settings built] {ledger_write $root/cells/$cell/$cell.mag "magic\n"}
@@ -192,4 +193,29 @@ case ledger_missing_cores {
 case ledger_packing {
     lassign [ledger_in [ledger_tree packing {}]] code output
     check {$code == 0 && [string match "*packing 50 %*" $output]} $output
+}
+
+# 125 C at 3.135 V is the plain ss corner, and 3.465 V is the same with or without the temperature
+case ledger_bench_repeats {
+    set root [ledger_tree repeats {}]
+    foreach {run wall} {ss 5 ss_temp_125_vdd_3.135 5 ss_vdd_3.465 5 ss_temp_125_vdd_3.465 5 ss_temp_-40_vdd_3.465 5 tt_vdd_3.3 5} {
+        ledger_run $root/build/signoff/zivor_cml/spec/cml_dff_di_1/$run/run.log $wall
+    }
+    lassign [ledger_in $root] code output
+    check {$code == 0} $output
+    check {[regexp -line {^\| cml_dff_di_1 \| 7 \| \d+ \| 3 \| \d+ \|$} $output]} "expected 7 runs, 3 of them repeats: $output"
+}
+
+case ledger_bench_run_unparsed {
+    set root [ledger_tree unparsed_run {}]
+    ledger_run $root/build/signoff/zivor_cml/spec/cml_dff_di_1/ss_hot/run.log 5
+    lassign [ledger_in $root] code output
+    check {$code != 0 && [string match "*unparsed bench run*" $output]} $output
+}
+
+case ledger_bench_run_unknown_corner {
+    set root [ledger_tree unknown_corner {}]
+    ledger_run $root/build/signoff/zivor_cml/spec/cml_dff_di_1/ff/run.log 5
+    lassign [ledger_in $root] code output
+    check {$code != 0 && [string match "*unparsed bench run*" $output]} $output
 }

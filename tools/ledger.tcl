@@ -106,6 +106,36 @@ proc run_owner {path cells} {
     return {"" ""}
 }
 
+# plain conditions of each corner of a configuration, from its limits file
+proc configuration_corners {configuration} {
+    set text [read_text signoff/$configuration.limits.toml]
+    set corners {}
+    foreach block [lrange [split [string map {{[[corner]]} \x01} $text] \x01] 1 end] {
+        set block [lindex [split [string map {{[[} \x01} $block] \x01] 0]
+        if {![regexp -line {^name\s*=\s*"([^"]+)"} $block - name]
+                || ![regexp -line {^vdd\s*=\s*([0-9.]+)} $block - vdd]
+                || ![regexp -line {^temp\s*=\s*(-?[0-9.]+)} $block - temp]} {
+            fail "a corner without name, vdd or temp in signoff/$configuration.limits.toml"
+        }
+        dict set corners $name [list $temp $vdd]
+    }
+    return $corners
+}
+
+# a bench run's conditions from its folder name, CORNER with _temp_T and _vdd_V
+# where a row's at setting changes them
+proc bench_run {configuration bench run share} {
+    global bench_runs corners_of
+    if {![info exists corners_of($configuration)]} {set corners_of($configuration) [configuration_corners $configuration]}
+    if {![regexp {^([a-z]+)((?:_(?:temp|vdd)_-?[0-9.]+)*)$} $run - corner settings]
+            || ![dict exists $corners_of($configuration) $corner]} {
+        fail "unparsed bench run $bench/$run"
+    }
+    lassign [dict get $corners_of($configuration) $corner] temp vdd
+    foreach {- key value} [regexp -all -inline {_(temp|vdd)_(-?[0-9.]+)} $settings] {set $key $value}
+    lappend bench_runs($bench) [list $corner [expr {double($temp)}] [expr {double($vdd)}]] $share
+}
+
 proc seconds {value} {
     return [format %.0f $value]
 }
@@ -168,6 +198,7 @@ foreach configuration $configurations {
         set share [expr {$whole * $wall / $total_wall}]
         add part $owner,$kind $share
         set own [expr {$own + $share}]
+        if {$kind eq "benches"} {bench_run $configuration {*}[lrange [file split $path] 1 2] $share}
     }
     set signoff_whole($configuration) $whole
     set signoff_rest($configuration) [expr {$whole - $own}]
@@ -227,6 +258,26 @@ foreach configuration $configurations {
     set fixed [expr {$fixed + $signoff_rest($configuration)}]
 }
 puts "| fixed steps together | [seconds $fixed] | $budget(fixed) | [verdict fixed $fixed $budget(fixed)] |"
+
+# runs of a bench at conditions that another of its runs had already
+puts ""
+puts "| Bench | Runs | CPU-s | Runs that repeat another's conditions | Their CPU-s |"
+puts "|---|---|---|---|---|"
+foreach bench [lsort [array names bench_runs]] {
+    set seen {}
+    set repeats 0
+    set repeat_cpu 0.0
+    set cpu 0.0
+    foreach {conditions share} $bench_runs($bench) {
+        set cpu [expr {$cpu + $share}]
+        if {$conditions in $seen} {
+            incr repeats
+            set repeat_cpu [expr {$repeat_cpu + $share}]
+        }
+        lappend seen $conditions
+    }
+    puts "| $bench | [expr {[llength $bench_runs($bench)] / 2}] | [seconds $cpu] | $repeats | [seconds $repeat_cpu] |"
+}
 
 set counted [expr {$built_total + $fixed}]
 puts ""
