@@ -10,7 +10,8 @@ proc bench {deck args} {
         ".include [file normalize tests/cases/benches/stub_cml_bias.sp]"]
     foreach {key value} $args {lappend lines ".param $key=$value"}
     lappend lines {*}[lrange [spice_lines $deck] 1 end]
-    return [spice_run build/tests/bench_$label "$name on stand-in cells" tt $lines]
+    set ::bench_folder build/tests/bench_$label
+    return [spice_run $::bench_folder "$name on stand-in cells" tt $lines]
 }
 
 set deck benches/cml_dff_di_1.sp
@@ -62,6 +63,8 @@ case bench_missing_node {
     check {[string match "ngspice in *" $message]} "failed for another reason: $message"
 }
 
+set deck benches/cml_dff_di_1_rate.sp
+
 # the stand-in flip-flop with clocked=1 starts its output about 21 ps after the clock
 # crossing (qdelay and 1 ps of slave tracking), so at the next crossing the eye is
 # 0.6 V (1 - exp(-T/qrise) - exp(-T/qfall)) with T = tbit - 21 ps. With equal time
@@ -74,6 +77,19 @@ case bench_rate_past_limit {
 
 case bench_rate_short_of_limit {
     near [figure [bench $deck clocked 1 qrise 59.8p qfall 59.8p] rate_gbps] 9.5 0.001 "rate_gbps, eye closing at 9.62 Gb/s"
+}
+
+# 54.8 ps leaves the eye 2 mV open at 10.25 Gb/s and 10 mV closed at 10.5 Gb/s, and
+# 55.3 ps leaves it 2 mV closed at 10.25 Gb/s
+case bench_rate_just_open {
+    set figures [bench $deck clocked 1 qrise 54.8p qfall 54.8p]
+    near [figure $figures rate_gbps] 10.25 0.001 "rate_gbps, eye just open at 10.25 Gb/s"
+    set margin [expr {[figure $figures rate_eye_v] - [figure $figures swing_v]}]
+    check {$margin >= 0 && $margin < 0.004} "the eye at 10.25 Gb/s is $margin V past the swing"
+}
+
+case bench_rate_just_closed {
+    near [figure [bench $deck clocked 1 qrise 55.3p qfall 55.3p] rate_gbps] 10.0 0.001 "rate_gbps, eye just closed at 10.25 Gb/s"
 }
 
 # 45 and 65 ps close the eye at 10.36 Gb/s in either order
@@ -92,7 +108,23 @@ case bench_rate_wrong_data {
 }
 
 case bench_rate_stuck_output {
-    near [figure [bench $deck] rate_gbps] 0 0 "rate_gbps with an output that never follows D"
+    set figures [bench $deck]
+    near [figure $figures swing_v] 0.3 0.001 "swing_v of the rate bench"
+    near [figure $figures rate_gbps] 0 0 "rate_gbps with an output that never follows D"
+}
+
+# a failed run may still print its rate line, which must never hold a number
+proc no_rate_number {} {
+    set log [join [spice_lines $::bench_folder/run.log] "\n"]
+    foreach {- value} [regexp -all -inline -line {^rate_gbps = (.*)$} $log] {
+        if {![string match none* $value]} {error "rate_gbps = $value in $::bench_folder"}
+    }
+}
+
+# with no swing an output that never moves would show an open eye at every rate
+case bench_rate_no_swing {
+    if {![catch {bench $deck qfirst 3.3 qsecond 3.3} message]} {error "an output with no swing gave a rate"}
+    check {[string match "unparsed figure in *rate_gbps = none, no swing*" $message]} "failed for another reason: $message"
 }
 
 proc garbled {deck name from to} {
@@ -112,12 +144,21 @@ case bench_rate_missing_node {
     set copy [garbled $deck rate_missing_node "let diff = v(q) - v(q_n)" "let diff = v(q) - v(qbar)"]
     if {![catch {bench $copy clocked 1 qrise 54.4p qfall 54.4p} message]} {error "an eye of a missing node gave figures"}
     check {[string match "ngspice in *" $message]} "failed for another reason: $message"
+    no_rate_number
 }
 
 case bench_rate_short_run {
     set copy [garbled $deck rate_short_run "let stop_time = 136 * bit_time" "let stop_time = 100 * bit_time"]
     if {![catch {bench $copy clocked 1 qrise 54.4p qfall 54.4p} message]} {error "runs that stopped short gave a rate"}
     check {[string match "unparsed figure in *rate_gbps = none*" $message]} "failed for another reason: $message"
+    no_rate_number
+}
+
+case bench_rate_short_swing_run {
+    set copy [garbled $deck rate_short_swing_run "tran 1p 1.6n" "tran 1p 1.2n"]
+    if {![catch {bench $copy clocked 1 qrise 54.4p qfall 54.4p} message]} {error "a swing run that stopped short gave figures"}
+    check {[string match "ngspice in *" $message]} "failed for another reason: $message"
+    no_rate_number
 }
 
 set deck benches/cml_bias.sp

@@ -52,6 +52,46 @@ The static power is 8.18 mW at tt (`make lib` at commit 07713f3), 2 % over the 8
 
 As a hand check, the swing is the tail current times the load. The kit's model gives the load 597 Ω at 25 °C, and 0.520 mA times 597 Ω is 0.310 V, 3.5 % below the 0.321 V simulated at tt (`make signoff` at commit c567dbe).
 
+## Benches
+
+Two ngspice benches print the specification's figures, and signoff runs them on the extracted netlist. Both load the cell as in the slice, with `cml_bias`, a 320 µA sink on VBIAS, and a second flip-flop behind 17 fF of wire on each output.
+
+| Bench | Prints | Runs in `signoff run` |
+|---|---|---|
+| `benches/cml_dff_di_1.sp` | swing_v, tail_min_ma, tail_max_ma, vre_min_v, vce_max_v | 16 (tt, ss and the `at` settings of the Vce rows) |
+| `benches/cml_dff_di_1_rate.sp` | swing_v, rate_gbps, rate_eye_v | 2 (tt and ss) |
+
+The main bench clocks the cell at 10 GHz with 8 ones, 8 zeros and then ones on D, for 1.8 ns at a 1 ps step. The swing and the tails are read at 0.79 and 1.59 ns, at the end of the long runs. In every run the greatest Vce comes in the first 0.2 ns, at the first clock edges, as the latches leave the balanced state that the operating point finds by gmin stepping. The later edges stay 2 to 165 mV lower. The clock pair therefore starts fully apart, because a level start (clock_start=0.15, as in the rate search) would lower vce_max_v by 90 mV at tt and 24 mV at ss. The 16 mixed bits that the bench ran after 1.6 ns until a0893af raised no run's Vce by more than 0.6 mV over the bits before them, so the run now stops two bits after the last sample. A 2 ps step lowers the Vce peak by 2 to 4 mV, so the step stays at 1 ps.
+
+The rate bench first repeats the main bench's first 1.6 ns at the same step, for the swing that is its eye threshold. It then searches the PRBS7 rate by bisection between 4 and 20 Gb/s in six runs, samples each bit at 16 phases and judges bits 8 to 134. Without a measured swing it prints no rate, because an output that never moves shows an open eye at every rate. The eye depends on the search's own time step by a few mV. At tt and 15.5 Gb/s it is 0.3173 V with the maximum step at an eighth of a bit, as the bench has it, and 0.3199 V at a sixteenth, either side of the 0.3190 V threshold. A change of that step can therefore move the rate by 0.25 Gb/s.
+
+Both benches use the KLU solver. It is set as a netlist option, because `reset` drops an `option` given in the control section. KLU gave the same figures as the default solver to every printed digit, for the main bench at ss and for every eye of the search at tt and ss. The main bench at ss took 5.3 CPU-seconds with KLU and 8.8 with the default solver.
+
+The figures below compare the bench of a0893af, which ran the main pattern for 3.2 ns at a 0.5 ps step with the search inside, with the two benches at a0893af with uncommitted changes. The new figures come from `signoff run --only spec` on a copy of `signoff/zivor_cml.toml`. The CPU times come from ngspice under GNU time on the decks that signoff writes (`build/signoff/NAME/spec/BENCH/SETTING/run.sp`), two runs at a time on the shared 8-core machine at a load average of 5 to 6, so they vary by about 20 % from run to run.
+
+| Figure | tt, a0893af | tt, new | ss, a0893af | ss, new |
+|---|---|---|---|---|
+| swing_v (V) | 0.31908 | 0.31904 | 0.33033 | 0.33028 |
+| tail_min_ma (mA) | 0.51995 | 0.51995 | 0.50902 | 0.50900 |
+| tail_max_ma (mA) | 0.52005 | 0.52005 | 0.50923 | 0.50921 |
+| vre_min_v (V) | 0.51722 | 0.51722 | 0.56082 | 0.56080 |
+| vce_max_v (V) | 1.20932 | 1.20891 | 1.09634 | 1.09606 |
+| rate_gbps (Gb/s) | 15.25 | 15.25 | 12.75 | 12.75 |
+| rate_eye_v (V) | 0.32501 | 0.32501 | 0.33303 | 0.33303 |
+
+Over all 16 main-bench runs the new bench moved the swing by at most 0.05 mV, the tails by at most 0.004 % and Vce by at most 1.7 mV (ss, -40 °C, 3.465 V). The swing and Vce moved downward only.
+
+| CPU-seconds | a0893af | new |
+|---|---|---|
+| main bench, one run at tt | 24.4 | 4.9 |
+| main bench, one run at ss | 23.7 | 5.4 |
+| main bench, the 16 runs | | 86 (4.7 to 6.0 each) |
+| rate search at tt (a0893af: the bench less its main part) | 80.5 | 62.0 |
+| rate search at ss | 82.5 | 63.8 |
+| `signoff run --only spec`, whole, with 18 runs of `cml_bias` | | 233 |
+
+The operating point costs about 0.9 CPU-seconds of a main-bench run at ss, and each of the six search runs costs 8 to 11, of which 5 to 7 are device evaluation in the kit's models.
+
 ## Liberty and Verilog
 
 `make lib` characterises the cell with `char/run.tcl` on the netlist that `signoff extract` writes, with `cml_bias` and a 320 µA sink on VBIAS around it, as the configuration's fixture has them. Every input is a straight ramp over the full 300 mV swing. Delays run from the input's 50 % point to the output's 50 % point between its own settled levels, and transitions from 20 to 80 % of that swing. Both outputs carry the table's load.
