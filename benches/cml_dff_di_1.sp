@@ -11,8 +11,8 @@ isink vbias 0 320u
 vck ck 0 pulse({vl} {vh} {tbit/2} {tedge} {tedge} {tbit/2-tedge} {tbit})
 vckn ck_n 0 pulse({vh} {vl} {tbit/2} {tedge} {tedge} {tbit/2-tedge} {tbit})
 
-* 8 ones, 8 zeros, then ones
-vd d 0 pwl(0 {vh} {8*tbit} {vh} {8*tbit+tedge} {vl} {16*tbit} {vl} {16*tbit+tedge} {vh})
+* 4 ones, then zeros
+vd d 0 pwl(0 {vh} {4*tbit} {vh} {4*tbit+tedge} {vl})
 bd_n d_n 0 v={2*vdd-0.3}-v(d)
 
 xdut d d_n ck ck_n q q_n vcc 0 vbias cml_dff_di_1
@@ -37,14 +37,14 @@ set num_threads=1
 set collectors = ( vcc vcc xdut.ma_n xdut.ma xdut.mb_n xdut.mb xdut.mb xdut.mb_n xdut.ma xdut.ma_n xdut.mpa xdut.msa xdut.mpb xdut.msb xdut.mta xdut.mtb q_n q xdut.sb_n xdut.sb xdut.sb xdut.sb_n q q_n xdut.spa xdut.ssa xdut.spb xdut.ssb xdut.sta xdut.stb )
 set emitters = ( xdut.ckl xdut.ckl_n xdut.mpa xdut.mpa xdut.mpb xdut.mpb xdut.msa xdut.msa xdut.msb xdut.msb xdut.mta xdut.mta xdut.mtb xdut.mtb xdut.mea xdut.meb xdut.spa xdut.spa xdut.spb xdut.spb xdut.ssa xdut.ssa xdut.ssb xdut.ssb xdut.sta xdut.sta xdut.stb xdut.stb xdut.sea xdut.seb )
 
-* the peak Vce comes at a clock edge and needs the 1 ps step. The run stops two bits
-* after the last sample, once Q has risen again.
+* the peak Vce comes at a clock edge in the first 0.2 ns and needs the 1 ps step. The run
+* stops just after the last sample.
 save $collectors $emitters i(vre)
-tran 1p 1.8n
+tran 1p 0.8n
 
-* swing after long runs, sampled at the end of each run
-meas tran qhigh find v(q) at=0.79n
-meas tran qlow find v(q) at=1.59n
+* swing after four equal bits, sampled at the end of each run of them
+meas tran qhigh find v(q) at=0.39n
+meas tran qlow find v(q) at=0.79n
 let swing = qhigh - qlow
 if (swing lt 0)
   let swing = -swing
@@ -56,7 +56,7 @@ let rtail = 0.5 / (-i(vre)[0])
 let tmin = 1e3
 let tmax = 0
 foreach node xdut.mea xdut.meb xdut.sea xdut.seb
-  foreach at 0.79n 1.59n
+  foreach at 0.39n 0.79n
     meas tran vtail find v($node) at=$at
     if (vtail lt tmin)
       let tmin = vtail

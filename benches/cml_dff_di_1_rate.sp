@@ -15,8 +15,8 @@ vck_start ck_start 0 pwl(0 {clock_start} {tbit/2} 0)
 vckn ck_n ckn_start pulse({vh} {vl} {tbit/2} {tedge} {tedge} {tbit/2-tedge} {tbit})
 vckn_start ckn_start 0 pwl(0 {-clock_start} {tbit/2} 0)
 
-* 8 ones and 8 zeros for the swing, as in the main bench, replaced in the search
-vd d 0 pwl(0 {vh} {8*tbit} {vh} {8*tbit+tedge} {vl} {16*tbit} {vl} {16*tbit+tedge} {vh})
+* 4 ones and then zeros for the swing, as in the main bench, replaced in the search
+vd d 0 pwl(0 {vh} {4*tbit} {vh} {4*tbit+tedge} {vl})
 bd_n d_n 0 v={2*vdd-0.3}-v(d)
 
 xdut d d_n ck ck_n q q_n vcc 0 vbias cml_dff_di_1
@@ -36,9 +36,9 @@ cwqn q_n 0 17f
 set num_threads=1
 
 * swing from the main bench's pattern, step and sample times, as the eye threshold
-tran 1p 1.6n
-meas tran qhigh find v(q) at=0.79n
-meas tran qlow find v(q) at=1.59n
+tran 1p 0.8n
+meas tran qhigh find v(q) at=0.39n
+meas tran qlow find v(q) at=0.79n
 let swing = qhigh - qlow
 if (swing lt 0)
   let swing = -swing
@@ -57,9 +57,9 @@ destroy all
 
 * an output that never moves would show an open eye at every rate, so the search runs
 * only on a swing
-let searches = 0
+let searching = 0
 if needed gt 0
-  let searches = 6
+  let searching = 1
 else
   set why = "no swing"
 end
@@ -114,21 +114,51 @@ let pwl_offsets = pwl_offsets[0, points - 1]
 let pwl_ones = pwl_ones[0, points - 1]
 let pwl_levels = (vector(points) - 2 * floor(vector(points) / 2)) * low_level
 
-* rate search in Gb/s, by bisection between 4 and 20, never run at either end
-* six runs leave 0.25 Gb/s between the highest open and the lowest closed rate, and 0 is
-* printed when even the lowest run (4.25 Gb/s) is closed. Each received bit is sampled at
-* 16 phases over the clock period after the crossing of its launching edge (7.5 ps into
-* the rise, where the saved grid starts). Bits 8 to 134, one whole PRBS7 period, are
-* judged against the PRBS one clock late, so wrong data gives a negative eye. A run that
-* stops short, loses its output or gives no eye leaves rate_gbps without a number.
-let below = 4
-let above = 20
-let rate_found = 0
-let eye_found = 0
+* rate search in Gb/s on the 0.25 Gb/s grid between 4 and 20, never run at either end
+* 0 is printed when even 4.25 Gb/s is closed, and 19.75 when every rate below 20 is open.
+* Each received bit is sampled at 16 phases over the clock period after the crossing of
+* its launching edge (7.5 ps into the rise, where the saved grid starts). Bits 8 to 134,
+* one whole PRBS7 period, are judged against the PRBS one clock late, so wrong data gives
+* a negative eye. A run that stops short, loses its output or gives no eye leaves
+* rate_gbps without a number.
+* rates are kept as grid steps above 4 Gb/s, so 0 stands for 4 and 64 for 20
+let open_step = 0
+let closed_step = 64
+let eyes = vector(65) * 0
 let phases = 16
+
+* the search starts from the last result at each corner's supply: 15.25 Gb/s at tt
+* (3.3 V) and 12.75 at ss (3.135 V), both from signoff run --only spec at e8be525 with
+* uncommitted changes. A guess that is open with the step above it closed needs two runs.
+* A miss widens the bracket toward the result in doubling steps and a bisection finishes
+* it, so the result is the full bisection's whenever the eye falls with the rate. Any
+* other supply gets the full bisection between 4 and 20.
+let guess = 0
+if abs($supply - 3.3) lt 1m
+  let guess = 45
+end
+if abs($supply - 3.135) lt 1m
+  let guess = 35
+end
+if guess gt 0
+  let next = guess
+  let widen = 1
+else
+  let next = 32
+  let widen = 0
+end
+if searching eq 0
+  let next = 0
+end
+
+* each pass runs one rate, then picks the next one, and 0 ends the search
+let runs = 0
 alterparam clock_start=0.15
-repeat $&searches
-  let rate = (below + above) / 2
+repeat 20
+  if next eq 0
+    break
+  end
+  let rate = 4 + next / 4
   let bit_time = 1e-9 / rate
   let pwl_d = pwl_bits * bit_time + pwl_offsets + pwl_levels + pwl_ones * 0.3
   let time_step = bit_time / phases
@@ -138,6 +168,7 @@ repeat $&searches
   reset
   alter @vd[pwl] = pwl_d
   tran $&time_step $&stop_time 7.5p $&max_step
+  let runs = runs + 1
   linearize v(q) v(q_n)
   let diff = v(q) - v(q_n)
   let complete = 0
@@ -167,30 +198,78 @@ repeat $&searches
   setplot const
   destroy all
   let eye = $eye_text
+  let eyes[next] = eye
   echo "eye at $&rate Gb/s: $&eye V"
+
+  * open: widen further up, or end a widening down
   let decided = 0
+  let reached = next
   if eye ge needed
-    let rate_found = rate
-    let eye_found = eye
-    let below = rate
+    let open_step = reached
     let decided = 1
+    if widen lt 0
+      let widen = 0
+    end
+    if widen gt 0
+      let next = open_step + widen
+      let widen = 2 * widen
+      if next ge closed_step
+        let widen = 0
+      end
+    end
   end
+
+  * closed: a closed guess turns the widening down, and a closed step up ends it
   if eye lt needed
-    let above = rate
+    let closed_step = reached
     let decided = 1
+    if widen gt 1
+      let widen = 0
+    end
+    if widen eq 1
+      let widen = -1
+    end
+    if widen lt 0
+      let next = closed_step + widen
+      let widen = 2 * widen
+      if next le open_step
+        let widen = 0
+      end
+    end
+  end
+
+  if widen eq 0
+    if closed_step - open_step gt 1
+      let next = floor((open_step + closed_step) / 2)
+    else
+      let next = 0
+    end
   end
   if decided eq 0
     if $?why eq 0
       set why = "a run gave no eye"
     end
   end
+  if $?why
+    let next = 0
+  end
 end
+echo "search runs: $&runs"
+if next gt 0
+  if $?why eq 0
+    set why = "the search did not settle in 20 runs"
+  end
+end
+
 if $?why
   echo "rate_gbps = none, $why"
   echo "rate_eye_v = none"
 else
-  if rate_found eq 0
-    let eye_found = eye
+  let rate_found = 0
+  let eye_found = eyes[1]
+  if open_step gt 0
+    let rate_found = 4 + open_step / 4
+    let eye_found = eyes[open_step]
   end
   echo "rate_gbps = $&rate_found"
   echo "rate_eye_v = $&eye_found"

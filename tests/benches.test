@@ -3,15 +3,19 @@
 source tools/spice.tcl
 
 proc bench {deck args} {
+    return [bench_at tt $deck {*}$args]
+}
+
+proc bench_at {corner deck args} {
     set name [file rootname [file tail $deck]]
-    regsub -all {[^A-Za-z0-9_.-]} [join [list $name {*}$args] _] _ label
+    regsub -all {[^A-Za-z0-9_.-]} [join [list $name $corner {*}$args] _] _ label
     set lines [list \
         ".include [file normalize tests/cases/benches/stub_cml_dff_di_1.sp]" \
         ".include [file normalize tests/cases/benches/stub_cml_bias.sp]"]
     foreach {key value} $args {lappend lines ".param $key=$value"}
     lappend lines {*}[lrange [spice_lines $deck] 1 end]
     set ::bench_folder build/tests/bench_$label
-    return [spice_run $::bench_folder "$name on stand-in cells" tt $lines]
+    return [spice_run $::bench_folder "$name on stand-in cells" $corner $lines]
 }
 
 set deck benches/cml_dff_di_1.sp
@@ -65,50 +69,92 @@ case bench_missing_node {
 
 set deck benches/cml_dff_di_1_rate.sp
 
-# the stand-in flip-flop with clocked=1 starts its output about 21 ps after the clock
-# crossing (qdelay and 1 ps of slave tracking), so at the next crossing the eye is
-# 0.6 V (1 - exp(-T/qrise) - exp(-T/qfall)) with T = tbit - 21 ps. With equal time
-# constants it falls to half the 0.6 V differential swing at tbit = 21 ps + qrise ln 4,
-# which is 10.37 Gb/s for 54.4 ps and 9.62 Gb/s for 59.8 ps, and the search gives the
-# 0.25 Gb/s step below that
-case bench_rate_past_limit {
-    near [figure [bench $deck clocked 1 qrise 54.4p qfall 54.4p] rate_gbps] 10.25 0.001 "rate_gbps, eye closing at 10.37 Gb/s"
+# the rate search's own count of runs, which the bench prints without " = "
+proc search_runs {} {
+    set log [join [spice_lines $::bench_folder/run.log] "\n"]
+    if {![regexp -line {^search runs: (\d+)$} $log - runs]} {error "no count of search runs in $::bench_folder"}
+    return $runs
 }
 
-case bench_rate_short_of_limit {
-    near [figure [bench $deck clocked 1 qrise 59.8p qfall 59.8p] rate_gbps] 9.5 0.001 "rate_gbps, eye closing at 9.62 Gb/s"
-}
-
-# 54.8 ps leaves the eye 2 mV open at 10.25 Gb/s and 10 mV closed at 10.5 Gb/s, and
-# 55.3 ps leaves it 2 mV closed at 10.25 Gb/s
+# the search starts at 15.25 Gb/s at tt and 12.75 at ss. On the stand-in flip-flop with
+# clocked=1, 27.4 ps leaves the eye 2.0 mV open at 15.25 Gb/s and 7.5 mV closed at 15.5,
+# and 27.7 ps leaves it 2.5 mV closed at 15.25 and 6.8 mV open at 15
 case bench_rate_just_open {
-    set figures [bench $deck clocked 1 qrise 54.8p qfall 54.8p]
-    near [figure $figures rate_gbps] 10.25 0.001 "rate_gbps, eye just open at 10.25 Gb/s"
+    set figures [bench $deck clocked 1 qrise 27.4p qfall 27.4p]
+    near [figure $figures rate_gbps] 15.25 0.001 "rate_gbps, eye just open at 15.25 Gb/s"
     set margin [expr {[figure $figures rate_eye_v] - [figure $figures swing_v]}]
-    check {$margin >= 0 && $margin < 0.004} "the eye at 10.25 Gb/s is $margin V past the swing"
+    check {$margin >= 0 && $margin < 0.004} "the eye at 15.25 Gb/s is $margin V past the swing"
+    near [search_runs] 2 0 "search runs with the guess right"
 }
 
 case bench_rate_just_closed {
-    near [figure [bench $deck clocked 1 qrise 55.3p qfall 55.3p] rate_gbps] 10.0 0.001 "rate_gbps, eye just closed at 10.25 Gb/s"
+    set figures [bench $deck clocked 1 qrise 27.7p qfall 27.7p]
+    near [figure $figures rate_gbps] 15.0 0.001 "rate_gbps, eye just closed at 15.25 Gb/s"
+    near [search_runs] 2 0 "search runs with the guess one step high"
 }
 
-# 45 and 65 ps close the eye at 10.36 Gb/s in either order
+# at ss, 34.6 ps closes the eye between 12.75 and 13 Gb/s and 35.5 ps between 12.5 and
+# 12.75, each at least 4.5 mV from the swing
+case bench_rate_past_limit {
+    set figures [bench_at ss $deck clocked 1 qrise 34.6p qfall 34.6p]
+    near [figure $figures rate_gbps] 12.75 0.001 "rate_gbps at ss, eye closing past 12.75 Gb/s"
+    near [search_runs] 2 0 "search runs at ss with the guess right"
+}
+
+case bench_rate_short_of_limit {
+    set figures [bench_at ss $deck clocked 1 qrise 35.5p qfall 35.5p]
+    near [figure $figures rate_gbps] 12.5 0.001 "rate_gbps at ss, eye closing short of 12.75 Gb/s"
+    near [search_runs] 2 0 "search runs at ss with the guess one step high"
+}
+
+# 22 and 33 ps close the eye between 15.25 and 15.5 Gb/s in either order
 case bench_rate_slow_fall {
-    near [figure [bench $deck clocked 1 qrise 45p qfall 65p] rate_gbps] 10.25 0.001 "rate_gbps, slow fall"
+    near [figure [bench $deck clocked 1 qrise 22p qfall 33p] rate_gbps] 15.25 0.001 "rate_gbps, slow fall"
 }
 
 case bench_rate_slow_rise {
-    near [figure [bench $deck clocked 1 qrise 65p qfall 45p] rate_gbps] 10.25 0.001 "rate_gbps, slow rise"
+    near [figure [bench $deck clocked 1 qrise 33p qfall 22p] rate_gbps] 15.25 0.001 "rate_gbps, slow rise"
 }
 
+# 26.6 ps closes the eye between 15.5 and 15.75 Gb/s, above the guess: 15.25, 15.5, 16
+# and 15.75. 29.1 ps closes it between 14.5 and 14.75, below: 15.25, 15, 14.5 and 14.75.
+case bench_rate_guess_low {
+    near [figure [bench $deck clocked 1 qrise 26.6p qfall 26.6p] rate_gbps] 15.5 0.001 "rate_gbps above the guess"
+    near [search_runs] 4 0 "search runs above the guess"
+}
+
+case bench_rate_guess_high {
+    near [figure [bench $deck clocked 1 qrise 29.1p qfall 29.1p] rate_gbps] 14.5 0.001 "rate_gbps below the guess"
+    near [search_runs] 4 0 "search runs below the guess"
+}
+
+# a supply with no guess, here 2 mV off the tt supply, gets the bisection between 4 and
+# 20, from 12 Gb/s in six runs
+case bench_rate_no_guess {
+    near [figure [bench $deck clocked 1 qrise 26.6p qfall 26.6p vdd 3.302] rate_gbps] 15.5 0.001 "rate_gbps at 3.302 V"
+    near [search_runs] 6 0 "search runs at 3.302 V"
+    set log [join [spice_lines $::bench_folder/run.log] "\n"]
+    check {[regexp -line {^eye at (\S+) Gb/s} $log - first] && $first == 12} "the search at 3.302 V did not start at 12 Gb/s"
+}
+
+# with 10 ps outputs the eye is open up to 20 Gb/s: 15.25, 15.5, 16, 17, 19, 19.5 and 19.75
+case bench_rate_top {
+    near [figure [bench $deck clocked 1 qrise 10p qfall 10p] rate_gbps] 19.75 0.001 "rate_gbps with the eye open at every rate"
+    near [search_runs] 7 0 "search runs up to 19.75 Gb/s"
+}
+
+# inverted data closes the eye at every rate: 15.25, 15, 14.5, 13.5, 11.5, 7.5, 5.75,
+# 4.75 and 4.25
 case bench_rate_wrong_data {
     set figures [bench $deck clocked 1 qrise 20p qfall 20p polarity -1]
     near [figure $figures rate_gbps] 0 0 "rate_gbps with inverted data"
     check {[figure $figures rate_eye_v] < -0.5} "inverted data gave an eye of [figure $figures rate_eye_v] V"
+    near [search_runs] 9 0 "search runs down to 4.25 Gb/s"
 }
 
+# at a supply with no guess the search reaches 4.25 Gb/s in six runs instead of nine
 case bench_rate_stuck_output {
-    set figures [bench $deck]
+    set figures [bench $deck vdd 3.2]
     near [figure $figures swing_v] 0.3 0.001 "swing_v of the rate bench"
     near [figure $figures rate_gbps] 0 0 "rate_gbps with an output that never follows D"
 }
@@ -142,21 +188,29 @@ proc garbled {deck name from to} {
 
 case bench_rate_missing_node {
     set copy [garbled $deck rate_missing_node "let diff = v(q) - v(q_n)" "let diff = v(q) - v(qbar)"]
-    if {![catch {bench $copy clocked 1 qrise 54.4p qfall 54.4p} message]} {error "an eye of a missing node gave figures"}
+    if {![catch {bench $copy clocked 1 qrise 27.4p qfall 27.4p} message]} {error "an eye of a missing node gave figures"}
     check {[string match "ngspice in *" $message]} "failed for another reason: $message"
     no_rate_number
 }
 
 case bench_rate_short_run {
     set copy [garbled $deck rate_short_run "let stop_time = 136 * bit_time" "let stop_time = 100 * bit_time"]
-    if {![catch {bench $copy clocked 1 qrise 54.4p qfall 54.4p} message]} {error "runs that stopped short gave a rate"}
+    if {![catch {bench $copy clocked 1 qrise 27.4p qfall 27.4p} message]} {error "runs that stopped short gave a rate"}
     check {[string match "unparsed figure in *rate_gbps = none*" $message]} "failed for another reason: $message"
     no_rate_number
 }
 
+# a search cut to three runs cannot settle a result four runs away
+case bench_rate_unsettled {
+    set copy [garbled $deck rate_unsettled "repeat 20" "repeat 3"]
+    if {![catch {bench $copy clocked 1 qrise 26.6p qfall 26.6p} message]} {error "a search that did not settle gave a rate"}
+    check {[string match "unparsed figure in *rate_gbps = none, the search did not settle*" $message]} "failed for another reason: $message"
+    no_rate_number
+}
+
 case bench_rate_short_swing_run {
-    set copy [garbled $deck rate_short_swing_run "tran 1p 1.6n" "tran 1p 1.2n"]
-    if {![catch {bench $copy clocked 1 qrise 54.4p qfall 54.4p} message]} {error "a swing run that stopped short gave figures"}
+    set copy [garbled $deck rate_short_swing_run "tran 1p 0.8n" "tran 1p 0.6n"]
+    if {![catch {bench $copy clocked 1 qrise 27.4p qfall 27.4p} message]} {error "a swing run that stopped short gave figures"}
     check {[string match "ngspice in *" $message]} "failed for another reason: $message"
     no_rate_number
 }

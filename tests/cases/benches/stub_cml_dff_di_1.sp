@@ -25,30 +25,28 @@ vmea mea vss {vmea}
 vmeb meb vss {vmeb}
 vsea sea vss {vsea}
 vseb seb vss {vseb}
-* output levels before and after 1 ns
-vq fixed vss pwl(0 {qfirst} 1n {qfirst} 1.01n {qsecond})
-vqn fixed_n vss pwl(0 {qsecond} 1n {qsecond} 1.01n {qfirst})
+* output levels before and after 0.5 ns, or the ideal flip-flop's middle level
+vq q_level vss pwl(0 {clocked*(vdd - 0.15) + (1 - clocked)*qfirst} 0.5n {clocked*(vdd - 0.15) + (1 - clocked)*qfirst} 0.51n {clocked*(vdd - 0.15) + (1 - clocked)*qsecond})
+vqn qn_level vss pwl(0 {clocked*(vdd - 0.15) + (1 - clocked)*qsecond} 0.5n {clocked*(vdd - 0.15) + (1 - clocked)*qsecond} 0.51n {clocked*(vdd - 0.15) + (1 - clocked)*qfirst})
 
 * with clocked=1, an ideal flip-flop drives Q and Q_N instead
-* the master follows D while CK is low and the slave follows the master from qdelay after
-* CK rises until CK falls, each with a 1 ps time constant. The output follows the slave
-* through an RC of qrise while the slave is above it and of qfall while below, and
-* polarity=-1 inverts it. ramp counts the time since CK rose at 1 V/ns. The latches open
-* 50 mV past the clock crossing, so the slave has shut before the master opens, and the
-* 1 pF nodes hold enough charge for the time-step control to see each switch.
-bmaster vss master i=(tanh((v(d) - v(d_n))/10m) - v(master))*(1 - tanh((v(ck) - v(ck_n) + 50m)/10m))/2
-cmaster master vss 1p
-rmaster master vss 1g
-bramp vss ramp i=1m*(1 + tanh((v(ck) - v(ck_n))/10m))/2 - v(ramp)*(1 - tanh((v(ck) - v(ck_n))/10m))/2
-cramp ramp vss 1p
-rramp ramp vss 1g
-bslave vss slave i=(v(master) - v(slave))*(1 + tanh((v(ramp) - {qdelay}/1n)/0.2m))*(1 + tanh((v(ck) - v(ck_n) - 50m)/10m))/4
-cslave slave vss 1p
-rslave slave vss 1g
+* a digital flip-flop takes the sign of D - D_N as the sign of CK - CK_N rises, and its
+* output steps between -1 and 1 V over 1 ps, qdelay after the clock. The output follows
+* that step through an RC of qrise while the step is above it and of qfall while below,
+* and polarity=-1 inverts it. The digital parts cost far less time per run than
+* behavioural latches would.
+eclock clock vss ck ck_n 1
+edata data vss d d_n 1
+asample [data clock] [data_bit clock_bit] sampler
+.model sampler adc_bridge(in_low=-1m in_high=1m rise_delay=0.1f fall_delay=0.1f)
+aflop data_bit clock_bit NULL NULL slave_bit NULL flop
+.model flop d_dff(clk_delay={qdelay} rise_delay=0.1f fall_delay=0.1f)
+adrive [slave_bit] [slave] driver
+.model driver dac_bridge(out_low=-1 out_high=1 out_undef=0 t_rise=1p t_fall=1p)
 bfilter vss filtered i=(v(slave) - v(filtered))/(v(slave) > v(filtered) ? {qrise/1p} : {qfall/1p})
 cfilter filtered vss 1p
-bq q vss v={clocked} > 0.5 ? v(vcc) - 0.15 + 0.15*{polarity}*v(filtered) : v(fixed)
-bqn q_n vss v={clocked} > 0.5 ? v(vcc) - 0.15 - 0.15*{polarity}*v(filtered) : v(fixed_n)
+eq q q_level filtered vss {0.15*polarity*clocked}
+eqn q_n qn_level filtered vss {-0.15*polarity*clocked}
 rin1 d vss 1meg
 rin2 d_n vss 1meg
 rin3 ck vss 1meg

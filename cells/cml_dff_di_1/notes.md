@@ -61,36 +61,48 @@ Two ngspice benches print the specification's figures, and signoff runs them on 
 | `benches/cml_dff_di_1.sp` | swing_v, tail_min_ma, tail_max_ma, vre_min_v, vce_max_v | 16 (tt, ss and the `at` settings of the Vce rows) |
 | `benches/cml_dff_di_1_rate.sp` | swing_v, rate_gbps, rate_eye_v | 2 (tt and ss) |
 
-The main bench clocks the cell at 10 GHz with 8 ones, 8 zeros and then ones on D, for 1.8 ns at a 1 ps step. The swing and the tails are read at 0.79 and 1.59 ns, at the end of the long runs. In every run the greatest Vce comes in the first 0.2 ns, at the first clock edges, as the latches leave the balanced state that the operating point finds by gmin stepping. The later edges stay 2 to 165 mV lower. The clock pair therefore starts fully apart, because a level start (clock_start=0.15, as in the rate search) would lower vce_max_v by 90 mV at tt and 24 mV at ss. The 16 mixed bits that the bench ran after 1.6 ns until a0893af raised no run's Vce by more than 0.6 mV over the bits before them, so the run now stops two bits after the last sample. A 2 ps step lowers the Vce peak by 2 to 4 mV, so the step stays at 1 ps.
+The main bench clocks the cell at 10 GHz with 4 ones and then zeros on D, for 0.8 ns at a 1 ps step. The swing and the tails are read at 0.39 and 0.79 ns, at the end of each run of four equal bits. Three bits would not do, because at ss the low level of Q still falls by 3.4 mV between 0.69 and 0.79 ns. In every run the greatest Vce comes in the first 0.2 ns, at the first clock edges, as the latches leave the balanced state that the operating point finds by gmin stepping. The later edges stay 2 to 165 mV lower. The clock pair therefore starts fully apart, because a level start (clock_start=0.15, as in the rate search) would lower vce_max_v by 90 mV at tt and 24 mV at ss. Running on to 1.0 ns, until Q has risen again, gave the same figures in all 16 settings, so the run stops just after the last sample. A 2 ps step lowers the Vce peak by 2 to 4 mV, so the step stays at 1 ps.
 
-The rate bench first repeats the main bench's first 1.6 ns at the same step, for the swing that is its eye threshold. It then searches the PRBS7 rate by bisection between 4 and 20 Gb/s in six runs, samples each bit at 16 phases and judges bits 8 to 134. Without a measured swing it prints no rate, because an output that never moves shows an open eye at every rate. The eye depends on the search's own time step by a few mV. At tt and 15.5 Gb/s it is 0.3173 V with the maximum step at an eighth of a bit, as the bench has it, and 0.3199 V at a sixteenth, either side of the 0.3190 V threshold. A change of that step can therefore move the rate by 0.25 Gb/s.
+The rate bench first repeats the main bench's 0.8 ns at the same step, for the swing that is its eye threshold. It then searches the PRBS7 rate on a 0.25 Gb/s grid between 4 and 20 Gb/s, samples each bit at 16 phases and judges bits 8 to 134. Without a measured swing it prints no rate, because an output that never moves shows an open eye at every rate. The eye depends on the search's own time step by a few mV. At tt and 15.5 Gb/s it is 0.3173 V with the maximum step at an eighth of a bit, as the bench has it, and 0.3199 V at a sixteenth, either side of the threshold. A change of that step can therefore move the rate by 0.25 Gb/s.
 
-Both benches use the KLU solver. It is set as a netlist option, because `reset` drops an `option` given in the control section. KLU gave the same figures as the default solver to every printed digit, for the main bench at ss and for every eye of the search at tt and ss. The main bench at ss took 5.3 CPU-seconds with KLU and 8.8 with the default solver.
+The search starts from the last result at the corner's supply, which signoff sets: 15.25 Gb/s at tt (3.3 V) and 12.75 Gb/s at ss (3.135 V). When the guess is open and the grid step above it closed, two runs settle the rate. Otherwise the bracket widens from the guess toward the result in doubling steps, never running at 4 or 20 Gb/s, and a bisection finishes it. Any other supply gets the full bisection between 4 and 20 Gb/s in six runs. Wherever the eye falls with the rate, the search gives the full bisection's result, and at tt and ss on the extracted netlist both gave the same rates and eyes. A result that moves costs more runs but stays right, and the guesses in the deck should then be set to the new results. The bench prints its number of runs as `search runs: N`.
 
-The figures below compare the bench of a0893af, which ran the main pattern for 3.2 ns at a 0.5 ps step with the search inside, with the two benches at a0893af with uncommitted changes. The new figures come from `signoff run --only spec` on a copy of `signoff/zivor_cml.toml`. The CPU times come from ngspice under GNU time on the decks that signoff writes (`build/signoff/NAME/spec/BENCH/SETTING/run.sp`), two runs at a time on the shared 8-core machine at a load average of 5 to 6, so they vary by about 20 % from run to run.
-
-| Figure | tt, a0893af | tt, new | ss, a0893af | ss, new |
-|---|---|---|---|---|
-| swing_v (V) | 0.31908 | 0.31904 | 0.33033 | 0.33028 |
-| tail_min_ma (mA) | 0.51995 | 0.51995 | 0.50902 | 0.50900 |
-| tail_max_ma (mA) | 0.52005 | 0.52005 | 0.50923 | 0.50921 |
-| vre_min_v (V) | 0.51722 | 0.51722 | 0.56082 | 0.56080 |
-| vce_max_v (V) | 1.20932 | 1.20891 | 1.09634 | 1.09606 |
-| rate_gbps (Gb/s) | 15.25 | 15.25 | 12.75 | 12.75 |
-| rate_eye_v (V) | 0.32501 | 0.32501 | 0.33303 | 0.33303 |
-
-Over all 16 main-bench runs the new bench moved the swing by at most 0.05 mV, the tails by at most 0.004 % and Vce by at most 1.7 mV (ss, -40 °C, 3.465 V). The swing and Vce moved downward only.
-
-| CPU-seconds | a0893af | new |
+| Search at tt | Rates run (Gb/s) | Runs |
 |---|---|---|
-| main bench, one run at tt | 24.4 | 4.9 |
-| main bench, one run at ss | 23.7 | 5.4 |
-| main bench, the 16 runs | | 86 (4.7 to 6.0 each) |
-| rate search at tt (a0893af: the bench less its main part) | 80.5 | 62.0 |
-| rate search at ss | 82.5 | 63.8 |
-| `signoff run --only spec`, whole, with 18 runs of `cml_bias` | | 233 |
+| guess right | 15.25, 15.5 | 2 |
+| result 15.5 | 15.25, 15.5, 16, 15.75 | 4 |
+| result 14.5 | 15.25, 15, 14.5, 14.75 | 4 |
+| every rate open (19.75) | 15.25, 15.5, 16, 17, 19, 19.5, 19.75 | 7 |
+| every rate closed (0) | 15.25, 15, 14.5, 13.5, 11.5, 7.5, 5.75, 4.75, 4.25 | 9 |
+| no guess | 12, then by bisection | 6 |
 
-The operating point costs about 0.9 CPU-seconds of a main-bench run at ss, and each of the six search runs costs 8 to 11, of which 5 to 7 are device evaluation in the kit's models.
+Both benches use the KLU solver. It is set as a netlist option, because `reset` drops an `option` given in the control section. KLU gave the same figures as the default solver to every printed digit, for the main bench at ss and for every eye of the search at tt and ss. The main bench at ss took 2.8 CPU-seconds with KLU and 4.5 with the default solver.
+
+The figures below compare three versions: the bench of a0893af, which ran the main pattern for 3.2 ns at a 0.5 ps step with the search inside, the two benches of e3a7a3f (8 ones and 8 zeros for 1.8 ns, the search by bisection alone) and the two benches at e3a7a3f with uncommitted changes. The new figures and those of e3a7a3f come from `signoff run --only spec -j 2` on a copy of `signoff/zivor_cml.toml`. The main-bench figures of a0893af come from the decks that signoff writes (`build/signoff/NAME/spec/BENCH/SETTING/run.sp`) with the main part of the a0893af bench in place of the new one, and its rates from the comparison made for e3a7a3f.
+
+| Figure | tt, a0893af | tt, e3a7a3f | tt, new | ss, a0893af | ss, e3a7a3f | ss, new |
+|---|---|---|---|---|---|---|
+| swing_v (V) | 0.31908 | 0.31904 | 0.31892 | 0.33033 | 0.33028 | 0.32987 |
+| tail_min_ma (mA) | 0.51995 | 0.51995 | 0.52003 | 0.50902 | 0.50900 | 0.50901 |
+| tail_max_ma (mA) | 0.52005 | 0.52005 | 0.52007 | 0.50923 | 0.50921 | 0.50928 |
+| vre_min_v (V) | 0.51722 | 0.51722 | 0.51730 | 0.56082 | 0.56080 | 0.56080 |
+| vce_max_v (V) | 1.20932 | 1.20891 | 1.20891 | 1.09634 | 1.09606 | 1.09606 |
+| rate_gbps (Gb/s) | 15.25 | 15.25 | 15.25 | 12.75 | 12.75 | 12.75 |
+| rate_eye_v (V) | 0.32501 | 0.32501 | 0.32501 | 0.33303 | 0.33303 | 0.33303 |
+
+Over all 16 main-bench runs the new bench moved the swing by at most 0.46 mV (ss), the tails by at most 0.017 % and Vce by at most 1.73 mV (ss, -40 °C, 3.465 V) from a0893af. Against e3a7a3f the swing moved by at most 0.41 mV and the tails by 0.018 %, and Vce did not move in any run. The swing moved downward only, by 0.11 to 0.46 mV, as its levels are read after four bits instead of eight.
+
+The CPU times come from `/usr/bin/time -f '%e %U %S' ngspice -b run.sp` on the decks that signoff writes, with signoff's `.spiceinit`, PDK=ihp-sg13g2 and OMP_NUM_THREADS=1, each run of the e3a7a3f bench beside its new twin, two at a time on the shared 8-core machine at a load average of 4 to 5. The load moves them by 20 % or more from one hour to the next, so only runs made side by side compare. The test file's time comes from the test runner with that file alone (`tests/run.tcl benches`), both versions side by side.
+
+| CPU-seconds | a0893af | e3a7a3f | new |
+|---|---|---|---|
+| main bench, the 16 runs | 399 | 90.0 (4.9 to 6.4 each) | 50.0 (2.9 to 3.6 each) |
+| rate bench at tt (a0893af: the bench less its main part) | 80.5 | 71.6 | 24.5 |
+| rate bench at ss | 82.5 | 64.4 | 23.7 |
+| `tests/benches.test` | 61 | 45.4 | 17.2 |
+| `signoff run --only spec`, whole, with 18 runs of `cml_bias` | 2058 | 180 | 109 |
+
+The two whole `signoff run --only spec` runs were made half an hour apart, not side by side. A main-bench run at tt takes 3820 Newton iterations at 898 time points, against 7218 at 2018 points for e3a7a3f. The operating point takes about 1100 of those iterations and a quarter of the run's time. Each search run costs 8 to 11 CPU-seconds, of which 5 to 7 are device evaluation in the kit's models.
 
 ## Liberty and Verilog
 
