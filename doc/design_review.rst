@@ -19,7 +19,7 @@ First review
      - One bias cell per copy could not carry the base current of 38 to 75 tails. With a plain mirror fed from 50 µA the tail fell from 0.45 mA to 0.19 mA at wcs and 125 °C, while each cell's own fixture with one tail passed.
      - blocker
      - ``cml_bias`` drives VBIAS through a beta-helper follower. Every CML bench and the ``fixture`` of ``signoff/zivor_cml.toml`` hold ``cml_bias`` with a 320 µA sink on VBIAS (75 tails at 1.0 mA and β = 237).
-     - ``benches/cml_bias.sp`` (row ``cml_bias_load``, at most 3 %), and the tail, swing and rate rows of ``benches/cml_dff_di_1.sp`` on the extracted netlist. Both run in ``make signoff``. The Liberty of ``cml_dff_di_1`` is characterised by ``char/run.tcl`` on the same fixture, and signoff's arcs check simulates it there again. The other CML cells' rows are pending until the cells exist.
+     - ``benches/cml_bias.sp`` (row ``cml_bias_load``, at most 3 %), the tail and swing rows of ``benches/cml_dff_di_1.sp`` and the rate row of ``benches/cml_dff_di_1_rate.sp`` on the extracted netlist. All three run in ``make signoff``. The Liberty of ``cml_dff_di_1`` is characterised by ``char/run.tcl`` on the same fixture, and signoff's arcs check simulates it there again. The other CML cells' rows are pending until the cells exist.
    * - 2
      - The GFC storage loop puts 2 Vbe across the off storage transistor (1.70 V while switching at 27 °C).
      - blocker
