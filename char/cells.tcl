@@ -2,7 +2,11 @@
 
 # corners: name -> model libraries, temperature in C, supply in V and pace,
 # how much slower than typical the cells are (the waiting times scale by it);
-# a library without them takes the corners of tools/spice.tcl
+# a library without them takes the corners of tools/spice.tcl.  job_options
+# adds to spice_options in the jobs of a kind: KLU gives the same waveforms as
+# the default solver in the flop's delay and leakage runs, and saves a fifth
+# at ss, but it cannot go on from a snapshot and fails the operating point of
+# two capacitance runs at ss
 set char_libraries {
     zivor_cml {
         name zivor_cml
@@ -12,6 +16,7 @@ set char_libraries {
         loads {10 30 60}
         leakage_unit 1uW
         spice_options "reltol=1e-4 method=gear"
+        job_options {delay klu leakage klu}
         fixture {
             "xbias iref vbias vcc 0 cml_bias"
             "iref vcc iref 50u"
@@ -26,7 +31,7 @@ set char_libraries {
         slews {0.020 0.060 0.180 0.500}
         loads {1 4 15 50}
         leakage_unit 1nW
-        spice_options "reltol=1e-4 method=gear"
+        spice_options "reltol=1e-3 method=gear"
         fixture {}
         fixture_cells {}
         corners {

@@ -12,8 +12,12 @@ set sync(pushout) 0.10
 set sync(settled) 0.10
 set sync(hold) 1e-3
 set sync(drift) 0.005
-# a hair over 1 ps, so that a bracket of 1 ps ends the search despite rounding
-set sync(resolution) 1.001e-12
+set sync(resolution) 1e-12
+set sync(runs) 40
+set sync(first_width) 0.15e-9
+set sync(reference) 0.6e-9
+set sync(widenings) 10
+set sync(growths) 6
 set sync(max_step) 5p
 
 # the time a stage takes to settle after an edge, with load in fF at the
@@ -194,21 +198,32 @@ proc job_clock {folder corner cell slew} {
     set master [sync_master $corner]
     set session [sync_open $folder $cell $corner]
     set result [dict create]
+    set pause [sync_settle $corner 0]
+    set steps [sync_setting $cell clock_plan]
     foreach load [library_info loads] {
         set settle [sync_settle $corner $load]
         set plan [plan_start $cell 1]
         set time $sync(ready)
         set windows {}
-        foreach {value measure} [sync_setting $cell clock_plan] {
+        foreach {value measure} $steps {next_value -} [lrange $steps 2 end] {
+            # the master latch need only have settled before a measured edge, so a data
+            # change before an unmeasured edge, and a fall that a data change follows,
+            # wait for the first stage alone
             if {$value != [plan_data_level $plan $cell]} {
                 plan_data plan $cell [expr {$time + $sync(ramp) / 2.0}] $value
-                set time [expr {$time + $sync(ramp) + $master}]
+                set time [expr {$time + $sync(ramp) + ($measure eq "-" ? $pause : $master)}]
             }
             set rise [expr {$time + $ramp / 2.0}]
             set fall [expr {$rise + $ramp + $settle}]
             plan_add plan $clock $rise 1 $ramp
             plan_add plan $clock $fall 0 $ramp
-            set time [expr {$fall + $ramp / 2.0 + $master}]
+            if {$measure eq "clock" || ($next_value ne "" && $next_value == $value)} {
+                set time [expr {$fall + $ramp / 2.0 + $master}]
+            } elseif {$next_value ne ""} {
+                set time [expr {$fall + $ramp / 2.0 + $pause}]
+            } else {
+                set time $fall
+            }
             lappend windows $measure [expr {$rise - $ramp / 2.0}] [expr {$fall - $ramp / 2.0}] $time
         }
         set wave [sync_run $session $cell $corner load$load [plan_points $plan $vdd] $load [expr {$time + $sync(margin)}]]
@@ -280,6 +295,10 @@ proc job_clear {folder corner cell slew} {
             plan_add plan $reset $fall 0 $ramp
             set stop [expr {$fall + $ramp / 2.0 + $settle}]
             lappend windows $side $time $stop
+            if {$side eq [lindex [sync_setting $cell clear_sides] end]} {
+                set time $stop
+                break
+            }
             plan_add plan $reset [expr {$stop + $sync(ramp) / 2.0}] 1 $sync(ramp)
             set time [expr {$stop + $sync(ramp) + $pause}]
             if {$clock_level} {
@@ -362,39 +381,206 @@ proc timing_crossings {wave cell value edge clock_ramp vdd} {
 
 # a capture passes when the first stage crosses 50 % towards the value within
 # the pushout (10 %) of the reference delay and is within 10 % of its rail at
-# the run's end; a removal passes when the first stage never reaches 10 %
-proc timing_verdict {wave cell kind value edge clock_ramp reference vdd} {
+# the run's end; a removal passes when the first stage never reaches 10 %.
+# The margin of a capture is the time left to the pushout limit, and a
+# capture that crossed in time but did not settle, or never crossed, has
+# none.  A removal has none either: its first stage either stays near 0 or
+# is taken, with hardly anything between to aim by
+proc timing_margin {wave cell kind value edge clock_ramp reference vdd} {
     global sync
     set times [wave_column $wave time]
     set stage [wave_column $wave v([sync_first $cell])]
     if {$kind eq "removal"} {
+        set peak ""
         foreach time $times level $stage {
-            if {$time >= $edge - $clock_ramp / 2.0 && $level >= $sync(settled) * $vdd} {return 0}
+            if {$time >= $edge - $clock_ramp / 2.0 && ($peak eq "" || $level > $peak)} {set peak $level}
         }
-        return 1
+        if {$peak eq ""} {error "the run ends before the clock edge at $edge s"}
+        return [list [expr {$peak < $sync(settled) * $vdd}] {}]
     }
     lassign [timing_crossings $wave $cell $value $edge $clock_ramp $vdd] clock_time crossing
-    if {$crossing eq "" || $crossing - $clock_time > (1.0 + $sync(pushout)) * $reference} {return 0}
+    if {$crossing eq ""} {return {0 {}}}
+    set margin [expr {(1.0 + $sync(pushout)) * $reference - ($crossing - $clock_time)}]
+    if {$margin < 0} {return [list 0 $margin]}
     set final [lindex $stage end]
-    return [expr {$value ? $final > (1.0 - $sync(settled)) * $vdd : $final < $sync(settled) * $vdd}]
+    if {$value ? $final > (1.0 - $sync(settled)) * $vdd : $final < $sync(settled) * $vdd} {return [list 1 $margin]}
+    return {0 {}}
 }
 
-proc timing_pass {session cell corner kind value clock_slew data_slew reference offset} {
+proc timing_verdict {wave cell kind value edge clock_ramp reference vdd} {
+    return [lindex [timing_margin $wave $cell $kind $value $edge $clock_ramp $reference $vdd] 0]
+}
+
+proc timing_probe {session cell corner kind value clock_slew data_slew reference offset} {
     lassign [timing_run $session $cell $corner $kind $value $offset $clock_slew $data_slew $reference probe] wave edge
-    return [timing_verdict $wave $cell $kind $value $edge [ramp $clock_slew] $reference [corner_vdd $corner]]
+    return [timing_margin $wave $cell $kind $value $edge [ramp $clock_slew] $reference [corner_vdd $corner]]
 }
 
 # the first stage's delay from the clock when the constrained pin moved long
-# before; a removal takes the recovery's capture
+# before; a removal takes the recovery's capture.  The run first allows the
+# reference bound, and one that ends before the stage crosses is repeated
+# with four times the bound
 proc timing_reference {session cell corner kind value clock_slew} {
     global sync
     set kind [expr {$kind eq "removal" ? "recovery" : $kind}]
-    # a generous reference, so that the run is long enough to measure the real one
-    lassign [timing_run $session $cell $corner $kind $value $sync(far) $clock_slew [lindex [library_info slews] 0] 2e-9 \
-        ref$clock_slew] wave edge
-    lassign [timing_crossings $wave $cell $value $edge [ramp $clock_slew] [corner_vdd $corner]] clock_time crossing
-    if {$crossing eq ""} {error "the first stage did not take $value with the $kind far from the clock"}
-    return [expr {$crossing - $clock_time}]
+    set bound [expr {[library_pace $corner] * $sync(reference)}]
+    foreach allowed [list $bound [expr {4 * $bound}]] {
+        lassign [timing_run $session $cell $corner $kind $value $sync(far) $clock_slew [lindex [library_info slews] 0] \
+            $allowed ref$clock_slew] wave edge
+        lassign [timing_crossings $wave $cell $value $edge [ramp $clock_slew] [corner_vdd $corner]] clock_time crossing
+        if {$crossing ne ""} {return [expr {$crossing - $clock_time}]}
+    }
+    error "the first stage did not take $value with the $kind far from the clock"
+}
+
+# least value at which a probe passes, to the resolution, and the slope of
+# the probe's margin there.  A probe returns its verdict and its margin, how
+# far the run was from the limit (positive on the passing side), or no margin
+# where the run shows none.  Each probe is aimed half a resolution past the
+# limit that the margins so far point to, so that a good aim ends the search
+# in two runs.  Until a bracket forms, each move is at least twice the one
+# before and at most four times, the first being width where nothing aims it;
+# inside a bracket the search halves it after three aimed runs on one side,
+# so that misleading margins cost runs but never the result
+proc limit_search {probe guess width resolution what {slope ""}} {
+    global sync
+    set passed ""
+    set failed ""
+    set samples {}
+    set sides {}
+    set moves {}
+    set value $guess
+    for {set count 1} {$count <= $sync(runs)} {incr count} {
+        lassign [search_run $probe $value $what] verdict margin
+        # a run that failed for another reason than its margin says nothing about where the margin ends
+        if {$margin ne "" && ($margin >= 0) == $verdict} {lappend samples [list $value $margin]}
+        if {$verdict && ($passed eq "" || $value < $passed)} {set passed $value}
+        if {!$verdict && ($failed eq "" || $value > $failed)} {set failed $value}
+
+        if {$passed ne "" && $failed ne ""} {
+            if {$passed - $failed <= $resolution * (1.0 + 1e-6)} {return [list $passed [limit_slope $samples $slope]]}
+            set aim [limit_aim $samples $slope $failed $passed]
+            lappend sides $verdict
+            set same [expr {[llength $sides] >= 3 && [llength [lsort -unique [lrange $sides end-2 end]]] == 1}]
+            if {$aim eq "" || $same} {
+                set value [expr {($failed + $passed) / 2.0}]
+                set sides {}
+            } elseif {$aim > $passed - $resolution} {
+                set value [expr {$passed - $resolution}]
+            } elseif {$aim < $failed + $resolution} {
+                set value [expr {$failed + $resolution}]
+            } else {
+                set value [expr {$aim + $resolution / 2.0}]
+            }
+            continue
+        }
+
+        if {[llength $moves] >= $sync(widenings)} {
+            error "$what [expr {$passed ne "" ? "still passes at $passed" : "passes nowhere up to $failed"}] s"
+        }
+        set last [lindex $moves end]
+        set least [expr {$last eq "" ? $resolution : 2 * $last}]
+        set most [expr {$last eq "" ? max($width, 16 * $resolution) : 4 * $last}]
+        set from [expr {$passed ne "" ? $passed : $failed}]
+        set side [expr {$passed ne "" ? -1 : 1}]
+        set aim [limit_aim $samples $slope [expr {$from - $most}] [expr {$from + $most}]]
+        set move [expr {$aim eq "" ? ($last eq "" ? $width : 2 * $last) : abs($aim - $from) + $resolution / 2.0}]
+        if {$aim ne "" && ($aim - $from) * $side < 0} {set move [expr {$last eq "" ? $width : 2 * $last}]}
+        set move [expr {min(max($move, $least), $most)}]
+        lappend moves $move
+        set value [expr {$from + $side * $move}]
+    }
+    error "$what found no limit in $sync(runs) runs"
+}
+
+# a probe's answer at a value: a verdict and a margin, which may be empty
+proc search_run {probe value what} {
+    set answer [{*}$probe $value]
+    lassign $answer verdict margin
+    if {[llength $answer] != 2 || ![string is boolean -strict $verdict]
+            || ($margin ne "" && ![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $margin])} {
+        error "$what: the run at $value s gave '$answer'"
+    }
+    return $answer
+}
+
+# least value at which a probe passes, to the resolution, by bisection in a
+# bracket of the guess plus and minus width, which grows by width, doubling,
+# until it holds the limit; the probe answers as for limit_search, and its
+# margin is not used
+proc bracket_search {probe guess width resolution what} {
+    global sync
+    set low [expr {$guess - $width}]
+    set high [expr {$guess + $width}]
+    set low_known 0
+    set grow 0
+    while {![lindex [search_run $probe $high $what] 0]} {
+        if {[incr grow] > $sync(growths)} {error "$what passes nowhere up to $high s"}
+        set low $high
+        set low_known 1
+        set high [expr {$high + $width * 2 ** $grow}]
+    }
+    set grow 0
+    while {!$low_known && [lindex [search_run $probe $low $what] 0]} {
+        if {[incr grow] > $sync(growths)} {error "$what still passes at $low s"}
+        set high $low
+        set low [expr {$low - $width * 2 ** $grow}]
+    }
+    while {$high - $low > $resolution * (1.0 + 1e-6)} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[lindex [search_run $probe $middle $what] 0]} {set high $middle} else {set low $middle}
+    }
+    return $high
+}
+
+# the two runs whose margins are the smallest
+proc limit_pair {samples} {
+    set nearest [lsort -real -index 2 [lmap sample $samples {list {*}$sample [expr {abs([lindex $sample 1])}]}]]
+    return [lmap sample [lrange $nearest 0 1] {lrange $sample 0 1}]
+}
+
+# the margin's slope between the two runs nearest the limit.  Away from the
+# limit the margin flattens, so two runs on one side give no less than the
+# slope given, which comes from the limit before
+proc limit_slope {samples slope} {
+    if {[llength $samples] < 2} {return $slope}
+    lassign [limit_pair $samples] first second
+    lassign $first value margin
+    lassign $second other other_margin
+    if {$value == $other} {return $slope}
+    set found [expr {($margin - $other_margin) / ($value - $other)}]
+    if {$found <= 0} {return $slope}
+    if {($margin >= 0) != ($other_margin >= 0) || $slope eq ""} {return $found}
+    return [expr {max($found, $slope)}]
+}
+
+# where the margin reaches 0: on the parabola through the three runs nearest
+# the limit (margin as the variable), else on the line through the two
+# nearest, else through the nearest with the slope given; the first that
+# falls between low and high (either may be empty), or empty
+proc limit_aim {samples slope low high} {
+    set nearest [lsort -real -index 2 [lmap sample $samples {list {*}$sample [expr {abs([lindex $sample 1])}]}]]
+    set aims {}
+    if {[llength $nearest] >= 3} {
+        lassign [lindex $nearest 0] x0 m0
+        lassign [lindex $nearest 1] x1 m1
+        lassign [lindex $nearest 2] x2 m2
+        if {$m0 != $m1 && $m1 != $m2 && $m0 != $m2} {
+            lappend aims [expr {$x0 * $m1 * $m2 / (($m0 - $m1) * ($m0 - $m2)) + $x1 * $m0 * $m2 / (($m1 - $m0) * ($m1 - $m2))
+                + $x2 * $m0 * $m1 / (($m2 - $m0) * ($m2 - $m1))}]
+        }
+    }
+    if {[llength $samples]} {
+        set slope [limit_slope $samples $slope]
+        if {$slope ne "" && $slope > 0} {
+            lassign [lindex $nearest 0] value margin
+            lappend aims [expr {$value - $margin / $slope}]
+        }
+    }
+    foreach aim $aims {
+        if {($low eq "" || $aim > $low) && ($high eq "" || $aim < $high)} {return $aim}
+    }
+    return ""
 }
 
 # a first guess and half bracket for the next point of a line of results:
@@ -410,8 +596,9 @@ proc line_guess {values slews} {
 }
 
 # inside the table, the point to the left moved as the row above moved
-# between the same columns; the bracket is as wide as that rule missed by
-# at the point to the left, and at least 1 ps
+# between the same columns, corrected by the mean of what that rule missed
+# by at the points to the left and above; the bracket is as wide as the
+# larger miss, and at least 1 ps
 proc timing_guess {table slews row column} {
     if {$row == 0} {
         return [line_guess [lmap slew [lrange $slews 0 [expr {$column - 1}]] {dict get $table [lindex $slews 0] $slew}] $slews]
@@ -419,16 +606,25 @@ proc timing_guess {table slews row column} {
     if {$column == 0} {
         return [line_guess [lmap slew [lrange $slews 0 [expr {$row - 1}]] {dict get $table $slew [lindex $slews 0]}] $slews]
     }
-    set rule {{table slews row column} {
-        expr {[table_at $table $slews $row [expr {$column - 1}]] + [table_at $table $slews [expr {$row - 1}] $column]
-            - [table_at $table $slews [expr {$row - 1}] [expr {$column - 1}]]}
-    }}
+    set misses {}
+    if {$column > 1} {lappend misses [timing_miss $table $slews $row [expr {$column - 1}]]}
+    if {$row > 1} {lappend misses [timing_miss $table $slews [expr {$row - 1}] $column]}
+    set guess [timing_rule $table $slews $row $column]
     set width 1e-12
-    if {$column > 1} {
-        set missed [expr {abs([table_at $table $slews $row [expr {$column - 1}]] - [apply $rule $table $slews $row [expr {$column - 1}]])}]
-        set width [expr {max($width, $missed)}]
+    if {[llength $misses]} {
+        set guess [expr {$guess + [tcl::mathop::+ {*}$misses] / [llength $misses]}]
+        set width [expr {max($width, [tcl::mathfunc::max {*}[lmap miss $misses {expr {abs($miss)}}]])}]
     }
-    return [list [apply $rule $table $slews $row $column] $width]
+    return [list $guess $width]
+}
+
+proc timing_rule {table slews row column} {
+    return [expr {[table_at $table $slews $row [expr {$column - 1}]] + [table_at $table $slews [expr {$row - 1}] $column]
+        - [table_at $table $slews [expr {$row - 1}] [expr {$column - 1}]]}]
+}
+
+proc timing_miss {table slews row column} {
+    return [expr {[table_at $table $slews $row $column] - [timing_rule $table $slews $row $column]}]
 }
 
 proc table_at {table slews row column} {
@@ -449,14 +645,15 @@ proc job_timing {folder corner cell kind direction} {
     set slews [library_info slews]
     set table [dict create]
     set references [dict create]
+    set slope [expr {$kind eq "removal" ? "" : 1.0}]
     foreach clock_slew $slews row {0 1 2 3} {
         set reference [timing_reference $session $cell $corner $kind $value $clock_slew]
         dict set references $clock_slew $reference
         foreach data_slew $slews column {0 1 2 3} {
             lassign [timing_guess $table $slews $row $column] guess width
-            dict set table $clock_slew $data_slew [bisect_least \
-                [list timing_pass $session $cell $corner $kind $value $clock_slew $data_slew $reference] \
-                $guess $width $sync(resolution) "$kind of $value at clock slew $clock_slew and slew $data_slew"]
+            lassign [limit_search [list timing_probe $session $cell $corner $kind $value $clock_slew $data_slew $reference] \
+                $guess $width $sync(resolution) "$kind of $value at clock slew $clock_slew and slew $data_slew" $slope] found slope
+            dict set table $clock_slew $data_slew $found
         }
     }
     session_close $session
@@ -467,8 +664,10 @@ proc job_timing {folder corner cell kind direction} {
 # the output from 0 to 1), a reset pulse must clear both from 1.  A tied
 # first stage only ever takes 1, so its clock pulse is tried on the first
 # edge after reset, which moves the first stage, and on the second, which
-# moves the output
-proc width_pass {session cell corner pin level side slew width} {
+# moves the output.  A pulse too short leaves a latch to resolve at its own
+# pace, so a run shows little of how far it was from the limit, and it
+# gives no margin
+proc width_probe {session cell corner pin level side slew width} {
     global sync
     set vdd [corner_vdd $corner]
     lassign [sync_pins $cell] clock data reset
@@ -515,9 +714,27 @@ proc width_pass {session cell corner pin level side slew width} {
     dict set points $pulsed [pulse_points [dict get $points $pulsed] $vdd $start $width $ramp]
     set wave [sync_run $session $cell $corner probe $points $load $stop]
     foreach node [list [sync_first $cell] [sync_output $cell]] value $expected {
-        if {[sync_level $wave $node $stop $vdd] ne $value} {return 0}
+        if {[sync_level $wave $node $stop $vdd] ne $value} {return {0 {}}}
     }
-    return 1
+    return {1 {}}
+}
+
+# a pulse width's first guess and half bracket: the side measured before at
+# the same slew, moved by what the two sides differed by at the slew before,
+# or the side's own line of results
+proc width_guess {found side slews index} {
+    set before [lsearch -exact -not -inline -all [dict keys $found] $side]
+    set slew [lindex $slews $index]
+    if {[llength $before]} {
+        set other [lindex $before end]
+        if {$index == 0} {return [list [dict get $found $other $slew] 8e-12]}
+        set previous [lindex $slews [expr {$index - 1}]]
+        set shift [expr {[dict get $found $side $previous] - [dict get $found $other $previous]}]
+        return [list [expr {[dict get $found $other $slew] + $shift}] 2e-12]
+    }
+    set line [lmap slew [lrange $slews 0 [expr {$index - 1}]] {dict get $found $side $slew}]
+    if {![llength $line]} {return [list $::sync(first_width) 16e-12]}
+    return [line_guess $line $slews]
 }
 
 # least width between a pulse's 50 % points at which it still works, by the
@@ -531,15 +748,16 @@ proc job_width {folder corner cell pin level} {
     } else {
         set sides [expr {[sync_tied $cell] ? {first second} : {-}}]
     }
+    set slews [library_info slews]
+    set found [dict create]
     set result [dict create]
     foreach side $sides {
-        set found {}
-        foreach slew [library_info slews] {
-            lassign [line_guess $found [library_info slews]] guess width
-            if {![llength $found]} {set guess 0.15e-9}
-            lappend found [bisect_least [list width_pass $session $cell $corner $pin $level $side $slew] \
+        foreach slew $slews index {0 1 2 3} {
+            lassign [width_guess $found $side $slews $index] guess width
+            set least [bracket_search [list width_probe $session $cell $corner $pin $level $side $slew] \
                 $guess $width $sync(resolution) "a $level $pin pulse at slew $slew"]
-            dict set result $slew $side width [lindex $found end]
+            dict set found $side $slew $least
+            dict set result $slew $side width $least
         }
     }
     session_close $session

@@ -159,3 +159,75 @@ case constraints_observe_wrong_way {
     set seen [constraint_observe [stage_wave {0 0 1.2 1.2} {1.2 1.2 1.2 0}] 1 1.5e-9 1e-9 3e-9 1.2]
     check {[dict get $seen delay] eq ""} "a fall was taken for a rise"
 }
+
+# the session on a stand-in that answers like ngspice
+proc stand_in_constraints {name} {
+    file mkdir build/tests/constraints/$name
+    set channel [open |[list [info nameofexecutable] tests/cases/char/ngspice_stand_in.tcl] r+]
+    fconfigure $channel -buffering line
+    return [list $channel build/tests/constraints/$name]
+}
+
+case constraints_session_answer {
+    set session [stand_in_constraints session_answer]
+    set log [constraint_send $session {"alter @vclk[pwl] = [ 0 0 ]"}]
+    catch {close [lindex $session 0]}
+    check {[string match "*alter @vclk*" $log]} $log
+}
+case constraints_session_error {
+    set session [stand_in_constraints session_error]
+    set refused [catch {constraint_send $session {"tran broken"}} message]
+    catch {close [lindex $session 0]}
+    check {$refused} "an ngspice error passed"
+    check {[string match "ngspice in *: Error: no such vector broken" $message]} $message
+}
+case constraints_session_stopped {
+    set session [stand_in_constraints session_stopped]
+    check {[catch {constraint_send $session {"crash"}} message]} "a session that ended passed"
+    check {[string match "ngspice in * stopped*" $message]} $message
+}
+
+# a stand-in for the runs: the clock crosses 0.6 V at the edge, which is
+# the window before stop (four windows on the second run), and the stage
+# 0.9 ns after it
+proc reference_runs {folder title corner netlist ports drives stop} {
+    global constraint_check
+    lappend ::reference_stops $stop
+    set edge [expr {$stop - ([llength $::reference_stops] == 1 ? 1 : 4) * $constraint_check(window)}]
+    set times [lsort -real -unique [list 0 [expr {$edge - 10e-12}] [expr {$edge + 10e-12}] [expr {$edge + 0.89e-9}] \
+        [expr {$edge + 0.91e-9}] [expr {$stop + 10e-12}]]]
+    set clock [lmap time $times {expr {$time > $edge ? 1.2 : 0.0}}]
+    set stage [lmap time $times {expr {$time > $edge + 0.9e-9 ? 1.2 : 0.0}}]
+    return [dict create time $times v(clk) $clock v(xdut.a_sn) $stage]
+}
+
+# a window of 0.6 ns misses a stage 0.9 ns late, four windows take it in
+case constraints_reference_longer {
+    rename constraint_simulate constraint_simulate_whole
+    rename reference_runs constraint_simulate
+    set ::reference_stops {}
+    array unset constraint_references
+    constraint_cell sync2_rb
+    set crashed [catch {constraint_reference build/tests/constraints/reference tt {} {} setup 1 180e-12 20e-12} reference]
+    rename constraint_simulate reference_runs
+    rename constraint_simulate_whole constraint_simulate
+    if {$crashed} {error $reference}
+    check {[llength $::reference_stops] == 2} "runs stopping at $::reference_stops"
+    near $reference 0.9e-9 1e-13 "reference"
+}
+
+# a stage that comes after every run's stop gives no reference
+case constraints_reference_never {
+    rename constraint_simulate constraint_simulate_whole
+    proc constraint_simulate {folder title corner netlist ports drives stop} {
+        set ::reference_stops {}
+        return [reference_runs $folder $title $corner $netlist $ports $drives $stop]
+    }
+    array unset constraint_references
+    constraint_cell sync2_rb
+    set refused [catch {constraint_reference build/tests/constraints/reference tt {} {} setup 1 180e-12 20e-12} message]
+    rename constraint_simulate {}
+    rename constraint_simulate_whole constraint_simulate
+    check {$refused} "a reference was taken from runs that end before the stage moves"
+    check {[string match "the first stage did not take 1*" $message]} $message
+}

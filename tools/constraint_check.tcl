@@ -32,14 +32,16 @@ set constraint_check(corners) {
 # schedule in s
 set constraint_check(release) 0.05e-9
 set constraint_check(ramp) [expr {0.030e-9 / 0.6}]
-set constraint_check(settle) 0.4e-9
+set constraint_check(settle) 0.3e-9
 set constraint_check(margin) 0.05e-9
 set constraint_check(far) 0.6e-9
-set constraint_check(window) 1e-9
+set constraint_check(window) 0.6e-9
 
-# the characteriser's load and largest time step for its constraint runs
+# the characteriser's load, largest time step and solver options for its
+# constraint runs
 set constraint_check(load) 4f
 set constraint_check(step) 5p
+set constraint_check(options) "reltol=1e-3 method=gear"
 
 # met by 2 ps, missed by 30 % and at least 3 ps
 set constraint_check(extra) 2e-12
@@ -176,26 +178,90 @@ proc constraint_stop {kind edge change pin_ramp reference} {
     return $stop
 }
 
-# one transient in its own folder; the run goes 10 ps past stop because
-# wrdata rounds its times, and stop must lie inside the waveform
+# one ngspice stays up for all the runs of a check, so that the kit's models
+# are read once; each run alters the sources and writes its waveform to its
+# own folder.  The run goes 10 ps past stop because wrdata rounds its times,
+# and stop must lie inside the waveform
 proc constraint_simulate {folder title corner netlist ports drives stop} {
     global constraint_check
     set vdd [constraint_corner $corner vdd]
+    set session [constraint_session [file dirname $folder] $corner $netlist $ports [dict keys $drives]]
+    set lines [list "echo $title"]
+    dict for {pin drive} $drives {
+        set points [pwl_points $vdd 0.0 [lindex $drive 0] [lrange $drive 1 end] %.12g]
+        lappend lines "alter @v[string tolower $pin]\[pwl\] = \[ [join $points] \]"
+    }
+    file delete -force $folder
+    file mkdir $folder
+    lappend lines "tran 1p [format %.12g [expr {$stop + 10e-12}]] 0 $constraint_check(step)" \
+        "wrdata [file normalize $folder/wave.txt] [join [lmap pin [dict keys $drives] {string cat v([string tolower $pin])}]] v(xdut.$constraint_check(stage))" \
+        "destroy all"
+    set log [constraint_send $session $lines]
+    set channel [open $folder/run.log w]
+    puts -nonewline $channel $log
+    close $channel
+    return [constraint_wave $folder $log]
+}
+
+# the session of a runs folder, started on its first run with the pins given
+proc constraint_session {runs corner netlist ports pins} {
+    global constraint_check constraint_sessions
+    if {[info exists constraint_sessions($runs)]} {return $constraint_sessions($runs)}
+    set vdd [constraint_corner $corner vdd]
     set nodes [lmap port $ports {expr {$port eq "VSS" ? 0 : [string tolower $port]}}]
-    set lines [list $title ".temp [constraint_corner $corner temp]" \
-        ".lib cornerMOSlv.lib [constraint_corner $corner section]" ".option seed=1 reltol=1e-4 method=gear" \
+    set lines [list "$constraint_check(cell) constraint check at $corner" ".temp [constraint_corner $corner temp]" \
+        ".lib cornerMOSlv.lib [constraint_corner $corner section]" ".option seed=1 $constraint_check(options)" \
         ".include [file normalize $netlist]" "vsupply vdd 0 $vdd" "xdut [join $nodes] $constraint_check(cell)" \
         "cload [string tolower $constraint_check(output)] 0 $constraint_check(load)"]
-    dict for {pin drive} $drives {
-        lappend lines "v[string tolower $pin] [string tolower $pin] 0 pwl([join [pwl_points $vdd 0.0 [lindex $drive 0] [lrange $drive 1 end] %.12g]])"
+    foreach pin $pins {
+        lappend lines "v[string tolower $pin] [string tolower $pin] 0 pwl(0 0)"
     }
-    lappend lines .control "set wr_singlescale" "set wr_vecnames" \
-        "tran 1p [format %.12g [expr {$stop + 10e-12}]] 0 $constraint_check(step)" \
-        "wrdata wave.txt [join [lmap pin [dict keys $drives] {string cat v([string tolower $pin])}]] v(xdut.$constraint_check(stage))" \
-        .endc .end
+    lappend lines .control "set wr_singlescale" "set wr_vecnames" .endc .end
 
-    file delete -force $folder
-    return [constraint_wave $folder [spice_exec $folder [join $lines "\n"]]]
+    file mkdir $runs
+    file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $runs/.spiceinit
+    set channel [open $runs/session.sp w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    set here [pwd]
+    cd $runs
+    set failed [catch {open |[list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 OMP_THREAD_LIMIT=1 ngspice -p session.sp 2>@1] r+} channel]
+    cd $here
+    if {$failed} {error "ngspice did not start in $runs: $channel"}
+    fconfigure $channel -buffering line
+    set constraint_sessions($runs) [list $channel $runs]
+    constraint_send $constraint_sessions($runs) {}
+    return $constraint_sessions($runs)
+}
+
+# sends control lines and returns what ngspice printed for them; an error
+# fails the check
+proc constraint_send {session lines} {
+    lassign $session channel runs
+    set marker "@@constraint check@@"
+    puts $channel [join [list {*}$lines "echo $marker"] "\n"]
+    flush $channel
+    set log ""
+    while {[gets $channel line] >= 0} {
+        if {$line eq $marker} {
+            if {[regexp -line -nocase {^.*(\merror\M|no such command).*$} $log found]} {
+                error "ngspice in $runs: [string trim $found]"
+            }
+            return $log
+        }
+        append log $line "\n"
+    }
+    catch {close $channel}
+    error "ngspice in $runs stopped: [string trim [lindex [split [string trim $log] "\n"] end]]"
+}
+
+proc constraint_close {} {
+    global constraint_sessions
+    foreach {runs session} [array get constraint_sessions] {
+        catch {puts [lindex $session 0] "quit 0"; flush [lindex $session 0]}
+        catch {close [lindex $session 0]}
+    }
+    array unset constraint_sessions
 }
 
 # a transient that gave up part way still writes what it had
@@ -246,13 +312,18 @@ proc constraint_reference {runs corner netlist ports kind value clock_slew pin_s
 
     set clock_ramp [constraint_ramp $clock_slew]
     lassign [constraint_schedule $kind $value $constraint_check(far) $clock_ramp [constraint_ramp $pin_slew]] drives edge
-    set stop [expr {$edge + $constraint_check(window)}]
-    set wave [constraint_simulate $runs/far_${kind}_$value "$constraint_check(cell) $kind of $value with the pin far" \
-        $corner $netlist $ports $drives $stop]
-    set seen [constraint_observe $wave $value $edge $clock_ramp $stop [constraint_corner $corner vdd]]
-    if {[dict get $seen delay] eq ""} {error "the first stage did not take $value with the $kind pin far from the clock"}
-    set constraint_references($key) [dict get $seen delay]
-    return [dict get $seen delay]
+    # a run that ends before the stage gets there is repeated four times as long
+    foreach window [list $constraint_check(window) [expr {4 * $constraint_check(window)}]] {
+        set stop [expr {$edge + $window}]
+        set wave [constraint_simulate $runs/far_${kind}_$value "$constraint_check(cell) $kind of $value with the pin far" \
+            $corner $netlist $ports $drives $stop]
+        set seen [constraint_observe $wave $value $edge $clock_ramp $stop [constraint_corner $corner vdd]]
+        if {[dict get $seen delay] ne ""} {
+            set constraint_references($key) [dict get $seen delay]
+            return [dict get $seen delay]
+        }
+    }
+    error "the first stage did not take $value with the $kind pin far from the clock"
 }
 
 proc constraint_ps {time} {
@@ -303,11 +374,15 @@ proc constraint_run {liberty netlist corner cell} {
     set runs [expr {[info exists env(CONSTRAINT_RUNS)] ? $env(CONSTRAINT_RUNS) : "build/constraint_check/$cell/$corner"}]
 
     set failed 0
-    foreach table $tables {
-        lassign [constraint_table $runs $corner $netlist $ports $table] passed line
-        puts $line
-        if {!$passed} {incr failed}
-    }
+    set crashed [catch {
+        foreach table $tables {
+            lassign [constraint_table $runs $corner $netlist $ports $table] passed line
+            puts $line
+            if {!$passed} {incr failed}
+        }
+    } message options]
+    constraint_close
+    if {$crashed} {return -options $options $message}
     puts "[expr {[llength $tables] - $failed}] of [llength $tables] tables pass at $corner"
     return [expr {$failed == 0}]
 }

@@ -14,11 +14,14 @@ set energy_check(corners) {
     ss {section mos_ss vdd 1.08 temp 125}
 }
 
-# schedule in s: the release, two rising edges, and the window of the second
-set energy_check(release) 0.5e-9
-set energy_check(first) 2e-9
-set energy_check(second) 6e-9
-set energy_check(window) 2e-9
+# schedule in s: the release, two rising edges, and the window of the second;
+# the clock falls halfway between the edges, and a master latch has settled
+# long before the second (the characteriser waits 0.9 ns at ss)
+set energy_check(release) 0.2e-9
+set energy_check(first) 1e-9
+set energy_check(second) 3e-9
+set energy_check(window) 1e-9
+set energy_check(options) "reltol=1e-3 method=gear"
 
 # a factor of 2 or the other edge's figure lies far outside
 set energy_check(tolerance) 0.10
@@ -71,7 +74,7 @@ proc energy_measure {runs corner netlist cell slew load} {
     set stop [expr {$start + $energy_check(window)}]
     set output [string tolower [energy_setting cells $cell output]]
     set lines [list "$cell output energy at $corner" ".temp [energy_setting corners $corner temp]" \
-        ".lib cornerMOSlv.lib [energy_setting corners $corner section]" ".option seed=1 reltol=1e-4 method=gear" \
+        ".lib cornerMOSlv.lib [energy_setting corners $corner section]" ".option seed=1 $energy_check(options)" \
         ".include [file normalize $netlist]" "vsupply vdd 0 $vdd" "xdut [join $nodes] $cell" \
         "cload $output 0 $load" "vclk clk 0 pwl([join $clock])" "vreset_b reset_b 0 pwl([join $reset])" \
         ".tran 1p [format %.12g [expr {$stop + 0.1e-9}]] 0 5p" \

@@ -18,9 +18,9 @@ module rstsync_ad (CLK, RESET_B, RST_N);
   specify
     (posedge CLK => (RST_N +: 1'b1)) = 0.3059;
     (negedge RESET_B => (RST_N +: 1'b0)) = (0.3297, 0.3297);
-    $recrem(posedge RESET_B, posedge CLK, -0.0854, 0.1131);
+    $recrem(posedge RESET_B, posedge CLK, -0.0851, 0.1131);
     $width(posedge CLK, 0.2022);
-    $width(negedge CLK, 0.2210);
-    $width(negedge RESET_B, 0.2827);
+    $width(negedge CLK, 0.2211);
+    $width(negedge RESET_B, 0.2833);
   endspecify
 endmodule

@@ -18,11 +18,11 @@ module sync2_rb (CLK, D, RESET_B, Q);
   specify
     (posedge CLK => (Q +: D)) = (0.2983, 0.2673);
     (negedge RESET_B => (Q +: 1'b0)) = (0.3288, 0.3288);
-    $setuphold(posedge CLK, posedge D, -0.0063, 0.0829);
-    $setuphold(posedge CLK, negedge D, 0.0489, -0.0228);
-    $recrem(posedge RESET_B, posedge CLK, -0.0784, 0.1059);
+    $setuphold(posedge CLK, posedge D, -0.0061, 0.0829);
+    $setuphold(posedge CLK, negedge D, 0.0497, -0.0233);
+    $recrem(posedge RESET_B, posedge CLK, -0.0781, 0.1059);
     $width(posedge CLK, 0.1958);
     $width(negedge CLK, 0.2188);
-    $width(negedge RESET_B, 0.2820);
+    $width(negedge RESET_B, 0.2823);
   endspecify
 endmodule

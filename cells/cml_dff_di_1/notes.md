@@ -111,10 +111,41 @@ The two whole `signoff run --only spec` runs were made half an hour apart, not s
 | Item | Definition |
 |---|---|
 | tables | clock transition 10, 30 and 80 ps by load 10, 30 and 60 fF; setup and hold by clock and data transition, both 10, 30 and 80 ps |
-| setup, hold | the least offset at which Q takes the value within 10 % of its clock-to-Q delay at a long offset, by bisection to 0.5 ps from the neighbouring point |
+| setup, hold | the least offset at which Q takes the value within 10 % of its clock-to-Q delay at a long offset, by a search to 0.5 ps that starts from the neighbouring point |
 | pin capacitance | charge from the driving source over the 300 mV swing, both ways; for D and D_N the mean of the two clock levels, because the pair loads its driver more while the master is transparent (23.1 fF with CK low against 17.3 fF with CK high, at tt in `make lib` at commit 07713f3) |
 | leakage | the cell's own supply current times VCC in five settled states of D, CK and the stored value |
 | CK energy | energy from VCC beyond the static power when the clock moves and the outputs do not |
 | Q energy | energy of a clock edge that switches both outputs, less the clock's own rising entry and the half C V² that a power tool adds for each of the two output nets; Q_N carries none, so an edge is counted once |
 
 The Verilog model (`char/verilog.tcl`) takes its specify delays, setup and hold from the middle entry of each table of the typical Liberty.
+
+## Characterisation cost
+
+Each setup or hold job keeps one ngspice session. The drives that all its captures share are simulated once and saved with `snsave` just before the ramps that follow (setup at 0.5, 0.65, 0.69 and 0.71 ns, hold at 0.67, 0.71 and 0.73 ns). Every later run loads the latest snapshot that its own drives agree with until 10 ps after it, alters the four PWL sources and resumes to 1.05 ns, so the operating point, which needs gmin stepping at ss, is found once per job. A run whose drives part earlier runs whole, as does a resumed run that fails. `snsave` keeps only the circuit's state vectors, so every job also resumes one run that it has simulated through and requires the two to agree within 1 mV. An altered PWL source in a running transient sets no breakpoints at its new corners, so that run stops at each corner by `stop when time >`. The stand-in with a transmission line, whose history a snapshot loses, is refused (`char_snapshot_check` in `tests/char.test`). KLU cannot resume a snapshot (ngspice ends with a segmentation fault), so only the delay and leakage jobs use it.
+
+Each setup and hold entry is the least passing multiple of 0.5 ps, as before. The search starts from the left neighbour moved as the row above moved between the same columns. Each run also gives a margin, the logarithm of its pushout over the 10 % limit, which is nearly straight in the offset near the limit, and the search places its next run where the margins put the limit. Outside a bracket it steps at least as far as the plain doubling search and at most four times as far, and inside one it bisects after two estimates that have not halved the bracket. The setup and hold jobs now take 3.3 runs an entry against 4.3 for a plain bisection from the neighbouring entry.
+
+CPU-seconds of both corners (`JOBS=2 tclsh char/run.tcl`, user plus system from each job's `time.txt`, on a shared machine at a load average of 2.5 to 6, at 05530ac with these changes not yet committed):
+
+| Jobs | a0893af | first round | this version |
+|---|---|---|---|
+| setup and hold (8 jobs) | 340.7 | 77.4 | 59.4 |
+| delay (6 jobs) | 64.0 | 51.8 | 53.0 |
+| capacitance (4 jobs) | 23.0 | 20.7 | 22.1 |
+| leakage (2 jobs) | 4.6 | 3.5 | 3.7 |
+| all | 432.2 | 153.3 | 138.3 |
+
+The same machine gave 117 to 168 CPU-seconds for the first round's version, so only the runs made side by side compare. The figure of the CI run is in the ledger of `doc/design_review.rst`.
+
+Against the committed Liberty of a0893af, five entries of the tt hold table for D rising changed by 0.25 ps (the largest 3.75 to 4.0 ps, at a clock slew of 30 ps and a data slew of 10 ps), and every other entry of every table at both corners is the same. The old bisection sometimes took a step finer than its 0.5 ps resolution because of rounding, and the new search keeps exactly 0.5 ps. The middle entry moves from 2.3 to 2.5 ps, so the `$setuphold` of D rising in `verilog/cml_dff_di_1.v` moves with it.
+
+KLU against the default solver at one delay point (clock slew 10 ps, 10 fF, a 1 taken):
+
+| Corner | Q delay (ps) | Q slew (ps) | Q_N delay (ps) | Energy (fJ) | CPU-s, default | CPU-s, KLU |
+|---|---|---|---|---|---|---|
+| tt | 25.803 | 37.695 | 26.012 | 16.031 | 1.08 | 0.87 |
+| ss | 33.309 | 45.520 | 35.291 | 26.228 | 2.22 | 1.55 |
+
+The delay, capacitance and leakage jobs take 79 of the 138 CPU-seconds. A delay run at ss has 908 time points, nearly all at the 2 ps limit, and its operating point takes 2087 of its 4794 Newton iterations. Its runs of the two stored values part at the first time point, and a snapshot cannot serve another load, because an altered load capacitor keeps its stored charge (Q jumped from 2.81 to 0.72 V). The three delay runs of one load and value, one for each clock slew, share everything up to 0.683 ns, but they lie in different jobs. Grouping them by load would save about 14 CPU-seconds, and sharing the starts of the capacitance runs about 8. A step of 4 ps moved one tt delay by 0.06 ps, its slew by 0.3 ps and its energy by 0.2 fJ, so the step stays at 2 ps.
+
+The gmin stepping at ss does not come from the balanced latch. With the clock pair starting level the operating point still takes 1516 iterations against 1642, and the bias cell alone needs stepping too. The ss models converge in 20 iterations at 25 °C but not at 85 °C, where ngspice reports that the self-heating temperature limit received NaN.

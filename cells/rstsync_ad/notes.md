@@ -56,3 +56,29 @@ char/run.tcl characterises the cell on the netlist that `signoff extract` writes
 At tt, at the middle entry (180 ps transition, 15 fF), CLK to RST_N is 305.9 ps and RESET_B to RST_N is 329.7 ps. Recovery is -85.4 ps and removal 113.1 ps at 180 ps on both pins (`make lib` at commit 5c95cdc).
 
 signoff's arcs check leaves the recovery, removal and RST_N energy of this cell unsimulated. tools/constraint_check.tcl simulates the middle entry of the recovery and removal tables at tt and ss, and tools/energy_check.tcl the middle entry of the RST_N energy, both in `make test` (tests/constraints.test and tests/energy.test). At commit cca5b80 the energy was 25.63 fJ in the Liberty against 25.70 fJ simulated at tt, and 20.48 against 20.55 fJ at ss.
+
+## Characterisation cost
+
+The cell takes 15 jobs at each corner, with the searches, speed-ups and 5 ps step of sync2_rb (see its notes). Its clock plan has no unmeasured edge after a data change, so its clock runs save nothing. KLU gives the same clock-to-RST_N figures as the default solver at 0.18 ns and tt and saves no time, so the default solver is kept.
+
+| Corner | CPU-seconds before | CPU-seconds after |
+|---|---|---|
+| tt | 244.4 | 225.9 |
+| ss | 338.9 | 286.3 |
+
+The figures are the sums of the jobs' time.txt files, before for the jobs of char/run.tcl at a0893af and after for `char/run.tcl` at a0893af with uncommitted changes, both two jobs at a time. Both corners together take about 510 CPU-seconds, against 150 in the cell's budget.
+
+The new Liberty differs from the one before by no more than the following, entry by entry.
+
+| Table | tt | ss |
+|---|---|---|
+| delay | -0.1 ps | 0.0 ps |
+| transition | 0.0 ps | 0.0 ps |
+| recovery | 0.8 ps | 0.5 ps |
+| removal | -0.5 ps | 0.5 ps |
+| minimum pulse width | 0.6 ps | 0.6 ps |
+| energy | -0.001 fJ | -0.001 fJ |
+| capacitance | -0.0001 fF | 0.0000 fF |
+| leakage | 0 | 0 |
+
+tools/energy_check.tcl now starts the clock 1 ns after the release and measures the second edge over 1 ns. It simulates 25.67 fJ at tt and 20.52 fJ at ss against the Liberty's 25.63 and 20.48 fJ (tools/energy_check.tcl at a0893af with uncommitted changes).

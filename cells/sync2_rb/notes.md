@@ -51,3 +51,31 @@ The Liberty holds the two stages as two ff groups (IQ1 from D, IQ from IQ1), bot
 Q's energy includes the clock's own energy on that edge, because signoff's arcs check counts the whole edge for an output arc. A power tool that adds the CLK entry as well counts it twice on each edge that switches Q.
 
 signoff's arcs check does not simulate the constraints of this cell. It notes that no allowed input sequence shows them, since two edges pass before Q moves. tools/constraint_check.tcl stands in for it at the middle grid point of each table.
+
+## Characterisation cost
+
+The cell takes 19 jobs at each corner, and nearly all of their time is spent in ngspice transients at the 5 ps step. The constraint and pulse-width searches take about two thirds of it. Each search starts from the neighbouring table entries, and a constraint search aims every run at the offset where the first stage's margin (the time left to the pushout limit) runs out, so that an entry inside the table usually takes three runs. A removal or pulse run shows no such margin, and its search narrows a bracket around the guess instead. The reference runs stop 0.6 ns after the clock edge (times the corner's pace) rather than 2.2 ns, a data change before an unmeasured clock edge and a clock fall before a data change wait only for the first stage (0.2 ns times the pace) rather than for the master latch, and a run ends with its last measured edge. The transients run at reltol = 1e-3 rather than 1e-4, which moves no delay by more than 0.01 ps. KLU gives the same clock-to-Q figures as the default solver (to 1e-7 %, at 0.18 ns and tt and ss) but saves no time on 46 devices, so the default solver is kept.
+
+| Corner | CPU-seconds before | CPU-seconds after |
+|---|---|---|
+| tt | 504.6 | 452.5 |
+| ss | 611.8 | 546.9 |
+
+The figures are the sums of the jobs' time.txt files, before for the jobs of char/run.tcl at a0893af and after for `char/run.tcl` at a0893af with uncommitted changes, both two jobs at a time. Both corners together take about 1000 CPU-seconds, well above the 150 that the cell's budget allows for its characterisation.
+
+The new Liberty differs from the one before by no more than the following, entry by entry.
+
+| Table | tt | ss |
+|---|---|---|
+| delay | 0.1 ps | 0.1 ps |
+| transition | 0.1 ps | 0.1 ps |
+| setup | -1.0 ps | 0.9 ps |
+| hold | 0.7 ps | 0.9 ps |
+| recovery | 0.9 ps | -0.9 ps |
+| removal | -0.8 ps | -0.5 ps |
+| minimum pulse width | -0.4 ps | -0.3 ps |
+| energy | -0.016 fJ (0.05 %) | -0.019 fJ (0.08 %) |
+| capacitance | 0.0000 fF | -0.0001 fF |
+| leakage | 0 | 0 |
+
+The constraints and widths move by less than the searches' resolution of 1 ps. The energies move because the unmeasured edges and data changes now come closer to the measured edges that follow them.
