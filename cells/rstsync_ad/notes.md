@@ -63,10 +63,10 @@ The cell takes 15 jobs at each corner, with the searches, speed-ups and 5 ps ste
 
 | Corner | CPU-seconds before | CPU-seconds after |
 |---|---|---|
-| tt | 244.4 | 225.9 |
-| ss | 338.9 | 286.3 |
+| tt | 244.4 | 218.2 |
+| ss | 338.9 | 277.5 |
 
-The figures are the sums of the jobs' time.txt files, before for the jobs of char/run.tcl at a0893af and after for `char/run.tcl` at a0893af with uncommitted changes, both two jobs at a time. Both corners together take about 510 CPU-seconds, against 150 in the cell's budget.
+The figures are the sums of the jobs' time.txt files, before for the jobs of char/run.tcl at a0893af and after for `char/run.tcl` on the tree committed as e0a4e3e, both two jobs at a time. Both corners together take about 500 CPU-seconds, against 150 in the cell's budget.
 
 The new Liberty differs from the one before by no more than the following, entry by entry.
 
@@ -81,4 +81,4 @@ The new Liberty differs from the one before by no more than the following, entry
 | capacitance | -0.0001 fF | 0.0000 fF |
 | leakage | 0 | 0 |
 
-tools/energy_check.tcl now starts the clock 1 ns after the release and measures the second edge over 1 ns. It simulates 25.67 fJ at tt and 20.52 fJ at ss against the Liberty's 25.63 and 20.48 fJ (tools/energy_check.tcl at a0893af with uncommitted changes).
+tools/energy_check.tcl now starts the clock 1 ns after the release and measures the second edge over 1 ns. It simulates 25.67 fJ at tt and 20.52 fJ at ss against the Liberty's 25.63 and 20.48 fJ (tools/energy_check.tcl at e0a4e3e).

@@ -58,10 +58,10 @@ The cell takes 19 jobs at each corner, and nearly all of their time is spent in 
 
 | Corner | CPU-seconds before | CPU-seconds after |
 |---|---|---|
-| tt | 504.6 | 452.5 |
-| ss | 611.8 | 546.9 |
+| tt | 504.6 | 414.8 |
+| ss | 611.8 | 561.7 |
 
-The figures are the sums of the jobs' time.txt files, before for the jobs of char/run.tcl at a0893af and after for `char/run.tcl` at a0893af with uncommitted changes, both two jobs at a time. Both corners together take about 1000 CPU-seconds, well above the 150 that the cell's budget allows for its characterisation.
+The figures are the sums of the jobs' time.txt files, before for the jobs of char/run.tcl at a0893af and after for `char/run.tcl` on the tree committed as e0a4e3e, both two jobs at a time. Both corners together take about 980 CPU-seconds, well above the 150 that the cell's budget allows for its characterisation.
 
 The new Liberty differs from the one before by no more than the following, entry by entry.
 
