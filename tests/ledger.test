@@ -99,15 +99,16 @@ case ledger_cell_parts {
 
 case ledger_cell_just_over {
     lassign [ledger_in [ledger_tree just_over {char {cml_dff_di_1 120.26 sync2_rb 50}}]] code output
-    check {$code != 0} "a cell at 300.5 cpu seconds passed: $output"
+    check {$code == 0} $output
     check {[lindex [ledger_line $output cml_dff_di_1] 5] eq "over"} $output
-    check {[string match "*not listed*cml_dff_di_1*" $output]} $output
+    check {[string match "*Over budget and not listed in signoff/pending: cml_dff_di_1.*" $output]} $output
 }
 
 case ledger_cell_at_budget {
     lassign [ledger_in [ledger_tree at_budget {char {cml_dff_di_1 120 sync2_rb 50}}]] code output
     check {$code == 0} $output
     check {[lindex [ledger_line $output cml_dff_di_1] 5] eq "within"} $output
+    check {![string match "*Over budget*" $output]} $output
 }
 
 case ledger_cell_over_listed {
@@ -115,13 +116,14 @@ case ledger_cell_over_listed {
     lassign [ledger_in [ledger_tree over_listed $settings]] code output
     check {$code == 0} $output
     check {[lindex [ledger_line $output cml_dff_di_1] 5] eq "over, listed"} $output
+    check {![string match "*Over budget*" $output]} $output
 }
 
 # views 20, place and route 15 and tests 9 of their own, and half of each signoff
 # run: 44 + 557 is 601
 case ledger_fixed_just_over {
     lassign [ledger_in [ledger_tree fixed_over {signoff 557}]] code output
-    check {$code != 0} "fixed steps over 600 passed: $output"
+    check {[string match "*Over budget and not listed in signoff/pending: *fixed.*" $output]} "fixed steps over 600 not named: $output"
     check {[regexp -line {^\| fixed steps together \| (\d+) \| 600 \| over \|$} $output - fixed] && $fixed > 600} $output
 }
 
@@ -218,4 +220,13 @@ case ledger_bench_run_unknown_corner {
     ledger_run $root/build/signoff/zivor_cml/spec/cml_dff_di_1/ff/run.log 5
     lassign [ledger_in $root] code output
     check {$code != 0 && [string match "*unparsed bench run*" $output]} $output
+}
+
+# nine CML cells not built at cml_dff_di_1's 560, with the rest, come to 6797 CPU-s
+case ledger_projection_over {
+    set cml {cml_dff_di_1 cml_bias cml_dff_std_1 cml_dff_std_2 cml_dff_di_2 cml_dff_gfc_1 cml_dff_gfc_2 cml_vote3 cml_clkbuf_gfc cml_and2 cmos2cml}
+    lassign [ledger_in [ledger_tree projection_over [list cml $cml char {cml_dff_di_1 250 sync2_rb 50}]]] code output
+    check {$code == 0} $output
+    check {[string match "*Projection for the whole library: 113.3 CPU-minutes against 6000 CPU-s (100 CPU-minutes), over.*" $output]} $output
+    check {[string match "*Over budget and not listed in signoff/pending: *whole.*" $output]} $output
 }

@@ -52,13 +52,13 @@ Other targets:
 | `make study-kit` | runs cml_dff_di_1 and the kit's sg13g2_dfrbp_1 at tt and writes `studies/kit_compare/report.md` |
 | `make ledger` | prints the cost ledger of the last `.ci/run` (`tools/ledger.tcl`) |
 
-`bash .ci/run` installs the Debian packages that the build calls and builds the views. It then runs `make test` and `make signoff` side by side, so that two cores stay busy, and prints `signoff/pending` and the cost ledger. It fails when a test fails, either `signoff run` ends in FAIL or ERROR, or the ledger fails.
+`bash .ci/run` installs the Debian packages that the build calls and builds the views. It then runs `make test` and `make signoff` side by side, so that two cores stay busy, and prints `signoff/pending` and the cost ledger. It fails when a test fails, either `signoff run` ends in FAIL or ERROR, or the ledger finds a record missing or garbled.
 
 ## Cost ledger
 
 CI must end within 60 minutes on two cores, so every build step records its CPU time. GNU time writes one record for each view recipe (`build/cost/views/`), each characterisation job (`time.txt` in its folder under `build/char/`), place and route, the test run and each `signoff run`, and the test runner records each case's CPU time from `/proc` (`build/tests/cost.tsv`). A `signoff run` is timed whole. Its CPU time is shared among its tool runs in proportion to each run's wall time, which signoff's own folder gives as the times its command file and log were written.
 
-The ledger charges each cell with its characterisation jobs, its bench runs, signoff's logic and arcs runs and its drawn checks (extraction and LVS) in signoff, and its own test cases. The fixed steps are the views, place and route, the other test cases and the rest of each `signoff run`. The budgets are those of the architecture: 300 CPU-seconds a cell, 600 for the fixed steps, and 100 CPU-minutes projected for the whole library, with each cell not built yet at the costliest built cell of its side and the slice run and upset rows at their budgets. An item over its budget fails the ledger unless `signoff/pending` lists it as `ci:budget:ITEM`. A missing or garbled record fails it too.
+The ledger charges each cell with its characterisation jobs, its bench runs, signoff's logic and arcs runs and its drawn checks (extraction and LVS) in signoff, and its own test cases. The fixed steps are the views, place and route, the other test cases and the rest of each `signoff run`. The budgets are those of the architecture: 300 CPU-seconds a cell, 600 for the fixed steps, and 100 CPU-minutes projected for the whole library, with each cell not built yet at the costliest built cell of its side and the slice run and upset rows at their budgets. An item over its budget is marked over, and the ledger's last line names it unless `signoff/pending` lists it as `ci:budget:ITEM`. A missing or garbled record fails the ledger, and with it CI.
 
 ## Layout of the repository
 
