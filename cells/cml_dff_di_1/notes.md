@@ -146,6 +146,6 @@ KLU against the default solver at one delay point (clock slew 10 ps, 10 fF, a 1 
 | tt | 25.803 | 37.695 | 26.012 | 16.031 | 1.08 | 0.87 |
 | ss | 33.309 | 45.520 | 35.291 | 26.228 | 2.22 | 1.55 |
 
-The delay, capacitance and leakage jobs take 79 of the 138 CPU-seconds. A delay run at ss has 908 time points, nearly all at the 2 ps limit, and its operating point takes 2087 of its 4794 Newton iterations. Its runs of the two stored values part at the first time point, and a snapshot cannot serve another load, because an altered load capacitor keeps its stored charge (Q jumped from 2.81 to 0.72 V). The three delay runs of one load and value, one for each clock slew, share everything up to 0.683 ns, but they lie in different jobs. Grouping them by load would save about 14 CPU-seconds, and sharing the starts of the capacitance runs about 8. A step of 4 ps moved one tt delay by 0.06 ps, its slew by 0.3 ps and its energy by 0.2 fJ, so the step stays at 2 ps.
+The delay, capacitance and leakage jobs take 79 of the 138 CPU-seconds. A delay run at ss has 908 time points, nearly all at the 2 ps limit, and its operating point takes 2087 of its 4794 Newton iterations. Its runs of the two stored values part at the first time point, and a snapshot cannot serve another load, because an altered load capacitor keeps its stored charge (Q jumped from 2.81 to 0.72 V). The three delay runs of one load and value, one for each clock slew, share everything up to 0.683 ns, but they lie in different jobs. A trial that grouped the delay jobs by load and resumed the slower slews from a snapshot, with the capacitance runs paired the same way, saved 6.5 CPU-seconds of delay and 4.9 of capacitance (means of three runs of both corners). It needs the default solver, because KLU cannot resume, and it moved two energy entries in their last printed digit (tt rise power at 30 ps and 60 fF from -652.400 to -652.399, ss at 80 ps and 60 fF from -590.841 to -590.840), so it was not adopted. A step of 4 ps moved one tt delay by 0.06 ps, its slew by 0.3 ps and its energy by 0.2 fJ, so the step stays at 2 ps.
 
 The gmin stepping at ss does not come from the balanced latch. With the clock pair starting level the operating point still takes 1516 iterations against 1642, and the bias cell alone needs stepping too. The ss models converge in 20 iterations at 25 °C but not at 85 °C, where ngspice reports that the self-heating temperature limit received NaN.
