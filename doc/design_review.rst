@@ -110,3 +110,82 @@ These cases were found by reading the plan. Each holds for the plan as written, 
      - RST_N does not clear the register. No CML flip-flop has a reset, so the old bits stay until CK runs, and the fourth ``cmos2cml`` has no load.
      - The reset state is reached by holding RST_N low for at least 16 CK cycles and three CLK_CTL periods with CK running, which shifts zeros through every copy. The fourth ``cmos2cml`` is dropped, since the reset acts through the enables.
      - ``doc/slice.rst`` states the rule, and the Icarus reference model of the slice will use it (pending under ``slice:icarus``).
+
+Later review: the CI budget
+---------------------------
+
+These findings were made after three cells were characterised, when one CI run cost 77.6 CPU-minutes. The figures below are from ``.ci/run`` on a clean clone at commit e0a4e3e, made beside the project, with an empty HOME and under ``taskset -c 0,1``. It passed 402 tests with 0 failed and took 1249 s of wall time for 2479 CPU-seconds, a packing of 99 %, against 2478 to 2918 s for 77.6 CPU-minutes at a0893af. Its cost ledger (``tools/ledger.tcl``, printed by ``.ci/run`` and ``make ledger``) was:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 54 10 10
+
+   * - Cell
+     - CPU-s
+     - Parts (CPU-s)
+     - Budget
+     - State
+   * - cml_dff_di_1
+     - 384
+     - characterisation 155, benches 109, logic and arcs 99, drawn checks 1, tests 19
+     - 300
+     - over
+   * - cml_bias
+     - 8
+     - benches 6, drawn checks 1, tests 1
+     - 300
+     - within
+   * - sync2_rb
+     - 1126
+     - characterisation 973, logic and arcs 115, drawn checks 1, tests 37
+     - 300
+     - over
+   * - rstsync_ad
+     - 548
+     - characterisation 489, logic and arcs 47, drawn checks 1, tests 11
+     - 300
+     - over
+
+The fixed steps came to 374 CPU-seconds against 600: views 29, place and route 25, the tests that belong to no cell 79, and the rest of the two ``signoff run`` (33 of zivor_cml's 249 and 208 of zivor_cmos's 371). The projection for the whole library is 150.7 CPU-minutes against 100, with the 9 CML cells not built yet at cml_dff_di_1's 384 CPU-seconds and the 2 CMOS cells at sync2_rb's 1126. A ``signoff run`` is timed whole, and its share for each cell is an estimate, because it is split among its tool runs by their wall time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The rate search sat in the bench that signoff runs 16 times, so cml_dff_di_1's spec check cost 2058 CPU-seconds.
+     - blocker
+     - The search is in ``benches/cml_dff_di_1_rate.sp``, which signoff runs at tt and ss only. It starts from a bracket around the last result of each corner and widens when it misses.
+     - The ledger's bench table: 16 runs of ``cml_dff_di_1`` for 85 CPU-seconds and 2 runs of ``cml_dff_di_1_rate`` for 24. The search gives 15.25 and 12.75 Gb/s as the full bisection does, and ``tests/benches.test`` runs it on a stand-in with the guess right, too low, too high, far from 19.75 and from 0, and with no guess.
+   * - 15
+     - A cell cost 3.6 times its budget (cml_dff_di_1 865 CPU-seconds all-in, a CMOS cell about 880).
+     - blocker
+     - Budgets are runs times the measured run. The main bench runs KLU at a 1 ps step on a shorter pattern, the characteriser resumes its setup and hold searches from snapshots and places each run from the measured margin, and the CMOS searches aim at the first stage's margin.
+     - The ledger above. cml_dff_di_1 fell from 865 to 384 CPU-seconds and is still over its 300. sync2_rb (1126) and rstsync_ad (548) are over, because their 4 by 4 constraint and pulse-width searches take most of the time at the 1 ps resolution. The locked pending list has no ``ci:budget`` key, so these are not listed in ``signoff/pending``. The ledger marks them over and names them on its last line in every run.
+   * - 16
+     - 100 CPU-minutes did not fit 60 minutes on two cores at 80 to 94 % packing.
+     - major
+     - The views are built with ``make -j``, then the tests and both configurations run side by side (``.ci/steps``).
+     - The packing that the ledger prints: 99 % in the run above.
+   * - 17
+     - The extracted slice run would take 3,270 CPU-seconds if it settled at the clocked step.
+     - blocker
+     - Settle at a large step and start the clocked part from the settled state.
+     - Not built yet (``slice:ngspice``). The ledger's projection counts it at its budget of 600 CPU-seconds.
+   * - 18
+     - The CI upset rows need about 7 runs a node from a bracket of half and twice the charge.
+     - major
+     - CI strikes only each flip-flop's least-charge node, from a bracket of 0.9 to 1.1 times.
+     - Not built yet (``study:upset``). The ledger's projection counts the rows at their budget of 300 CPU-seconds.
+   * - 19
+     - Two of a main bench's 16 runs repeat the plain ss conditions.
+     - minor
+     - Counted in the ledger.
+     - The ledger's bench table: 2 of cml_dff_di_1's 16 runs (23 CPU-seconds) and 2 of cml_bias's 16 repeat another run's conditions. ``tests/ledger.test`` (``ledger_bench_repeats``) checks the count.
+
+``tests/ledger.test`` runs the ledger on small project trees. A job's time record that is missing or garbled fails it, a cell at 300.5 CPU-seconds and fixed steps at 601 are shown as over while 300 is within, a projection past 100 CPU-minutes is shown as over, and the costlier of two built cells is taken for the cells not built yet in both orders of the list and of the costs.
