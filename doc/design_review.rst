@@ -148,7 +148,7 @@ These findings were made after three cells were characterised, when one CI run c
 
 The fixed steps came to 374 CPU-seconds against 600: views 29, place and route 25, the tests that belong to no cell 79, and the rest of the two ``signoff run`` (33 of zivor_cml's 249 and 208 of zivor_cmos's 371). The projection for the whole library is 150.7 CPU-minutes against 100, with the 9 CML cells not built yet at cml_dff_di_1's 384 CPU-seconds and the 2 CMOS cells at sync2_rb's 1126. A ``signoff run`` is timed whole, and its share for each cell is an estimate, because it is split among its tool runs by their wall time.
 
-A second run of ``.ci/run`` in the same way, at commit 079c11d, which differs from e0a4e3e only in the ledger's exit status and in documents, passed 403 tests and took 1195 s for 2347 CPU-seconds (98 %). Its ledger gave cml_dff_di_1 345 (characterisation 141, benches 93, logic and arcs 93, tests 17), cml_bias 12, sync2_rb 1117 (characterisation 921, logic and arcs 160) and rstsync_ad 489 (characterisation 454, logic and arcs 23), fixed steps 346 and a projection of 142.6 CPU-minutes. The shares of logic and arcs moved between the two runs by up to a factor of two for a CMOS cell, which shows how rough the split of a ``signoff run`` is.
+A second run of ``.ci/run`` in the same way, at commit 079c11d, which differs from e0a4e3e only in the ledger's exit status, one more ledger test and documents, passed 403 tests and took 1195 s for 2347 CPU-seconds (98 %). Its ledger gave cml_dff_di_1 345 (characterisation 141, benches 93, logic and arcs 93, tests 17), cml_bias 12, sync2_rb 1117 (characterisation 921, logic and arcs 160) and rstsync_ad 489 (characterisation 454, logic and arcs 23), fixed steps 346 and a projection of 142.6 CPU-minutes. The shares of logic and arcs moved between the two runs by up to a factor of two for a CMOS cell, which shows how rough the split of a ``signoff run`` is.
 
 .. list-table::
    :header-rows: 1
