@@ -78,14 +78,17 @@ foreach file [lsort [glob tests/*.test]] {
     source $file
 }
 
-# cpu seconds of each case, for the cost ledger
-file mkdir build/tests
-set channel [open build/tests/cost.tsv w]
-foreach cost $case_costs {
-    lassign $cost file name seconds
-    puts $channel [join [list $file $name [format %.2f $seconds]] \t]
+# cpu seconds of each case, for the cost ledger; a run of some files only
+# leaves the whole run's record alone
+if {$only eq ""} {
+    file mkdir build/tests
+    set channel [open build/tests/cost.tsv w]
+    foreach cost $case_costs {
+        lassign $cost file name seconds
+        puts $channel [join [list $file $name [format %.2f $seconds]] \t]
+    }
+    close $channel
 }
-close $channel
 
 puts ""
 if {$missed} {puts "listed misses: $missed (tests/misses)"}
