@@ -78,7 +78,7 @@ The search starts from the last result at the corner's supply, which signoff set
 
 Both benches use the KLU solver. It is set as a netlist option, because `reset` drops an `option` given in the control section. KLU gave the same figures as the default solver to every printed digit, for the main bench at ss and for every eye of the search at tt and ss. The main bench at ss took 2.8 CPU-seconds with KLU and 4.5 with the default solver.
 
-The figures below compare three versions: the bench of a0893af, which ran the main pattern for 3.2 ns at a 0.5 ps step with the search inside, the two benches of e3a7a3f (8 ones and 8 zeros for 1.8 ns, the search by bisection alone) and the two benches at e3a7a3f with uncommitted changes. The new figures and those of e3a7a3f come from `signoff run --only spec -j 2` on a copy of `signoff/zivor_cml.toml`. The main-bench figures of a0893af come from the decks that signoff writes (`build/signoff/NAME/spec/BENCH/SETTING/run.sp`) with the main part of the a0893af bench in place of the new one, and its rates from the comparison made for e3a7a3f.
+The figures below compare three versions: the bench of a0893af, which ran the main pattern for 3.2 ns at a 0.5 ps step with the search inside, the two benches of e3a7a3f (8 ones and 8 zeros for 1.8 ns, the search by bisection alone) and the two benches at e3a7a3f with uncommitted changes, which were then committed as 9fbeac9. The new figures and those of e3a7a3f come from `signoff run --only spec -j 2` on a copy of `signoff/zivor_cml.toml`. The main-bench figures of a0893af come from the decks that signoff writes (`build/signoff/NAME/spec/BENCH/SETTING/run.sp`) with the main part of the a0893af bench in place of the new one, and its rates from the comparison made for e3a7a3f.
 
 | Figure | tt, a0893af | tt, e3a7a3f | tt, new | ss, a0893af | ss, e3a7a3f | ss, new |
 |---|---|---|---|---|---|---|
