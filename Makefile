@@ -32,7 +32,7 @@ all: signoff
 
 views: cdl gds lef lib verilog block
 
-cdl: $(SCHEMATICS:%=build/cdl/%.cdl)
+cdl: $(SCHEMATICS:%=build/cdl/%.cdl) build/cdl/cml_abut.cdl
 gds: $(DRAWN:%=build/gds/%.gds)
 lef: $(DRAWN:%=build/lef/%.lef)
 lib: $(CORNERS:%=build/lib/zivor_cml_%.lib) $(CORNERS:%=build/lib/zivor_cmos_%.lib)
@@ -45,6 +45,7 @@ layout: build/devices/done
 	for cell in $(DRAWN); do \
 	  $(MAGIC) cells/$$cell/layout.tcl > build/$$cell.layout.log 2>&1 < /dev/null || exit 1; \
 	done
+	$(MAGIC) cells/cml_abut/layout.tcl > build/cml_abut.layout.log 2>&1 < /dev/null
 
 build/home/.xschem:
 	mkdir -p $@
@@ -60,6 +61,10 @@ build/cdl/%.cdl: cells/$$*/$$*.sch tools/cdl.tcl | build/home/.xschem build/cost
 	  $(CURDIR)/$< < /dev/null > $*.netlist.log 2>&1
 	tclsh tools/cdl.tcl $< build/xschem/$*.spice build/xschem/$*.messages > $@
 
+# the abutment array's cells are listed in array.tcl
+build/cdl/cml_abut.cdl: cells/cml_abut/array.tcl $(SCHEMATICS:%=build/cdl/%.cdl)
+	tclsh cells/cml_abut/array.tcl cdl build/cdl > $@
+
 build/devices/done: cells/devices/devices.py cells/devices/devices.tcl | build/cost/views
 	mkdir -p build/devices
 	$(call TIMED,devices_klayout) klayout -zz -r cells/devices/devices.py > build/devices/klayout.log 2>&1
@@ -68,7 +73,7 @@ build/devices/done: cells/devices/devices.py cells/devices/devices.tcl | build/c
 
 row = $(if $(filter $(1),$(ROW_CELLS)),$(2),$(3))
 
-build/gds/%.gds build/magic/%.lef: cells/$$*/$$*.mag tools/views.tcl build/devices/done
+build/gds/%.gds build/magic/%.lef: cells/$$*/$$*.mag tools/views.tcl build/devices/done | build/cost/views
 	mkdir -p build/gds build/magic
 	CELL=$* ROW=$(call row,$*,1,0) $(call TIMED,gds_$*) $(MAGIC) tools/views.tcl > build/magic/$*.log 2>&1 < /dev/null
 	test -s build/gds/$*.gds && test -s build/magic/$*.lef
@@ -124,6 +129,10 @@ build/block/zivor_slice.gds: build/block/zivor_slice.def flow/stream.py $(BLOCK_
 	  -rd def_file=$< -rd top=zivor_slice -rd out=$@ > build/block/stream.log 2>&1 \
 	  || { cat build/block/stream.log; exit 1; }
 
+# signoff's faults check can't see a drc catch (signoff/pending), so the fault's own
+# run is read for it
+ABUT_FAULT_REPORT := build/signoff/zivor_cml/faults/abut_vbias_edge/run/report.json
+
 # both configurations side by side, each timed whole for the cost ledger
 signoff: views
 	@mkdir -p build/cost
@@ -135,7 +144,9 @@ signoff: views
 	@status=0; for config in $(CONFIGS); do \
 	  tail -n 40 build/$$config.signoff.log; \
 	  [ "$$(cat build/$$config.signoff.status)" = 0 ] || status=1; \
-	done; exit $$status
+	done; \
+	tclsh tools/fault_caught.tcl $(ABUT_FAULT_REPORT) drc cml_abut/M2.b || status=1; \
+	exit $$status
 
 # liberty-parser, for the check of the reset arcs
 build/venv/done:
@@ -177,7 +188,7 @@ study-kit: build/extracted/cml_dff_di_1.spice build/extracted/cml_bias.spice
 	mv build/kit_compare.md studies/kit_compare/report.md
 
 update-views: views
-	cp $(SCHEMATICS:%=build/cdl/%.cdl) cdl/
+	cp $(SCHEMATICS:%=build/cdl/%.cdl) build/cdl/cml_abut.cdl cdl/
 	cp $(DRAWN:%=build/lef/%.lef) lef/
 	cp $(CORNERS:%=build/lib/zivor_cml_%.lib) $(CORNERS:%=build/lib/zivor_cmos_%.lib) lib/
 	cp $(CHARACTERISED:%=build/verilog/%.v) $(CMOS_CHARACTERISED:%=build/verilog/%.v) verilog/

@@ -23,11 +23,10 @@ xnext q q_n ck ck_n q2 q2_n vcc 0 vbias cml_dff_di_1
 cwq q 0 17f
 cwqn q_n 0 17f
 
-* tail resistor copy at the tail's own drop, to read its resistance at this corner
-vre re 0 0.5
-xre re 0 0 rppd w=1u l=3.6u b=0 m=1
-
-.options klu
+* KLU finds no operating point at tt, 25 C and 3.465 V on the rc netlist (a singular
+* matrix inside an rppd); a 1e15 ohm shunt on each node, a thousandth of gmin, lets it
+* start and leaves every printed figure as the default solver gives it
+.options klu rshunt=1e15
 
 .control
 * ngspice takes two threads unless told, which doubles the CPU time here
@@ -39,7 +38,7 @@ set emitters = ( xdut.ckl xdut.ckl_n xdut.mpa xdut.mpa xdut.mpb xdut.mpb xdut.ms
 
 * the peak Vce comes at a clock edge in the first 0.2 ns and needs the 1 ps step. The run
 * stops just after the last sample.
-save $collectors $emitters i(vre)
+save $collectors $emitters @q.xdut.xqm13.qnpn13g2[ic] @q.xdut.xqm14.qnpn13g2[ic] @q.xdut.xqs13.qnpn13g2[ic] @q.xdut.xqs14.qnpn13g2[ic]
 tran 1p 0.8n
 
 * swing after four equal bits, sampled at the end of each run of them
@@ -51,26 +50,55 @@ if (swing lt 0)
 end
 echo "swing_v = $&swing"
 
-* tails, settled in both states, emitter current through the resistor copy
-let rtail = 0.5 / (-i(vre)[0])
-let tmin = 1e3
-let tmax = 0
-foreach node xdut.mea xdut.meb xdut.sea xdut.seb
+* tails, settled in both states: the collector current that each tail sinks, and its
+* emitter's height above VSS across the resistor and its wiring. A sample that meas
+* can't take leaves its marker, and the figures then print as none.
+let itail_m13 = @q.xdut.xqm13.qnpn13g2[ic]
+let itail_m14 = @q.xdut.xqm14.qnpn13g2[ic]
+let itail_s13 = @q.xdut.xqs13.qnpn13g2[ic]
+let itail_s14 = @q.xdut.xqs14.qnpn13g2[ic]
+let imin = 1
+let imax = 0
+let vmin = 1e3
+let samples = 0
+foreach tail itail_m13 itail_m14 itail_s13 itail_s14
   foreach at 0.39n 0.79n
-    meas tran vtail find v($node) at=$at
-    if (vtail lt tmin)
-      let tmin = vtail
+    let itail = -1
+    meas tran itail find $tail at=$at
+    if (itail gt 0)
+      let samples = samples + 1
     end
-    if (vtail gt tmax)
-      let tmax = vtail
+    if (itail lt imin)
+      let imin = itail
+    end
+    if (itail gt imax)
+      let imax = itail
     end
   end
 end
-let tail_min = tmin / rtail * 1000
-let tail_max = tmax / rtail * 1000
-echo "tail_min_ma = $&tail_min"
-echo "tail_max_ma = $&tail_max"
-echo "vre_min_v = $&tmin"
+foreach node xdut.mea xdut.meb xdut.sea xdut.seb
+  foreach at 0.39n 0.79n
+    let vtail = -1
+    meas tran vtail find v($node) at=$at
+    if (vtail gt 0)
+      let samples = samples + 1
+    end
+    if (vtail lt vmin)
+      let vmin = vtail
+    end
+  end
+end
+if (samples eq 16)
+  let tail_min = imin * 1000
+  let tail_max = imax * 1000
+  echo "tail_min_ma = $&tail_min"
+  echo "tail_max_ma = $&tail_max"
+  echo "vre_min_v = $&vmin"
+else
+  echo "tail_min_ma = none"
+  echo "tail_max_ma = none"
+  echo "vre_min_v = none"
+end
 
 let vce = 0
 let k = 1

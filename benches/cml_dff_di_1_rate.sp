@@ -8,8 +8,9 @@ xbias iref vbias vcc 0 cml_bias
 * base current of a full copy of tails at 1.0 mA
 isink vbias 0 320u
 
-* the search sets clock_start=0.15, so the clock pair starts level and parts by the
-* first edge
+* the search sets clock_start=0.14, so the clock pair starts 10 mV short of level and
+* parts by the first edge. With the pair exactly level KLU finds no operating point on
+* the rc netlist at ss; the default solver does, and gives the same rate.
 vck ck ck_start pulse({vl} {vh} {tbit/2} {tedge} {tedge} {tbit/2-tedge} {tbit})
 vck_start ck_start 0 pwl(0 {clock_start} {tbit/2} 0)
 vckn ck_n ckn_start pulse({vh} {vl} {tbit/2} {tedge} {tedge} {tbit/2-tedge} {tbit})
@@ -27,8 +28,9 @@ xnext q q_n ck ck_n q2 q2_n vcc 0 vbias cml_dff_di_1
 cwq q 0 17f
 cwqn q_n 0 17f
 
-* netlist lines, because reset drops the solver and saves set in the control section
-.options klu
+* netlist lines, because reset drops the solver and saves set in the control section; the
+* shunt lets KLU start on the rc netlist, as in the main bench
+.options klu rshunt=1e15
 .save vcc q q_n
 
 .control
@@ -153,7 +155,7 @@ end
 
 * each pass runs one rate, then picks the next one, and 0 ends the search
 let runs = 0
-alterparam clock_start=0.15
+alterparam clock_start=0.14
 repeat 20
   if next eq 0
     break

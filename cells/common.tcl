@@ -33,6 +33,26 @@ proc stack_to_m4 {x y} {
     paint_box metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
+# a block keeps every shape that is not a supply strap this far inside its
+# boundary, half the widest metal spacing, so butted blocks stay apart; a
+# signal pin is a box of its own at the edge, wider than the wire behind it
+set edge_margin 0.12
+set pin_width 0.24
+set pin_length 0.60
+
+# pin centres sit on the platform's Metal3 tracks (0.48 in y) and, on the left
+# edge, on a Metal2 track (0.42 in x), so a block placed on the 3.36 grid gets
+# a via straight onto each pin
+set track_pitch 0.48
+
+# a pin box centred on a track, joined to its wire by a pad over the box's length
+proc track_pin {name layer x1 x2 wire_y track {use signal} {class input}} {
+    set y [expr {$track * $::track_pitch}]
+    set half [expr {$::pin_width / 2}]
+    paint_box $layer $x1 [expr {min($y - $half, $wire_y - 0.1)}] $x2 [expr {max($y + $half, $wire_y + 0.1)}]
+    pin $name $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}] $use $class
+}
+
 proc pin {name layer x1 y1 x2 y2 {use signal} {class input}} {
     paint_box $layer $x1 $y1 $x2 $y2
     box [um $x1] [um $y1] [um $x2] [um $y2]

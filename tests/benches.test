@@ -40,18 +40,41 @@ case bench_vce_last {
     near [figure [bench $deck vstb 2.15] vce_max_v] 1.65 0.001 "vce_max_v, last tail at 1.65 V"
 }
 
+# the tail rows take each tail's collector current and the emitters' least height, each
+# picked from unequal values in both orders
 case bench_tail_order {
-    set figures [bench $deck vmea 0.44 vseb 0.56]
+    set figures [bench $deck vmea 0.44 vseb 0.56 iqm13 0.44m iqs14 0.56m]
     near [figure $figures vre_min_v] 0.44 0.0001 vre_min_v
-    near [figure $figures tail_min_ma] 0.44 0.01 tail_min_ma
-    near [figure $figures tail_max_ma] 0.56 0.01 tail_max_ma
+    near [figure $figures tail_min_ma] 0.44 0.0001 tail_min_ma
+    near [figure $figures tail_max_ma] 0.56 0.0001 tail_max_ma
 }
 
 case bench_tail_reversed {
-    set figures [bench $deck vmea 0.56 vseb 0.44]
+    set figures [bench $deck vmea 0.56 vseb 0.44 iqm13 0.56m iqs14 0.44m]
     near [figure $figures vre_min_v] 0.44 0.0001 vre_min_v
-    near [figure $figures tail_min_ma] 0.44 0.01 tail_min_ma
-    near [figure $figures tail_max_ma] 0.56 0.01 tail_max_ma
+    near [figure $figures tail_min_ma] 0.44 0.0001 tail_min_ma
+    near [figure $figures tail_max_ma] 0.56 0.0001 tail_max_ma
+}
+
+# the tail current is the collector's, so a stand-in emitter voltage leaves it alone
+case bench_tail_not_from_emitter {
+    set figures [bench $deck vmea 0.3 vmeb 0.3 vsea 0.3 vseb 0.3]
+    near [figure $figures tail_min_ma] 0.5 0.0001 tail_min_ma
+    near [figure $figures vre_min_v] 0.3 0.0001 vre_min_v
+}
+
+# a tail that the deck can't probe prints none, never a figure from the other three
+case bench_tail_missing {
+    set copy build/tests/missing_tail.sp
+    file mkdir build/tests
+    set channel [open $deck]
+    set text [read $channel]
+    close $channel
+    set channel [open $copy w]
+    puts -nonewline $channel [string map {@q.xdut.xqs14 @q.xdut.xqs99} $text]
+    close $channel
+    if {![catch {bench $copy} message]} {error "a bench with a tail it can't probe gave figures"}
+    check {[string match "*xqs99*" $message] || [string match "unparsed figure in *tail_min_ma = none*" $message]} "failed for another reason: $message"
 }
 
 case bench_missing_node {

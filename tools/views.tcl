@@ -21,6 +21,6 @@ gds write build/gds/$cell.gds
 if {$row} {
     lef write build/magic/$cell.lef
 } else {
-    lef write build/magic/$cell.lef -hide
+    lef write build/magic/$cell.lef -hide -pinonly
 }
 quit -noprompt

@@ -12,9 +12,9 @@ module cml_dff_di_1 (D, D_N, CK, CK_N, Q, Q_N);
     Q <= D;
 
   specify
-    (posedge CK => (Q +: D)) = (0.0332, 0.0301);
-    (posedge CK => (Q_N -: D)) = (0.0331, 0.0313);
-    $setuphold(posedge CK, posedge D, 0.0110, 0.0025);
-    $setuphold(posedge CK, negedge D, 0.0045, 0.0030);
+    (posedge CK => (Q +: D)) = (0.0344, 0.0312);
+    (posedge CK => (Q_N -: D)) = (0.0343, 0.0323);
+    $setuphold(posedge CK, posedge D, 0.0120, 0.0020);
+    $setuphold(posedge CK, negedge D, 0.0050, 0.0025);
   endspecify
 endmodule

@@ -69,13 +69,13 @@ rect 1266 7926 1322 7966
 rect 766 6958 822 6998
 rect 862 6958 906 6998
 rect 946 6958 1002 6998
-rect 1254 6814 2678 6824
-rect 1254 6774 2608 6814
-rect 2648 6774 2678 6814
-rect 1254 6730 2678 6774
-rect 1254 6690 2608 6730
-rect 2648 6690 2678 6730
-rect 1254 6680 2678 6690
+rect 1254 6814 2633 6824
+rect 1254 6774 2584 6814
+rect 2624 6774 2633 6814
+rect 1254 6730 2633 6774
+rect 1254 6690 2584 6730
+rect 2624 6690 2633 6730
+rect 1254 6680 2633 6690
 rect 778 5536 834 5576
 rect 874 5536 930 5576
 rect 778 5082 834 5122
@@ -86,10 +86,10 @@ rect 865 3888 2080 3928
 rect 2120 3888 2129 3928
 rect 825 3660 834 3700
 rect 874 3660 2390 3700
-rect 2430 3660 2608 3700
-rect 2648 3660 2678 3700
-rect 2080 100 2120 156
-rect 2080 4 2120 60
+rect 2430 3660 2584 3700
+rect 2624 3660 2633 3700
+rect 2024 60 2080 100
+rect 2120 60 2176 100
 << via2 >>
 rect 380 8972 420 9012
 rect 1180 8972 1220 9012
@@ -103,14 +103,14 @@ rect 1142 7926 1182 7966
 rect 1226 7926 1266 7966
 rect 822 6958 862 6998
 rect 906 6958 946 6998
-rect 2608 6774 2648 6814
-rect 2608 6690 2648 6730
+rect 2584 6774 2624 6814
+rect 2584 6690 2624 6730
 rect 834 5536 874 5576
 rect 594 5310 634 5350
 rect 834 5082 874 5122
 rect 594 4114 634 4154
 rect 2080 3888 2120 3928
-rect 2608 3660 2648 3700
+rect 2584 3660 2624 3700
 rect 2080 60 2120 100
 << metal3 >>
 rect 350 9012 450 9042
@@ -139,14 +139,15 @@ rect 1182 7926 1226 7966
 rect 1142 7917 1266 7926
 rect 862 6958 906 6998
 rect 822 6949 946 6958
-rect 2568 6814 2688 6824
-rect 2568 6774 2608 6814
-rect 2648 6774 2688 6814
-rect 2568 6730 2688 6774
-rect 2568 6690 2608 6730
-rect 2648 6690 2688 6730
+rect 2544 6814 2664 6824
+rect 2544 6774 2584 6814
+rect 2624 6774 2664 6814
+rect 2544 6730 2664 6774
+rect 2544 6690 2584 6730
+rect 2624 6690 2664 6730
+rect 24 5576 144 5592
 rect 834 5576 874 5585
-rect 0 5536 834 5576
+rect 24 5536 834 5576
 rect 874 5536 883 5576
 rect 594 5350 634 5359
 rect 594 4154 634 5310
@@ -155,10 +156,10 @@ rect 834 5073 874 5082
 rect 594 4105 634 4114
 rect 2080 3928 2120 3937
 rect 2080 100 2120 3888
-rect 2568 3700 2688 6690
-rect 2568 3660 2608 3700
-rect 2648 3660 2688 3700
-rect 2568 3651 2688 3660
+rect 2544 3700 2664 6690
+rect 2544 3660 2584 3700
+rect 2624 3660 2664 3700
+rect 2544 3651 2664 3660
 rect 2080 51 2120 60
 << via3 >>
 rect 380 8972 420 9012
@@ -168,7 +169,7 @@ rect 2390 8972 2430 9012
 rect 1142 8380 1182 8420
 rect 1226 8380 1266 8420
 << metal4 >>
-rect 0 9012 2688 9052
+rect 0 9012 2688 9048
 rect 0 8972 380 9012
 rect 420 8972 1180 9012
 rect 1220 8972 2080 9012
@@ -205,13 +206,13 @@ timestamp 2083213696
 transform 1 0 2000 0 1 136
 box 0 -86 200 8886
 << labels >>
-rlabel metal3 0 5536 80 5576 0 IREF
+rlabel metal3 24 5544 144 5592 0 IREF
 port 1 nsew signal input
-rlabel metal3 2568 3651 2688 6824 0 VBIAS
+rlabel metal3 2544 3651 2664 6824 0 VBIAS
 port 2 nsew signal output
 rlabel metal4 0 8240 2688 8560 0 VCC
 port 3 nsew power bidirectional
-rlabel metal4 0 8752 2688 9052 0 VSS
+rlabel metal4 0 8752 2688 9048 0 VSS
 port 4 nsew ground bidirectional
 << properties >>
 string FIXED_BBOX 0 0 2688 9072

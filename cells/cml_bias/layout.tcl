@@ -112,7 +112,7 @@ set x_iref [expr {$cx + 0.6}]
 bar_stack $x_iref [expr {$y_c + $bar_c}]
 bar_stack $x_iref [expr {$y_c + $bar_b}]
 m3_line $x_iref [expr {$y_c + $bar_b}] [expr {$y_c + $bar_c}]
-m3_track [expr {$y_c + $bar_c}] 0.145 $x_iref
+m3_track [expr {$y_c + $bar_c}] [expr {$edge_margin + 0.145}] $x_iref
 
 # QH base straight down onto the QC collector
 paint_box metal1 [expr {$cx - 0.15}] [expr {$y_c + $bar_c}] [expr {$cx + 0.15}] [expr {$y_h + $bar_b}]
@@ -133,15 +133,17 @@ bar_stack $x_nh [expr {$y_h + $bar_c}] 2
 via via2 $rr_centre $y_r
 m2_track $y_r [expr {$cx + 0.8}] $rr_centre
 m3_line $rr_centre $y_r $nre_y
-head_stack $rr_centre $nre_y
+via via1 $rr_centre $nre_y
+via via2 $rr_centre $nre_y
+paint_box metal2 [expr {$rr_centre - 0.38}] [expr {$nre_y - 0.1}] [expr {$rr_centre + 0.38}] [expr {$nre_y + 0.1}]
 
 # VBIAS: QR base, RP head and QH emitter onto the spine at the right edge
-set x_spine [expr {$width - 0.3}]
+set x_spine [expr {$width - $edge_margin - 0.3}]
 via via1 [expr {$cx + 0.6}] $rp_head_y
 via via1 $rp_centre $rp_head_y
-paint_box metal2 [expr {$cx + 0.455}] [expr {$rp_head_y - 0.1}] [expr {$width - 0.05}] [expr {$rp_head_y + 0.1}]
+paint_box metal2 [expr {$cx + 0.455}] [expr {$rp_head_y - 0.1}] [expr {$x_spine + 0.145}] [expr {$rp_head_y + 0.1}]
 via via2 $x_spine $rp_head_y
-paint_box metal2 [expr {$cx + 2.6}] [expr {$y_h - 0.36}] [expr {$width - 0.05}] [expr {$y_h + 0.36}]
+paint_box metal2 [expr {$cx + 2.6}] [expr {$y_h - 0.36}] [expr {$x_spine + 0.145}] [expr {$y_h + 0.36}]
 via via2 $x_spine [expr {$y_h - 0.21}]
 via via2 $x_spine [expr {$y_h + 0.21}]
 
@@ -156,13 +158,13 @@ via_row via3 $x_vcc [expr {$y_d + $bar_c}] 2
 set vcc_low [expr {$y_d + $bar_c - 0.8}]
 set vcc_high [expr {$y_d + $bar_c + 0.8}]
 set vss_low [expr {$vss_y - 1.2}]
-set vss_high [expr {$vss_y + 0.3}]
+set vss_high [expr {$vss_y + 0.28}]
 
 # ports
 
 set iref_y [expr {$y_c + $bar_c}]
-pin IREF metal3 0 [expr {$iref_y - 0.1}] 0.4 [expr {$iref_y + 0.1}]
-pin VBIAS metal3 [expr {$width - 0.6}] [expr {$rp_head_y - 0.145}] $width [expr {$y_h + 0.36}] signal output
+track_pin IREF metal3 $edge_margin [expr {$edge_margin + $pin_length}] $iref_y 58
+pin VBIAS metal3 [expr {$width - $edge_margin - 0.6}] [expr {$rp_head_y - 0.145}] [expr {$width - $edge_margin}] [expr {$y_h + 0.36}] signal output
 pin VCC metal4 0 $vcc_low $width $vcc_high power inout
 pin VSS metal4 0 $vss_low $width $vss_high ground inout
 

@@ -409,12 +409,14 @@ rect 8798 6134 8854 6174
 rect 8894 6134 8950 6174
 rect 10138 6134 10194 6174
 rect 10234 6134 10290 6174
-rect 0 6042 714 6082
+rect 24 6042 714 6082
 rect 754 6042 6074 6082
 rect 6114 6042 6123 6082
-rect 0 5902 2054 5942
+rect 24 6024 144 6042
+rect 24 5902 2054 5942
 rect 2094 5902 7414 5942
 rect 7454 5902 7463 5942
+rect 24 5832 144 5902
 rect 4815 5790 4824 5830
 rect 4864 5790 6744 5830
 rect 6784 5790 6793 5830
@@ -441,12 +443,13 @@ rect 4914 4980 5934 5114
 rect 4914 4940 5404 4980
 rect 5444 4940 5934 4980
 rect 4914 4803 5934 4940
-rect 0 4712 644 4752
+rect 24 4712 644 4752
 rect 684 4712 693 4752
 rect 7635 4712 7644 4752
 rect 7684 4712 9344 4752
-rect 9384 4712 10788 4752
-rect 10828 4712 10838 4752
+rect 9384 4712 10774 4752
+rect 10814 4712 10823 4752
+rect 24 4680 144 4712
 rect 815 4620 824 4660
 rect 864 4620 2054 4660
 rect 2094 4620 4734 4660
@@ -531,12 +534,13 @@ rect 815 2900 824 2940
 rect 864 2900 2054 2940
 rect 2094 2900 4734 2940
 rect 4774 2900 4783 2940
-rect 0 2808 644 2848
+rect 24 2808 644 2848
 rect 684 2808 693 2848
 rect 7635 2808 7644 2848
 rect 7684 2808 9344 2848
-rect 9384 2808 10788 2848
-rect 10828 2808 10838 2848
+rect 9384 2808 10774 2848
+rect 10814 2808 10823 2848
+rect 24 2760 144 2808
 rect 2234 2620 3254 2757
 rect 2234 2580 2724 2620
 rect 2764 2580 3254 2620
@@ -594,16 +598,18 @@ rect 2094 848 2724 888
 rect 2764 848 5974 888
 rect 6014 848 10094 888
 rect 10134 848 10143 888
+rect 10692 762 10812 792
 rect 605 722 614 762
 rect 654 722 4064 762
 rect 4104 722 4734 762
 rect 4774 722 7414 762
-rect 7454 722 10848 762
+rect 7454 722 10812 762
 rect 1945 596 1954 636
 rect 1994 596 3394 636
 rect 3434 596 5404 636
 rect 5444 596 6074 636
-rect 6114 596 10848 636
+rect 6114 596 10812 636
+rect 10692 552 10812 596
 rect 705 470 714 510
 rect 754 470 1384 510
 rect 1424 470 7314 510
@@ -654,7 +660,7 @@ rect 2724 4940 2764 4980
 rect 5404 4940 5444 4980
 rect 7304 4940 7344 4980
 rect 9044 4940 9084 4980
-rect 10788 4712 10828 4752
+rect 10774 4712 10814 4752
 rect 824 4620 864 4660
 rect 564 4480 604 4520
 rect 1644 4287 1684 4327
@@ -679,7 +685,7 @@ rect 8344 3233 8384 3273
 rect 9544 3233 9584 3273
 rect 564 3040 604 3080
 rect 824 2900 864 2940
-rect 10788 2808 10828 2848
+rect 10774 2808 10814 2848
 rect 824 2580 864 2620
 rect 2724 2580 2764 2620
 rect 5404 2580 5444 2620
@@ -898,11 +904,13 @@ rect 5896 200 5926 240
 rect 5966 200 5996 240
 rect 5896 170 5996 200
 rect 10544 240 10584 7320
-rect 10788 4752 10848 4761
-rect 10828 4712 10848 4752
-rect 10788 2848 10848 4712
-rect 10828 2808 10848 2848
-rect 10788 2799 10848 2808
+rect 10764 4752 10824 4761
+rect 10764 4712 10774 4752
+rect 10814 4712 10824 4752
+rect 10764 2848 10824 4712
+rect 10764 2808 10774 2848
+rect 10814 2808 10824 2848
+rect 10764 2799 10824 2808
 rect 10544 191 10584 200
 << via3 >>
 rect 844 7320 884 7360
@@ -1150,23 +1158,23 @@ timestamp 2083213696
 transform 0 1 9120 -1 0 3576
 box 0 -86 200 806
 << labels >>
-rlabel metal2 0 6042 80 6082 0 D
+rlabel metal2 24 6024 144 6072 0 D
 port 1 nsew signal input
-rlabel metal2 0 5902 80 5942 0 D_N
+rlabel metal2 24 5832 144 5880 0 D_N
 port 2 nsew signal input
-rlabel metal2 0 4712 80 4752 0 CK
+rlabel metal2 24 4680 144 4728 0 CK
 port 3 nsew signal input
-rlabel metal2 0 2808 80 2848 0 CK_N
+rlabel metal2 24 2760 144 2808 0 CK_N
 port 4 nsew signal input
-rlabel metal2 10768 722 10848 762 0 Q
+rlabel metal2 10692 744 10812 792 0 Q
 port 5 nsew signal output
-rlabel metal2 10768 596 10848 636 0 Q_N
+rlabel metal2 10692 552 10812 600 0 Q_N
 port 6 nsew signal output
 rlabel metal4 0 7160 10848 7480 0 VCC
 port 7 nsew power bidirectional
 rlabel metal4 0 3126 10848 4434 0 VSS
 port 8 nsew ground bidirectional
-rlabel metal3 10788 2799 10848 4761 0 VBIAS
+rlabel metal3 10764 2799 10824 4761 0 VBIAS
 port 9 nsew signal input
 rlabel metal4 0 80 10848 400 0 VCC
 port 7 nsew power bidirectional

@@ -196,8 +196,9 @@ proc latch {band} {
     foreach x {38.0 46.5} {
         via_local $band via1 $x $track_b_bar
     }
-    paint_local $band metal2 37.855 [expr {$track_b_bar - 0.1}] [expr {$::width - $::left - 0.05}] [expr {$track_b_bar + 0.1}]
-    via_local $band via2 [expr {$::width - $::left - 0.2}] $track_b_bar
+    set x_spine [expr {$::width - $::left - $::edge_margin - 0.15}]
+    paint_local $band metal2 37.855 [expr {$track_b_bar - 0.1}] [expr {$x_spine + 0.145}] [expr {$track_b_bar + 0.1}]
+    via_local $band via2 $x_spine $track_b_bar
 }
 
 latch m
@@ -306,7 +307,7 @@ foreach {band net track collector_slots boundary end} $collector_nets {
     set x1 [tcl::mathfunc::min {*}$xs]
     set x2 [tcl::mathfunc::max {*}$xs]
     if {$end eq "edge"} {
-        paint_local $band metal2 [expr {$x1 - 0.145}] [expr {$y - 0.1}] [expr {$width - $left}] [expr {$y + 0.1}]
+        paint_local $band metal2 [expr {$x1 - 0.145}] [expr {$y - 0.1}] [expr {53.76 + $pin_length / 2 - $left}] [expr {$y + 0.1}]
     } else {
         m2_track $band $y $x1 $x2
     }
@@ -342,13 +343,13 @@ bar_to_track m [lindex $slots 0] $bar_b $yd
 bar_to_track m [lindex $slots 4] $bar_b $yd
 bar_to_track m [lindex $slots 1] $bar_b $ydn
 bar_to_track m [lindex $slots 5] $bar_b $ydn
-paint_local m metal2 [expr {-$left}] [expr {$yd - 0.1}] [expr {[lindex $slots 4] + 0.145}] [expr {$yd + 0.1}]
-paint_local m metal2 [expr {-$left}] [expr {$ydn - 0.1}] [expr {[lindex $slots 5] + 0.145}] [expr {$ydn + 0.1}]
+paint_local m metal2 [expr {$edge_margin - $left}] [expr {$yd - 0.1}] [expr {[lindex $slots 4] + 0.145}] [expr {$yd + 0.1}]
+paint_local m metal2 [expr {$edge_margin - $left}] [expr {$ydn - 0.1}] [expr {[lindex $slots 5] + 0.145}] [expr {$ydn + 0.1}]
 
 # clock inputs on the follower bases
 foreach band {m s} {
     via_local $band via1 3.0 $track_b_bar
-    paint_local $band metal2 [expr {-$left}] [expr {$track_b_bar - 0.1}] 3.145 [expr {$track_b_bar + 0.1}]
+    paint_local $band metal2 [expr {$edge_margin - $left}] [expr {$track_b_bar - 0.1}] 3.145 [expr {$track_b_bar + 0.1}]
 }
 
 # follower collectors from the VCC straps
@@ -380,26 +381,27 @@ paint_box metal4 0 $vss_bottom $width $vss_top
 
 # ports
 
-proc edge_pin {name band y side {class input}} {
-    set y0 [expr {[gy $band $y] - 0.1}]
-    set y1 [expr {[gy $band $y] + 0.1}]
+# left pins centred on the Metal2 track at 0.42, right ones on the track at 53.76;
+# neighbouring pins are two Metal3 tracks apart
+proc edge_pin {name band y track side {class input}} {
     if {$side eq "left"} {
-        pin $name metal2 0 $y0 0.4 $y1 signal $class
+        set x0 $::edge_margin
     } else {
-        pin $name metal2 [expr {$::width - 0.4}] $y0 $::width $y1 signal $class
+        set x0 [expr {53.76 - $::pin_length / 2}]
     }
+    track_pin $name metal2 $x0 [expr {$x0 + $::pin_length}] [gy $band $y] $track signal $class
 }
 
-edge_pin D m $yd left
-edge_pin D_N m $ydn left
-edge_pin CK m $track_b_bar left
-edge_pin CK_N s $track_b_bar left
-edge_pin Q s $track_of(s,Q) right output
-edge_pin Q_N s $track_of(s,Q_N) right output
+edge_pin D m $yd 63 left
+edge_pin D_N m $ydn 61 left
+edge_pin CK m $track_b_bar 49 left
+edge_pin CK_N s $track_b_bar 29 left
+edge_pin Q s $track_of(s,Q) 8 right output
+edge_pin Q_N s $track_of(s,Q_N) 6 right output
 pin VCC metal4 0 $vcc_low $width $vcc_high power inout
 pin VSS metal4 0 $vss_bottom $width $vss_top ground inout
 # VBIAS spine at the right edge, joining both latches' tail bases
-pin VBIAS metal3 [expr {$width - 0.3}] [expr {[gy s $track_b_bar] - 0.145}] $width [expr {[gy m $track_b_bar] + 0.145}]
+pin VBIAS metal3 [expr {$width - $edge_margin - 0.3}] [expr {[gy s $track_b_bar] - 0.145}] [expr {$width - $edge_margin}] [expr {[gy m $track_b_bar] + 0.145}]
 pin VCC metal4 0 [expr {$height - $vcc_high}] $width [expr {$height - $vcc_low}] power inout
 
 save_cell $cell $width $height

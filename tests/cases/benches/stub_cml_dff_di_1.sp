@@ -1,5 +1,15 @@
 * stand-in for cml_dff_di_1: fixed inner node voltages, so that every Vce and tail drop is known
 .param qfirst=3.3 qsecond=3.0 clocked=0 qdelay=20p qrise=50p qfall=50p polarity=1 vckl=2.3 vckl_n=2.3 vload=3.3 vpass=2.45 vclock=1.63 vmea=0.5 vmeb=0.5 vsea=0.5 vseb=0.5 vstb=1.63
+.param iqm13=0.5m iqm14=0.5m iqs13=0.5m iqs14=0.5m
+
+* a tail transistor: an ideal npn whose emitter current is set, so its collector current
+* is that current to a part in 1e9
+.subckt stub_tail c vss itail=0.5m
+qnpn13g2 c b e stub_npn
+vb b vss 2
+itail e vss {itail}
+.ends
+.model stub_npn npn(is=1e-16 bf=1e9)
 .subckt cml_dff_di_1 D D_N CK CK_N Q Q_N VCC VSS VBIAS
 vckl ckl vss {vckl}
 vckl_n ckl_n vss {vckl_n}
@@ -25,6 +35,10 @@ vmea mea vss {vmea}
 vmeb meb vss {vmeb}
 vsea sea vss {vsea}
 vseb seb vss {vseb}
+xqm13 mta vss stub_tail itail={iqm13}
+xqm14 mtb vss stub_tail itail={iqm14}
+xqs13 sta vss stub_tail itail={iqs13}
+xqs14 stb vss stub_tail itail={iqs14}
 * output levels before and after 0.5 ns, or the ideal flip-flop's middle level
 vq q_level vss pwl(0 {clocked*(vdd - 0.15) + (1 - clocked)*qfirst} 0.5n {clocked*(vdd - 0.15) + (1 - clocked)*qfirst} 0.51n {clocked*(vdd - 0.15) + (1 - clocked)*qsecond})
 vqn qn_level vss pwl(0 {clocked*(vdd - 0.15) + (1 - clocked)*qsecond} 0.5n {clocked*(vdd - 0.15) + (1 - clocked)*qsecond} 0.51n {clocked*(vdd - 0.15) + (1 - clocked)*qfirst})
