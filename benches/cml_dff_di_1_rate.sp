@@ -129,18 +129,18 @@ let closed_step = 64
 let eyes = vector(65) * 0
 let phases = 16
 
-* the search starts from the last result at each corner's supply: 15.25 Gb/s at tt
-* (3.3 V) and 12.75 at ss (3.135 V), both from signoff run --only spec at e8be525 with
-* uncommitted changes. A guess that is open with the step above it closed needs two runs.
+* the search starts from the last result at each corner's supply: 14.5 Gb/s at tt
+* (3.3 V) and 12.25 at ss (3.135 V), both from signoff run at b2e9754 on the rc
+* netlist. A guess that is open with the step above it closed needs two runs.
 * A miss widens the bracket toward the result in doubling steps and a bisection finishes
 * it, so the result is the full bisection's whenever the eye falls with the rate. Any
 * other supply gets the full bisection between 4 and 20.
 let guess = 0
 if abs($supply - 3.3) lt 1m
-  let guess = 45
+  let guess = 42
 end
 if abs($supply - 3.135) lt 1m
-  let guess = 35
+  let guess = 33
 end
 if guess gt 0
   let next = guess
