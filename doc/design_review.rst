@@ -191,3 +191,33 @@ A second run of ``.ci/run`` in the same way, at commit 079c11d, which differs fr
      - The ledger's bench table: 2 of cml_dff_di_1's 16 runs (23 CPU-seconds) and 2 of cml_bias's 16 repeat another run's conditions. ``tests/ledger.test`` (``ledger_bench_repeats``) checks the count.
 
 ``tests/ledger.test`` runs the ledger on small project trees. A job's time record that is missing or garbled fails it, a cell at 300.5 CPU-seconds and fixed steps at 601 are shown as over while 300 is within, a projection past 100 CPU-minutes is shown as over, and the costlier of two built cells is taken for the cells not built yet in both orders of the list and of the costs.
+
+Later review: CML blocks in a trial block
+-----------------------------------------
+
+These findings came from a trial block in which OpenROAD placed and routed four cml_dff_di_1 and a cml_bias, and from the question of which extraction carries the rppd resistors faithfully. ``doc/blocks.rst`` holds the rules that came of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Two cml_dff_di_1 butted side by side broke M2.b: the Metal2 landings under the VBIAS vias ended 0.05 µm inside the right edge, level with the next cell's CK and CK_N pins. No check saw it, because signoff's abutment check covers row cells only.
+     - major
+     - Every metal shape but the supply straps stays 0.12 µm inside the boundary, in both CML cells. The abutment array ``cml_abut`` butts each CML cell against itself (R0 with R0, R0 with MY, MY with R0) and against each other cell.
+     - signoff's drc and lvs on ``cml_abut``: no violation, and 300 devices and 2 ports match, where the array of the old cells had 6 M2.b and 2 V2.b errors. The lvs item stays listed with a 'tool:' reason, because signoff also reports the schematics of cells not drawn yet as errors of the array, and ``tools/abut_check.tcl`` (``tests/abut.test``) stands in, failing on any join of two instances other than VCC or VSS (11 signal joins in the old cells). The fault ``abut_vbias_edge`` puts a landing back at 0.05 µm, and drc on the array fails it as M2.b. signoff's faults check can't see a drc catch, so its item is listed too, and ``make signoff`` reads the catch from the fault's own run (``tools/fault_caught.tcl``, ``tests/fault_caught.test``).
+   * - 21
+     - Every signal pin was a 0.20 µm Metal2 strip off the track grid, and the router warned DRT-0419 on each and reached them with sideways stubs.
+     - minor
+     - Each signal pin is a 0.24 by 0.60 µm box 0.12 µm inside the edge, centred on a Metal3 track and on the left edge on a Metal2 track, two tracks from its neighbour. The LEF holds the box alone (``lef write -hide -pinonly``).
+     - ``tests/trial.test`` routes ``flow/cml_trial.tcl`` (four flip-flops, two mirrored, and a bias cell on the 3.36 µm grid) and fails on a violation, an unrouted net or a router warning that names a block pin. The committed LEFs give none, and the strip pins of before give 25 DRT-0419.
+   * - 22
+     - With wiring capacitance only, every load of cml_dff_di_1 came out 5.8 % and every tail 3.2 % short of the resistance calculated by hand, because the vias and metal between the rppd contacts and the wiring were left out.
+     - major
+     - The CML cells are extracted with ``parasitics = "rc"``. The main bench reads each tail's collector current, the benches shunt every node with 1e15 Ω so that KLU starts, and the rate search starts the clock pair 10 mV short of level.
+     - ``doc/blocks.rst``, Extraction: the hand figures against both netlists, and the spec figures under both. The spec rows, arcs and Liberty now run on the rc netlist.

@@ -22,7 +22,7 @@ Zivor is a radiation-hardened current-mode logic (CML) cell library for the IHP 
 
 The slice's control side (three rstsync_ad, three sync2_rb and three of the kit's AND gates) is placed and routed by `make block`, and `flow/README.md` describes it.
 
-Every item that is not met or not built stands in `signoff/pending` with its reason. The slice's rules are in `doc/slice.rst`, and `doc/design_review.rst` follows each review finding to the test that covers it.
+Every item that is not met or not built stands in `signoff/pending` with its reason. The slice's rules are in `doc/slice.rst`, the rules that let CML blocks be butted and routed, and the extraction that they are signed off with, are in `doc/blocks.rst`, and `doc/design_review.rst` follows each review finding to the test that covers it.
 
 ## Tools
 
@@ -65,6 +65,7 @@ The ledger charges each cell with its characterisation jobs, its bench runs, sig
 | Folder | Contents |
 |---|---|
 | cells/NAME/ | schematic (.sch), layout (.mag), its Tcl generator (layout.tcl) and the cell's notes |
+| cells/cml_abut/ | the abutment array of every CML cell, its layout script and the list of cells it butts (array.tcl), which also writes its schematic |
 | cells/devices/ | scripts that read the kit's npn13G2 and draw the rppd resistors for Magic |
 | cdl/, lef/, lib/, verilog/ | generated views, committed |
 | char/ | the characteriser (Tcl driving ngspice) and the Verilog writer |

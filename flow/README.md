@@ -61,3 +61,7 @@ These figures come from `make block` at commit 79d3993 with two threads.
 | Stream | 3.0 s wall |
 
 `signoff run signoff/zivor_cmos.toml --only routed -v` on this GDS passed DRC (no marker in the kit's KLayout deck) and LVS (294 devices match), and found rstsync_ad and sync2_rb used as now drawn. Its items for sync3_rb and rstsync_tmr fail because these cells have no layout yet. The control testbench, run by `tclsh tools/icarus.tcl build/block/zivor_slice.v build/icarus_routed` on the routed netlist, ended with 3585 checks and 0 mismatches.
+
+## CML trial block
+
+`flow/cml_trial.tcl` places four cml_dff_di_1 (two of them mirrored) and a cml_bias as blocks on the 3.36 µm grid, chains them with `flow/cml_trial.v`, and routes the signals with the platform's tracks and layers on two threads. VCC and VSS are connected to the blocks' straps and not routed. It prints the router's warnings, the violations and any unrouted net, and `tests/trial.test` runs it on the committed LEFs (`FLOP_LEF`, `BIAS_LEF` and `TRIAL_DIR` point it at others). It takes about 2 CPU-seconds.
