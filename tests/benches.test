@@ -99,75 +99,76 @@ proc search_runs {} {
     return $runs
 }
 
-# the search starts at 15.25 Gb/s at tt and 12.75 at ss. On the stand-in flip-flop with
-# clocked=1, 27.4 ps leaves the eye 2.0 mV open at 15.25 Gb/s and 7.5 mV closed at 15.5,
-# and 27.7 ps leaves it 2.5 mV closed at 15.25 and 6.8 mV open at 15
+# the search starts at 14.5 Gb/s at tt and 12.25 at ss. On the stand-in flip-flop with
+# clocked=1, 29.3 ps leaves the eye 3.0 mV open at 14.5 Gb/s and 6.8 mV closed at 14.75,
+# and 29.7 ps leaves it 2.7 mV closed at 14.5 and 7.2 mV open at 14.25
 case bench_rate_just_open {
-    set figures [bench $deck clocked 1 qrise 27.4p qfall 27.4p]
-    near [figure $figures rate_gbps] 15.25 0.001 "rate_gbps, eye just open at 15.25 Gb/s"
+    set figures [bench $deck clocked 1 qrise 29.3p qfall 29.3p]
+    near [figure $figures rate_gbps] 14.5 0.001 "rate_gbps, eye just open at 14.5 Gb/s"
     set margin [expr {[figure $figures rate_eye_v] - [figure $figures swing_v]}]
-    check {$margin >= 0 && $margin < 0.004} "the eye at 15.25 Gb/s is $margin V past the swing"
+    check {$margin >= 0 && $margin < 0.004} "the eye at 14.5 Gb/s is $margin V past the swing"
     near [search_runs] 2 0 "search runs with the guess right"
 }
 
 case bench_rate_just_closed {
-    set figures [bench $deck clocked 1 qrise 27.7p qfall 27.7p]
-    near [figure $figures rate_gbps] 15.0 0.001 "rate_gbps, eye just closed at 15.25 Gb/s"
+    set figures [bench $deck clocked 1 qrise 29.7p qfall 29.7p]
+    near [figure $figures rate_gbps] 14.25 0.001 "rate_gbps, eye just closed at 14.5 Gb/s"
     near [search_runs] 2 0 "search runs with the guess one step high"
 }
 
-# at ss, 34.6 ps closes the eye between 12.75 and 13 Gb/s and 35.5 ps between 12.5 and
-# 12.75, each at least 4.5 mV from the swing
+# at ss, 36.6 ps closes the eye between 12.25 and 12.5 Gb/s and 37.8 ps between 12 and
+# 12.25, each at least 5.6 mV from the swing
 case bench_rate_past_limit {
-    set figures [bench_at ss $deck clocked 1 qrise 34.6p qfall 34.6p]
-    near [figure $figures rate_gbps] 12.75 0.001 "rate_gbps at ss, eye closing past 12.75 Gb/s"
+    set figures [bench_at ss $deck clocked 1 qrise 36.6p qfall 36.6p]
+    near [figure $figures rate_gbps] 12.25 0.001 "rate_gbps at ss, eye closing past 12.25 Gb/s"
     near [search_runs] 2 0 "search runs at ss with the guess right"
 }
 
 case bench_rate_short_of_limit {
-    set figures [bench_at ss $deck clocked 1 qrise 35.5p qfall 35.5p]
-    near [figure $figures rate_gbps] 12.5 0.001 "rate_gbps at ss, eye closing short of 12.75 Gb/s"
+    set figures [bench_at ss $deck clocked 1 qrise 37.8p qfall 37.8p]
+    near [figure $figures rate_gbps] 12.0 0.001 "rate_gbps at ss, eye closing short of 12.25 Gb/s"
     near [search_runs] 2 0 "search runs at ss with the guess one step high"
 }
 
-# 22 and 33 ps close the eye between 15.25 and 15.5 Gb/s in either order
+# 22 and 37.5 ps close the eye between 14.5 and 14.75 Gb/s in either order
 case bench_rate_slow_fall {
-    near [figure [bench $deck clocked 1 qrise 22p qfall 33p] rate_gbps] 15.25 0.001 "rate_gbps, slow fall"
+    near [figure [bench $deck clocked 1 qrise 22p qfall 37.5p] rate_gbps] 14.5 0.001 "rate_gbps, slow fall"
 }
 
 case bench_rate_slow_rise {
-    near [figure [bench $deck clocked 1 qrise 33p qfall 22p] rate_gbps] 15.25 0.001 "rate_gbps, slow rise"
+    near [figure [bench $deck clocked 1 qrise 37.5p qfall 22p] rate_gbps] 14.5 0.001 "rate_gbps, slow rise"
 }
 
-# 26.6 ps closes the eye between 15.5 and 15.75 Gb/s, above the guess: 15.25, 15.5, 16
-# and 15.75. 29.1 ps closes it between 14.5 and 14.75, below: 15.25, 15, 14.5 and 14.75.
+# 28.5 ps closes the eye between 14.75 and 15 Gb/s, above the guess: 14.5, 14.75, 15.25
+# and 15. 31.3 ps closes it between 13.75 and 14, below: 14.5, 14.25, 13.75 and 14.
 case bench_rate_guess_low {
-    near [figure [bench $deck clocked 1 qrise 26.6p qfall 26.6p] rate_gbps] 15.5 0.001 "rate_gbps above the guess"
+    near [figure [bench $deck clocked 1 qrise 28.5p qfall 28.5p] rate_gbps] 14.75 0.001 "rate_gbps above the guess"
     near [search_runs] 4 0 "search runs above the guess"
 }
 
 case bench_rate_guess_high {
-    near [figure [bench $deck clocked 1 qrise 29.1p qfall 29.1p] rate_gbps] 14.5 0.001 "rate_gbps below the guess"
+    near [figure [bench $deck clocked 1 qrise 31.3p qfall 31.3p] rate_gbps] 13.75 0.001 "rate_gbps below the guess"
     near [search_runs] 4 0 "search runs below the guess"
 }
 
 # a supply with no guess, here 2 mV off the tt supply, gets the bisection between 4 and
 # 20, from 12 Gb/s in six runs
 case bench_rate_no_guess {
-    near [figure [bench $deck clocked 1 qrise 26.6p qfall 26.6p vdd 3.302] rate_gbps] 15.5 0.001 "rate_gbps at 3.302 V"
+    near [figure [bench $deck clocked 1 qrise 28.5p qfall 28.5p vdd 3.302] rate_gbps] 14.75 0.001 "rate_gbps at 3.302 V"
     near [search_runs] 6 0 "search runs at 3.302 V"
     set log [join [spice_lines $::bench_folder/run.log] "\n"]
     check {[regexp -line {^eye at (\S+) Gb/s} $log - first] && $first == 12} "the search at 3.302 V did not start at 12 Gb/s"
 }
 
-# with 10 ps outputs the eye is open up to 20 Gb/s: 15.25, 15.5, 16, 17, 19, 19.5 and 19.75
+# with 10 ps outputs the eye is open up to 20 Gb/s: 14.5, 14.75, 15.25, 16.25, 18.25, 19,
+# 19.5 and 19.75
 case bench_rate_top {
     near [figure [bench $deck clocked 1 qrise 10p qfall 10p] rate_gbps] 19.75 0.001 "rate_gbps with the eye open at every rate"
-    near [search_runs] 7 0 "search runs up to 19.75 Gb/s"
+    near [search_runs] 8 0 "search runs up to 19.75 Gb/s"
 }
 
-# inverted data closes the eye at every rate: 15.25, 15, 14.5, 13.5, 11.5, 7.5, 5.75,
-# 4.75 and 4.25
+# inverted data closes the eye at every rate: 14.5, 14.25, 13.75, 12.75, 10.75, 6.75,
+# 5.25, 4.5 and 4.25
 case bench_rate_wrong_data {
     set figures [bench $deck clocked 1 qrise 20p qfall 20p polarity -1]
     near [figure $figures rate_gbps] 0 0 "rate_gbps with inverted data"
@@ -211,14 +212,14 @@ proc garbled {deck name from to} {
 
 case bench_rate_missing_node {
     set copy [garbled $deck rate_missing_node "let diff = v(q) - v(q_n)" "let diff = v(q) - v(qbar)"]
-    if {![catch {bench $copy clocked 1 qrise 27.4p qfall 27.4p} message]} {error "an eye of a missing node gave figures"}
+    if {![catch {bench $copy clocked 1 qrise 29.3p qfall 29.3p} message]} {error "an eye of a missing node gave figures"}
     check {[string match "ngspice in *" $message]} "failed for another reason: $message"
     no_rate_number
 }
 
 case bench_rate_short_run {
     set copy [garbled $deck rate_short_run "let stop_time = 136 * bit_time" "let stop_time = 100 * bit_time"]
-    if {![catch {bench $copy clocked 1 qrise 27.4p qfall 27.4p} message]} {error "runs that stopped short gave a rate"}
+    if {![catch {bench $copy clocked 1 qrise 29.3p qfall 29.3p} message]} {error "runs that stopped short gave a rate"}
     check {[string match "unparsed figure in *rate_gbps = none*" $message]} "failed for another reason: $message"
     no_rate_number
 }
@@ -226,14 +227,14 @@ case bench_rate_short_run {
 # a search cut to three runs cannot settle a result four runs away
 case bench_rate_unsettled {
     set copy [garbled $deck rate_unsettled "repeat 20" "repeat 3"]
-    if {![catch {bench $copy clocked 1 qrise 26.6p qfall 26.6p} message]} {error "a search that did not settle gave a rate"}
+    if {![catch {bench $copy clocked 1 qrise 28.5p qfall 28.5p} message]} {error "a search that did not settle gave a rate"}
     check {[string match "unparsed figure in *rate_gbps = none, the search did not settle*" $message]} "failed for another reason: $message"
     no_rate_number
 }
 
 case bench_rate_short_swing_run {
     set copy [garbled $deck rate_short_swing_run "tran 1p 0.8n" "tran 1p 0.6n"]
-    if {![catch {bench $copy clocked 1 qrise 27.4p qfall 27.4p} message]} {error "a swing run that stopped short gave figures"}
+    if {![catch {bench $copy clocked 1 qrise 29.3p qfall 29.3p} message]} {error "a swing run that stopped short gave figures"}
     check {[string match "ngspice in *" $message]} "failed for another reason: $message"
     no_rate_number
 }

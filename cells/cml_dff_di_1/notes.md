@@ -66,15 +66,15 @@ The main bench clocks the cell at 10 GHz with 4 ones and then zeros on D, for 0.
 
 The rate bench first repeats the main bench's 0.8 ns at the same step, for the swing that is its eye threshold. It then searches the PRBS7 rate on a 0.25 Gb/s grid between 4 and 20 Gb/s, samples each bit at 16 phases and judges bits 8 to 134. Without a measured swing it prints no rate, because an output that never moves shows an open eye at every rate. The eye depends on the search's own time step by a few mV. At tt and 15.5 Gb/s it is 0.3173 V with the maximum step at an eighth of a bit, as the bench has it, and 0.3199 V at a sixteenth, either side of the threshold. A change of that step can therefore move the rate by 0.25 Gb/s.
 
-The search starts from the last result at the corner's supply, which signoff sets: 15.25 Gb/s at tt (3.3 V) and 12.75 Gb/s at ss (3.135 V). When the guess is open and the grid step above it closed, two runs settle the rate. Otherwise the bracket widens from the guess toward the result in doubling steps, never running at 4 or 20 Gb/s, and a bisection finishes it. Any other supply gets the full bisection between 4 and 20 Gb/s in six runs. Wherever the eye falls with the rate, the search gives the full bisection's result, and at tt and ss on the extracted netlist both gave the same rates and eyes. A result that moves costs more runs but stays right, and the guesses in the deck should then be set to the new results. The bench prints its number of runs as `search runs: N`.
+The search starts from the last result at the corner's supply, which signoff sets: 14.5 Gb/s at tt (3.3 V) and 12.25 Gb/s at ss (3.135 V), the results on the rc netlist. When the guess is open and the grid step above it closed, two runs settle the rate. Otherwise the bracket widens from the guess toward the result in doubling steps, never running at 4 or 20 Gb/s, and a bisection finishes it. Any other supply gets the full bisection between 4 and 20 Gb/s in six runs. Wherever the eye falls with the rate, the search gives the full bisection's result, and at tt and ss on the extracted netlist both gave the same rates and eyes. A result that moves costs more runs but stays right, and the guesses in the deck should then be set to the new results. The bench prints its number of runs as `search runs: N`.
 
 | Search at tt | Rates run (Gb/s) | Runs |
 |---|---|---|
-| guess right | 15.25, 15.5 | 2 |
-| result 15.5 | 15.25, 15.5, 16, 15.75 | 4 |
-| result 14.5 | 15.25, 15, 14.5, 14.75 | 4 |
-| every rate open (19.75) | 15.25, 15.5, 16, 17, 19, 19.5, 19.75 | 7 |
-| every rate closed (0) | 15.25, 15, 14.5, 13.5, 11.5, 7.5, 5.75, 4.75, 4.25 | 9 |
+| guess right | 14.5, 14.75 | 2 |
+| result 14.75 | 14.5, 14.75, 15.25, 15 | 4 |
+| result 13.75 | 14.5, 14.25, 13.75, 14 | 4 |
+| every rate open (19.75) | 14.5, 14.75, 15.25, 16.25, 18.25, 19, 19.5, 19.75 | 8 |
+| every rate closed (0) | 14.5, 14.25, 13.75, 12.75, 10.75, 6.75, 5.25, 4.5, 4.25 | 9 |
 | no guess | 12, then by bisection | 6 |
 
 Both benches use the KLU solver. It is set as a netlist option, because `reset` drops an `option` given in the control section. KLU gave the same figures as the default solver to every printed digit, for the main bench at ss and for every eye of the search at tt and ss. The main bench at ss took 2.8 CPU-seconds with KLU and 4.5 with the default solver.
