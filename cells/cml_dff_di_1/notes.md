@@ -62,7 +62,7 @@ Two ngspice benches print the specification's figures, and signoff runs them on 
 | `benches/cml_dff_di_1.sp` | swing_v, tail_min_ma, tail_max_ma, vre_min_v, vce_max_v | 16 (tt, ss and the `at` settings of the Vce rows) |
 | `benches/cml_dff_di_1_rate.sp` | swing_v, rate_gbps, rate_eye_v | 2 (tt and ss) |
 
-The main bench clocks the cell at 10 GHz with 4 ones and then zeros on D, for 0.8 ns at a 1 ps step. The swing and the tails are read at 0.39 and 0.79 ns, at the end of each run of four equal bits. Three bits would not do, because at ss the low level of Q still falls by 3.4 mV between 0.69 and 0.79 ns. In every run the greatest Vce comes in the first 0.2 ns, at the first clock edges, as the latches leave the balanced state that the operating point finds by gmin stepping. The later edges stay 2 to 165 mV lower. The clock pair therefore starts fully apart, because a level start (clock_start=0.15, as in the rate search) would lower vce_max_v by 90 mV at tt and 24 mV at ss. Running on to 1.0 ns, until Q has risen again, gave the same figures in all 16 settings, so the run stops just after the last sample. A 2 ps step lowers the Vce peak by 2 to 4 mV, so the step stays at 1 ps.
+The main bench clocks the cell at 10 GHz with 4 ones and then zeros on D, for 0.8 ns at a 1 ps step. The swing and the tails are read at 0.39 and 0.79 ns, at the end of each run of four equal bits. A tail's current is its transistor's collector current, and Vre is its emitter's height above VSS, across the resistor and its wiring. Should a tail or an emitter fail to be read, the three tail figures print as none. Three bits would not do, because at ss the low level of Q still falls by 3.4 mV between 0.69 and 0.79 ns. In every run the greatest Vce comes in the first 0.2 ns, at the first clock edges, as the latches leave the balanced state that the operating point finds by gmin stepping. The later edges stay 2 to 165 mV lower. The clock pair therefore starts fully apart, because a level start (as in the rate search) would lower vce_max_v by 90 mV at tt and 24 mV at ss. Running on to 1.0 ns, until Q has risen again, gave the same figures in all 16 settings, so the run stops just after the last sample. A 2 ps step lowers the Vce peak by 2 to 4 mV, so the step stays at 1 ps.
 
 The rate bench first repeats the main bench's 0.8 ns at the same step, for the swing that is its eye threshold. It then searches the PRBS7 rate on a 0.25 Gb/s grid between 4 and 20 Gb/s, samples each bit at 16 phases and judges bits 8 to 134. Without a measured swing it prints no rate, because an output that never moves shows an open eye at every rate. The eye depends on the search's own time step by a few mV. At tt and 15.5 Gb/s it is 0.3173 V with the maximum step at an eighth of a bit, as the bench has it, and 0.3199 V at a sixteenth, either side of the threshold. A change of that step can therefore move the rate by 0.25 Gb/s.
 
@@ -77,7 +77,7 @@ The search starts from the last result at the corner's supply, which signoff set
 | every rate closed (0) | 14.5, 14.25, 13.75, 12.75, 10.75, 6.75, 5.25, 4.5, 4.25 | 9 |
 | no guess | 12, then by bisection | 6 |
 
-Both benches use the KLU solver. It is set as a netlist option, because `reset` drops an `option` given in the control section. KLU gave the same figures as the default solver to every printed digit, for the main bench at ss and for every eye of the search at tt and ss. The main bench at ss took 2.8 CPU-seconds with KLU and 4.5 with the default solver.
+Both benches use the KLU solver. It is set as a netlist option, because `reset` drops an `option` given in the control section. KLU gave the same figures as the default solver to every printed digit, for the main bench at ss and for every eye of the search at tt and ss. The main bench at ss took 2.8 CPU-seconds with KLU and 4.5 with the default solver. On the rc netlist KLU found no operating point for the main bench at tt, 25 °C and 3.465 V, nor for the rate search at ss with the clock pair exactly level, where ngspice reported a singular matrix at an rppd's inner node. Both benches therefore shunt every node to ground with 1e15 Ω, a thousandth of the gmin that ngspice already puts across each junction, and the search starts the clock pair 10 mV short of level (clock_start=0.14). The main bench then gave the default solver's figures to every printed digit (vce_max_v 1.28039 V), and the search at ss gave its rate (12.25 Gb/s, eye 0.34801 V against 0.34813 V with the default solver and a level start, which took 99 CPU-seconds against 43).
 
 The figures below compare three versions: the bench of a0893af, which ran the main pattern for 3.2 ns at a 0.5 ps step with the search inside, the two benches of e3a7a3f (8 ones and 8 zeros for 1.8 ns, the search by bisection alone) and the two benches at e3a7a3f with uncommitted changes, which were then committed as 9fbeac9. The new figures and those of e3a7a3f come from `signoff run --only spec -j 2` on a copy of `signoff/zivor_cml.toml`. The main-bench figures of a0893af come from the decks that signoff writes (`build/signoff/NAME/spec/BENCH/SETTING/run.sp`) with the main part of the a0893af bench in place of the new one, and its rates from the comparison made for e3a7a3f.
 
