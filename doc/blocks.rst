@@ -100,37 +100,44 @@ The resistances were read from the two netlists of cml_dff_di_1 at commit 6ecaa5
 .. list-table::
    :header-rows: 1
 
-   * - cml_dff_di_1 (``signoff run --only spec`` at 6ecaa59)
+   * - cml_dff_di_1 (``signoff run --only spec`` at 148d8a2)
      - tt, c
      - tt, rc
      - ss, c
      - ss, rc
    * - swing_v (V)
      - 0.3189
-     - 0.3354
+     - 0.3353
      - 0.3299
-     - 0.3459
-   * - tail current (mA)
-     - 0.5199
-     - 0.5043
-     - 0.5092
-     - 0.4945
+     - 0.3458
+   * - tail_min_ma (mA)
+     - 0.5186
+     - 0.5030
+     - 0.5072
+     - 0.4925
    * - vre_min_v (V)
      - 0.5173
      - 0.5225
      - 0.5608
      - 0.5654
-   * - vce_max_v (V)
-     - 1.2089
-     - 1.1946
-     - 1.0961
-     - 1.0815
+   * - vce_max_v at 3.3 and 3.465 V (V)
+     -
+     -
+     - 1.2395, 1.3993
+     - 1.2372, 1.3970
    * - rate_gbps (Gb/s)
      - 15.25
      - 14.5
      - 12.75
      - 12.25
+   * - rate_eye_v (V)
+     - 0.3250
+     - 0.3437
+     - 0.3330
+     - 0.3479
 
-Under rc each tail carries 3 % less current, because its emitter path holds 43 Ω of wiring, and the Q loads are 6 % larger, so the swing rises by 5 % and the rate falls by 0.5 to 0.75 Gb/s. The tail current in the table is the one that flows; the main bench now reads it as each tail transistor's collector current, because its old reading (the emitter voltage over a copy of the tail resistor) leaves the wiring out and gave 0.525 mA under rc. vre_min_v is the emitter's height above VSS, across the resistor and its wiring, which is the Vre of the headroom rule. The drop across the resistor alone is 0.497 V at tt with ``postsim``.
+The c figures come from a copy of ``signoff/zivor_cml.toml`` without the ``parasitics`` line. Under rc each tail carries 3 % less current, because its emitter path holds 43 Ω of wiring, and the Q loads are 6 % larger, so the swing rises by 5 % and the rate falls by 0.5 to 0.75 Gb/s. The main bench reads a tail's current as its transistor's collector current, because its old reading (the emitter voltage over a copy of the tail resistor) left the wiring out and gave 0.525 mA under rc where 0.504 mA flowed. vre_min_v is the emitter's height above VSS, across the resistor and its wiring, which is the Vre of the headroom rule. The drop across the resistor alone, by the model at 6ecaa59, is 0.497 V at tt with ``postsim``.
 
 Under rc, KLU finds no operating point in two runs where the default solver does: the main bench at tt, 25 °C and 3.465 V, and the rate search at ss with the clock pair exactly level. The benches therefore shunt every node with 1e15 Ω (a thousandth of gmin), and the rate search starts the clock pair 10 mV short of level. With those, both give the default solver's figures (vce_max_v 1.28039 V in the first, 12.25 Gb/s in the second).
+
+Against c, rc makes the Liberty's delays 3 to 5 % and its slews 5 to 8 % longer, raises setup by up to 1 ps and lowers hold by up to 1.5 ps, and lowers the leakage power by 2.9 % with the tail current. The cost is 4.7 CPU-seconds for ``signoff extract`` of cml_dff_di_1 against 3.6, and 169 CPU-seconds for its characterisation at both corners (``JOBS=2 tclsh char/run.tcl``) against 131, both at 148d8a2.

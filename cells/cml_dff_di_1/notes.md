@@ -47,11 +47,11 @@ The storage pairs are turned so that no two redundant nodes of the same polarity
 
 ## Figures
 
-Extraction runs in Magic through `signoff extract`, with wiring capacitance only (157 fF in all, from `make signoff` at commit c567dbe). The specification rows, the Liberty's timing and power, and the rate are in the cell's datasheet, `doc/datasheets/cml_dff_di_1.md`, each with the run that made it.
+Extraction runs in Magic through `signoff extract` with wire resistance (`parasitics = "rc"`), which `doc/blocks.rst` compares with the capacitance-only netlist for this cell, and 157 fF of wiring capacitance (`make signoff` at commit 661e7d5). The specification rows, the Liberty's timing and power, and the rate are in the cell's datasheet, `doc/datasheets/cml_dff_di_1.md`, each with the run that made it.
 
-The static power is 8.18 mW at tt (`make lib` at commit 07713f3), 2 % over the 8 mW that the architecture budgets for this cell. The two clock followers take 0.42 mA of the 2.48 mA (`make study-kit` at commit 9e56a74). Running them at less current would bring the cell under the budget, and its effect on the rate has not been simulated.
+The static power is 7.95 mW at tt (`make lib` at commit b2e9754), within the 8 mW that the architecture budgets for this cell. On the capacitance-only netlist it was 8.18 mW (`make lib` at commit 07713f3), 2 % over, because the tails drew 3 % more current. The two clock followers take 0.42 mA of the 2.48 mA (`make study-kit` at commit 9e56a74, capacitance only).
 
-As a hand check, the swing is the tail current times the load. The kit's model gives the load 597 Ω at 25 °C, and 0.520 mA times 597 Ω is 0.310 V, 3.5 % below the 0.321 V simulated at tt (`make signoff` at commit c567dbe).
+As a hand check, the swing is the tail current times the load. A Q load is 649.6 Ω from the VCC strap to the pin on the rc netlist at 6ecaa59 (`doc/blocks.rst`), and 0.503 mA times 649.6 Ω is 0.327 V, 2.6 % below the 0.335 V simulated at tt (`make signoff` at commit 661e7d5).
 
 ## Benches
 
