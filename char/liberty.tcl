@@ -304,11 +304,14 @@ proc liberty_sync {cell vdd results} {
     lappend text "    pg_pin ($supply) \{" "      pg_type : primary_power;" "      voltage_name : $supply;" "    \}" \
         "    pg_pin (VSS) \{" "      pg_type : primary_ground;" "      voltage_name : VSS;" "    \}"
 
-    # each stage is a flip-flop of its own, the first taking the data pin
+    # each stage is a flip-flop of its own, the first taking the data pin. A tied
+    # first stage takes "IQ1 | !IQ1", which is 1: Yosys reads no constant as a
+    # next state, and the reset pin would make signoff ask for setup and hold
+    # of its fall, which clears the stage whenever it comes.
     set stages [cell_info $cell stages]
     for {set stage 1} {$stage <= $stages} {incr stage} {
         set name [expr {$stage == $stages ? "IQ" : "IQ$stage"}]
-        set next [expr {$stage > 1 ? "IQ[expr {$stage - 1}]" : $data eq "" ? "1" : $data}]
+        set next [expr {$stage > 1 ? "IQ[expr {$stage - 1}]" : $data eq "" ? "$name | !$name" : $data}]
         lappend text "    ff ($name, ${name}N) \{" "      clocked_on : \"$clock\";" "      next_state : \"$next\";" \
             "      clear : \"!$reset\";" "    \}"
     }

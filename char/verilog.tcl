@@ -78,8 +78,9 @@ proc verilog_sync {liberty cell} {
     lassign [cell_info $cell reset] reset
     set output [lindex [dict keys [cell_info $cell outputs]] 0]
 
-    # a tied first stage takes the constant 1
-    set source [expr {$data eq "" ? "1" : $data}]
+    # a tied first stage takes its own state or its complement, which is 1
+    set first [expr {[cell_info $cell stages] > 1 ? "IQ1" : "IQ"}]
+    set source [expr {$data eq "" ? "$first | !$first" : $data}]
     set chain [sync_chain $body $source]
     set states [dict keys $chain]
     if {[liberty_attribute [liberty_group $body pin $output] function] ne [lindex $states end]} {

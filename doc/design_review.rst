@@ -221,3 +221,38 @@ These findings came from a trial block in which OpenROAD placed and routed four 
      - major
      - The CML cells are extracted with ``parasitics = "rc"``. The main bench reads each tail's collector current, the benches shunt every node with 1e15 Ω so that KLU starts, and the rate search starts the clock pair 10 mV short of level.
      - ``doc/blocks.rst``, Extraction: the hand figures against both netlists, and the spec figures under both. The spec rows, arcs and Liberty now run on the rc netlist.
+
+Later review: the row cells in a flow user's design
+---------------------------------------------------
+
+These findings came from a trial of sync2_rb and rstsync_ad in the OpenROAD flow's ihp-sg13g2 platform, with a small design of the user's own. Placement, routing, the kit's DRC and OpenSTA's checks went through. ``doc/row_cells.rst`` is the manual page that came of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - Yosys's dfflibmap printed "unrecognised character 1 while parsing Liberty expression 1" for rstsync_ad's ``next_state : "1"``, with no "Warning:" prefix, so signoff's liberty check stayed clean.
+     - minor
+     - The tied first stage's next state is ``IQ1 | !IQ1``, which is 1 and which Yosys parses. The reset pin, also 1 whenever the clear lets the stage clock, made signoff's liberty check ask for setup and hold of RESET_B on both edges, and its fall clears the stage at any time, so no fall constraint exists to write. The Verilog is unchanged, and the datasheet reads either form.
+     - ``tests/mapping.test``: the committed Liberty maps with no message, and a copy with the constant 1 fails on the parser's complaint. ``tests/char.test`` (``char_liberty_sync_tied``) checks the written next state, and ``tests/datasheet.test`` that the page is the same. signoff's liberty, logic and rebuilt checks pass on the new Liberty.
+   * - 24
+     - OpenROAD warned LEFPARS-2008 (NOWIREEXTENSIONATPIN is obsolete) once for every project LEF.
+     - minor
+     - ``tools/lef.tcl`` drops the statement from every LEF.
+     - ``tests/lef.test`` (``lef_no_wire_extension``), and ``tests/mapping.test``, which reads every committed LEF into OpenROAD and fails on a LEF that holds the statement.
+   * - 25
+     - With ``ADDITIONAL_LIBS`` alone, synthesis stopped with "Module `\sync2_rb' ... is not part of the design", and no page said which variable takes which corner.
+     - minor
+     - ``doc/row_cells.rst``: the Liberty, LEF and GDS variables, the missing fast corner, and false paths for the asynchronous inputs.
+     - The page, linked from the README. The fast corner stays in ``signoff/pending`` under ``corner:cold``.
+   * - 26
+     - Yosys's ABC step was reported to abort in ``&verify`` on a module that instantiates a sequential cell by hand.
+     - minor
+     - Not reproduced. The page says where the check runs and how to leave it out.
+     - ``tests/mapping.test`` runs ``abc`` on such a module at tt and ss.

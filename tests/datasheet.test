@@ -661,6 +661,18 @@ case datasheet_tied_constant_zero {
     sheet_refuses "takes the constant 0, which only 1 can be" $root rstsync_ad
 }
 
+# the Liberty now writes the tied stage's 1 as its state or its complement, which gives
+# the same page; the state of another stage is a data input
+case datasheet_tied_state_or_complement {
+    set root [root_edit tied_state_or lib/zivor_cmos_tt.lib {next_state : "1";} {next_state : "IQ1 | !IQ1";}]
+    check {[sheet $root rstsync_ad] eq [sheet $::datasheet_cases rstsync_ad]} "the page differs with IQ1 | !IQ1 as the next state"
+}
+
+case datasheet_tied_other_state {
+    set root [root_edit tied_other_state lib/zivor_cmos_tt.lib {next_state : "1";} {next_state : "IQ | !IQ1";}]
+    sheet_refuses "expected one stage to take a plain data pin or the constant 1" $root rstsync_ad
+}
+
 case datasheet_tied_liberty_garbled {
     set root [root_variant tied_garbled lib/zivor_cmos_tt.lib "library (zivor_cmos_tt) \{\n  cell (rstsync_ad) \{\n    area : 36.288;\n"]
     sheet_refuses "unclosed" $root rstsync_ad

@@ -8,6 +8,11 @@ case lef_metal_only {
     check {$out eq $want} "output differs from tests/cases/lef/clean.lef:\n$out"
 }
 
+case lef_no_wire_extension {
+    set out [exec {*}$lef tests/cases/lef/raw.lef]
+    check {[string first NOWIREEXTENSIONATPIN $out] < 0} "the obsolete statement is kept: $out"
+}
+
 case lef_signal_off_metal2 {refuses "pin A has a shape on Metal1" {*}$lef tests/cases/lef/signal_on_metal1.lef}
 case lef_supply_off_metal4 {refuses "pin VCC has a shape on Metal3" {*}$lef tests/cases/lef/supply_on_metal3.lef}
 case lef_bias_off_metal3 {refuses "pin VBIAS has a shape on Metal2" {*}$lef tests/cases/lef/bias_on_metal2.lef}

@@ -578,10 +578,13 @@ proc sync_pins {body flops} {
     if {![regexp {^\w+$} $clock]} {error "only a plain clock pin can be read"}
     if {![regexp {^(!?)(\w+)$} $common(clear) -> inverted reset]} {error "only a plain clear pin can be read"}
 
-    # a reset synchroniser's first stage takes the constant 1 and leaves no data pin
+    # a reset synchroniser's first stage takes 1, written as its own state or its
+    # complement (or the older way, the constant 1), and leaves no data pin
     set inputs {}
     foreach flop $flops {
         set next [liberty_attribute [lindex $flop 3] next_state]
+        set state [lindex $flop 2 0]
+        if {[regexp {^(\w+) \| !(\w+)$} $next -> first second] && $first eq $state && $second eq $state} {set next 1}
         if {$next ni $states} {lappend inputs $next}
     }
     if {[llength $inputs] != 1 || ![regexp {^\w+$} [lindex $inputs 0]]} {

@@ -42,6 +42,9 @@ foreach line $lines {
     set words [regexp -all -inline {[^ \t;]+} $line]
     set first [lindex $words 0]
 
+    # obsolete since LEF 5.6, and OpenROAD warns on it (LEFPARS-2008)
+    if {$first eq "NOWIREEXTENSIONATPIN"} continue
+
     switch -- $first {
         MACRO {
             if {$macro ne ""} {fail "a second MACRO [lindex $words 1]"}

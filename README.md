@@ -20,13 +20,13 @@ Zivor is a radiation-hardened current-mode logic (CML) cell library for the IHP 
 | rstsync_ad | reset synchroniser, asserts at once and releases on the second clock edge, row cell | schematic, layout (17.76 by 3.78 µm), LEF, Liberty at tt and ss, Verilog and datasheet |
 | rstsync_tmr | three reset synchronisers and a majority voter | not built |
 
-The slice's control side (three rstsync_ad, three sync2_rb and three of the kit's AND gates) is placed and routed by `make block`, and `flow/README.md` describes it.
+The slice's control side (three rstsync_ad, three sync2_rb and three of the kit's AND gates) is placed and routed by `make block`, and `flow/README.md` describes it. `doc/row_cells.rst` tells how to use the row cells in the OpenROAD flow's ihp-sg13g2 platform.
 
 Every item that is not met or not built stands in `signoff/pending` with its reason. The slice's rules are in `doc/slice.rst`, the rules that let CML blocks be butted and routed, and the extraction that they are signed off with, are in `doc/blocks.rst`, and `doc/design_review.rst` follows each review finding to the test that covers it.
 
 ## Tools
 
-The project needs these tools on the PATH, as the `chip` machine has them: `signoff`, Magic 8.3, KLayout, xschem, ngspice 45, Netgen, OpenROAD, Icarus Verilog 13 (iverilog and vvp), tclsh, python3 with its venv module and GNU time (`/usr/bin/time`), the IHP SG13G2 kit in `$PDK_ROOT`, and the OpenROAD flow's ihp-sg13g2 platform folder in `/opt/orfs/flow/platforms/ihp-sg13g2`, from which the control block takes its technology LEF, the standard-cell LEF, the routing tracks and the supply grid. `make test` installs liberty-parser into `build/venv` for the check of the reset arcs (`tools/liberty_arcs.py`). The users asked for xschem 3.4. The machine serves xschem 3.4.7, and the schematics are written for it.
+The project needs these tools on the PATH, as the `chip` machine has them: `signoff`, Magic 8.3, KLayout, xschem, ngspice 45, Netgen, OpenROAD, Yosys, Icarus Verilog 13 (iverilog and vvp), tclsh, python3 with its venv module and GNU time (`/usr/bin/time`), the IHP SG13G2 kit in `$PDK_ROOT`, and the OpenROAD flow's ihp-sg13g2 platform folder in `/opt/orfs/flow/platforms/ihp-sg13g2`, from which the control block takes its technology LEF, the standard-cell LEF, the routing tracks and the supply grid. `make test` installs liberty-parser into `build/venv` for the check of the reset arcs (`tools/liberty_arcs.py`). The users asked for xschem 3.4. The machine serves xschem 3.4.7, and the schematics are written for it.
 
 `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
