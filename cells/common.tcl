@@ -62,18 +62,24 @@ proc pin {name layer x1 y1 x2 y2 {use signal} {class input}} {
     port class $class
 }
 
-proc save_cell {cell width height} {
+# subcells are devices from build/devices, or with "cells" other cells beside
+# this one's folder
+proc save_cell {cell width height {subcells devices}} {
     property FIXED_BBOX "0 0 $width $height"
     select clear
     save cells/$cell/$cell
 
     # Magic reads a use line's path relative to the .mag file's folder, so
-    # point it at build/devices from there
+    # point it at build/devices or the subcell's own folder from there
     set path cells/$cell/$cell.mag
     set handle [open $path r]
     set text [read $handle]
     close $handle
-    regsub -all -line {^(use \S+\s+\S+)\s+\S+$} $text {\1 ../../build/devices} text
+    if {$subcells eq "cells"} {
+        regsub -all -line {^use (\S+)\s+(\S+)\s+\S+$} $text {use \1  \2 ../\1} text
+    } else {
+        regsub -all -line {^(use \S+\s+\S+)\s+\S+$} $text {\1 ../../build/devices} text
+    }
     # a fixed date for the cell itself keeps the committed file the same on each build
     regsub -line {^timestamp \d+$} $text {timestamp 1} text
     set handle [open $path w]

@@ -69,19 +69,5 @@ foreach chain [abut_chains $abut_cells] {
     set y [expr {$y + $row_height + $gap}]
 }
 
-property FIXED_BBOX "0 0 $right [expr {$y - $gap}]"
-select clear
-save cells/$cell/$cell
-
-# each cell is read from its own folder beside this one, and the array keeps a
-# fixed date so the committed file is the same on each build
-set path cells/$cell/$cell.mag
-set channel [open $path r]
-set text [read $channel]
-close $channel
-regsub -all -line {^use (\S+)\s+(\S+)\s+\S+$} $text {use \1  \2 ../\1} text
-regsub -line {^timestamp \d+$} $text {timestamp 1} text
-set channel [open $path w]
-puts -nonewline $channel $text
-close $channel
+save_cell $cell $right [expr {$y - $gap}] cells
 quit -noprompt
