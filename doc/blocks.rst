@@ -67,15 +67,15 @@ signoff's lvs of the array matches its 300 devices and 2 ports, but it also read
 Extraction
 ----------
 
-The CML cells are signed off and characterised on the netlist that ``signoff extract`` writes with ``parasitics = "rc"``. Only that netlist carries the vias and metal between each rppd's contacts and the wiring it joins. With wiring capacitance alone (``"c"``) every load of cml_dff_di_1 came out 5.8 % and every tail 3.2 % short of the resistance calculated by hand, while under rc the Q loads and tails are within 0.2 % and the other loads within 2 %.
+The CML cells are signed off and characterised on the netlist that ``signoff extract`` writes with ``parasitics = "rc"``. Only that netlist carries the vias and metal between each rppd's contacts and the wiring it joins. With wiring capacitance alone (``"c"``) every load of cml_dff_di_1 came out 5.8 % and every tail 3.2 % short of the resistance that the kit's model and the drawn vias give, while under rc the Q loads and tails are within 0.2 % and the other loads within 2 %.
 
-The kit's rppd model gives the body as 260 Ω/sq (286 at ss) times l over w + 0.012 µm, and adds 35 Ω·µm over w at each end for the salicided head and its contact bar. With ``postsim = 1`` the model takes 4.5 Ω·µm over w off each end and leaves the contacts to the extraction. signoff sets ``postsim = 1`` only where Magic has built a resistance network on both nets of the resistor, which Magic does on labelled nets (the pins and the npn13G2 emitters), so in cml_dff_di_1 the Q and Q_N loads, the tails and the clock-follower pull-downs carry the flag, and the six loads on inner collector nets do not. A load's hand figure at tt and 25 °C is the model's 596.6 Ω, 27 Ω for the single Via1, Via2 and Via3 up to the Metal4 strap at 9 Ω each, and about 10 Ω for the Metal1 stub and Via1 down to the collector track.
+The kit's rppd model gives the body as 260 Ω/sq (286 at ss) times l over w + 0.012 µm, and adds 35 Ω·µm over w at each end for the salicided head and its contact bar. With ``postsim = 1`` the model takes 4.5 Ω·µm over w off each end and leaves the contacts to the extraction. signoff sets ``postsim = 1`` only where Magic has built a resistance network on both nets of the resistor, which Magic does on labelled nets (the pins and the npn13G2 emitters), so in cml_dff_di_1 the Q and Q_N loads, the tails and the clock-follower pull-downs carry the flag, and the six loads on inner collector nets do not. The resistance that the model and the drawn vias give for a load at tt and 25 °C is the model's 596.6 Ω, 27 Ω for the single Via1, Via2 and Via3 up to the Metal4 strap at 9 Ω each, and about 10 Ω for the Metal1 stub and Via1 down to the collector track.
 
 .. list-table::
    :header-rows: 1
 
    * - Path, tt, 25 °C
-     - Hand
+     - Model and vias
      - c
      - rc
    * - Q or Q_N load, VCC strap to collector track
@@ -95,7 +95,7 @@ The kit's rppd model gives the body as 260 Ω/sq (286 at ss) times l over w + 0.
      - 994.7 Ω
      - 1028.6 Ω
 
-The resistances were read from the two netlists of cml_dff_di_1 at commit 6ecaa59 and checked against ngspice on the kit's models. Under rc a load on an inner net counts its VCC contact bar twice (5 Ω), because the model keeps the whole head without ``postsim``, and misses the collector tap, because Magic builds no network on an unlabelled net. A master load carries 18 Ω more than a slave load, because the extracted VCC is one node on the lower strap and the upper strap is fed through the two Metal3 spines. In the slice the grid feeds both straps. Neither extraction gives the wiring a temperature coefficient. A second extraction with klayout-pex (2.5D, RC) of one load gave 2.8 Ω for the contact bar and 9 Ω a via, as the hand figure assumes, but it could not extract the whole cell, because its technology data does not know the npn13G2 emitter window layer.
+The resistances were read from the two netlists of cml_dff_di_1 at commit 6ecaa59 and checked against ngspice on the kit's models. Under rc a load on an inner net counts its VCC contact bar twice (5 Ω), because the model keeps the whole head without ``postsim``, and misses the collector tap, because Magic builds no network on an unlabelled net. A master load carries 18 Ω more than a slave load, because the extracted VCC is one node on the lower strap and the upper strap is fed through the two Metal3 spines. In the slice the grid feeds both straps. Neither extraction gives the wiring a temperature coefficient. A second extraction with klayout-pex (2.5D, RC) of one load gave 2.8 Ω for the contact bar and 9 Ω a via, as that figure takes them, but it could not extract the whole cell, because its technology data does not know the npn13G2 emitter window layer.
 
 .. list-table::
    :header-rows: 1

@@ -217,10 +217,10 @@ These findings came from a trial block in which OpenROAD placed and routed four 
      - Each signal pin is a 0.24 by 0.60 µm box 0.12 µm inside the edge, centred on a Metal3 track and on the left edge on a Metal2 track, two tracks from its neighbour. The LEF holds the box alone (``lef write -hide -pinonly``).
      - ``tests/trial.test`` routes ``flow/cml_trial.tcl`` (four flip-flops, two mirrored, and a bias cell on the 3.36 µm grid) and fails on a violation, an unrouted net or a router warning that names a block pin. The committed LEFs give none, and the strip pins of before give 25 DRT-0419.
    * - 22
-     - With wiring capacitance only, every load of cml_dff_di_1 came out 5.8 % and every tail 3.2 % short of the resistance calculated by hand, because the vias and metal between the rppd contacts and the wiring were left out.
+     - With wiring capacitance only, every load of cml_dff_di_1 came out 5.8 % and every tail 3.2 % short of the resistance that the kit's model and the drawn vias give, because the vias and metal between the rppd contacts and the wiring were left out.
      - major
      - The CML cells are extracted with ``parasitics = "rc"``. The main bench reads each tail's collector current, the benches shunt every node with 1e15 Ω so that KLU starts, and the rate search starts the clock pair 10 mV short of level.
-     - ``doc/blocks.rst``, Extraction: the hand figures against both netlists, and the spec figures under both. The spec rows, arcs and Liberty now run on the rc netlist.
+     - ``doc/blocks.rst``, Extraction: the model-and-via figures against both netlists, and the spec figures under both. The spec rows, arcs and Liberty now run on the rc netlist.
 
 Later review: the row cells in a flow user's design
 ---------------------------------------------------
@@ -252,7 +252,7 @@ These findings came from a trial of sync2_rb and rstsync_ad in the OpenROAD flow
      - ``doc/row_cells.rst``: the Liberty, LEF and GDS variables, the missing fast corner, and false paths for the asynchronous inputs.
      - The page, linked from the README. The fast corner stays in ``signoff/pending`` under ``corner:cold``.
    * - 26
-     - Yosys's ABC step was reported to abort in ``&verify`` on a module that instantiates a sequential cell by hand.
+     - Yosys's ABC step was reported to abort in ``&verify`` on a module that instantiates a sequential cell directly.
      - minor
      - Not reproduced. The page says where the check runs and how to leave it out.
      - ``tests/mapping.test`` runs ``abc`` on such a module at tt and ss.

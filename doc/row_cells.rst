@@ -46,7 +46,7 @@ There is no fast-corner Liberty yet. The kit's fast corner is 1.32 V at -40 °C,
 Constraints
 -----------
 
-The cells are instantiated by hand. Synthesis maps no register onto them, because each has two flip-flop stages. A synchroniser's asynchronous inputs (sync2_rb's D, and the RESET_B of both cells) change at any time against CLK, so the SDC should set them as false paths from their ports, for example:
+The cells are instantiated directly in the netlist. Synthesis maps no register onto them, because each has two flip-flop stages. A synchroniser's asynchronous inputs (sync2_rb's D, and the RESET_B of both cells) change at any time against CLK, so the SDC should set them as false paths from their ports, for example:
 
 .. code-block:: tcl
 
@@ -58,9 +58,9 @@ The Liberty still holds the setup, hold, recovery and removal tables of those pi
 Synthesis
 ---------
 
-One user reported that Yosys's ABC step aborted (return code 134, an assertion in ``&verify``) on a module that instantiates a sequential cell by hand, the kit's own flip-flops included. It was not reproduced here. The self-check ``&verify`` runs only in Yosys's ``abc_new`` and ``abc9``, which the flow's synthesis script uses instead of ``abc`` when ``SWAP_ARITH_OPERATORS`` or ``SYNTH_WRAPPED_OPERATORS`` is set (the platform's gcd example sets ``SWAP_ARITH_OPERATORS = 1``). There the check passed on such a module, and with plain ``abc`` it does not run. Should it abort, leaving both variables unset, or ``scratchpad -set abc9.verify 0`` before ``abc_new`` in a synthesis script of one's own (``SYNTH_SCRIPT``), lets synthesis go on without the check. The flow has no variable for it.
+One user reported that Yosys's ABC step aborted (return code 134, an assertion in ``&verify``) on a module that instantiates a sequential cell directly, the kit's own flip-flops included. It was not reproduced here. The self-check ``&verify`` runs only in Yosys's ``abc_new`` and ``abc9``, which the flow's synthesis script uses instead of ``abc`` when ``SWAP_ARITH_OPERATORS`` or ``SYNTH_WRAPPED_OPERATORS`` is set (the platform's gcd example sets ``SWAP_ARITH_OPERATORS = 1``). There the check passed on such a module, and with plain ``abc`` it does not run. Should it abort, leaving both variables unset, or ``scratchpad -set abc9.verify 0`` before ``abc_new`` in a synthesis script of one's own (``SYNTH_SCRIPT``), lets synthesis go on without the check. The flow has no variable for it.
 
 Checks
 ------
 
-``tests/mapping.test`` maps a small control block of the project's own (an rstsync_ad, two sync2_rb and a 4-bit register) with Yosys (``read_liberty -lib``, ``synth``, ``dfflibmap``, ``abc``) onto the kit's and the project's Liberty at tt and ss, and reads every project LEF and Liberty into OpenROAD after the platform's technology and standard-cell LEF. It fails on any warning or error that names a project file or cell, on any complaint of Yosys's Liberty parser, and on a Yosys warning count above the warnings it recognises. The run gives the register four sg13g2_dfrbpq_1 and keeps the hand-placed cells.
+``tests/mapping.test`` maps a small control block of the project's own (an rstsync_ad, two sync2_rb and a 4-bit register) with Yosys (``read_liberty -lib``, ``synth``, ``dfflibmap``, ``abc``) onto the kit's and the project's Liberty at tt and ss, and reads every project LEF and Liberty into OpenROAD after the platform's technology and standard-cell LEF. It fails on any warning or error that names a project file or cell, on any complaint of Yosys's Liberty parser, and on a Yosys warning count above the warnings it recognises. The run gives the register four sg13g2_dfrbpq_1 and keeps the instantiated cells.

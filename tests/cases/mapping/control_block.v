@@ -6,7 +6,7 @@ module control_block (CLK, RST_N, S1, S2, D, Q, READY);
 
   wire reset_n, select1, select2;
 
-  // synchronisers, placed by hand
+  // synchronisers, instantiated directly
   rstsync_ad reset_sync (.CLK(CLK), .RESET_B(RST_N), .RST_N(reset_n));
   sync2_rb select1_sync (.CLK(CLK), .D(S1), .RESET_B(reset_n), .Q(select1));
   sync2_rb select2_sync (.CLK(CLK), .D(S2), .RESET_B(reset_n), .Q(select2));
