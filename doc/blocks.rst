@@ -62,7 +62,7 @@ Abutment array
 
 ``cells/cml_abut/array.tcl`` lists the CML cells that are drawn, and every new cell is added there. From that list it makes chains of instances that butt each cell's right edge against its own left edge and against its own right edge (R0 with MY), its left edge against its own left edge, and each edge of a cell against each edge of every other cell, each junction once. ``cells/cml_abut/layout.tcl`` places the chains as rows with a 5 µm gap between rows and labels each placed supply strap, and the same script writes the schematic (``cdl/cml_abut.cdl``), where VCC and VSS are shared and every other pin is a net of its own. The array is the cell ``cml_abut`` in ``signoff/zivor_cml.toml``, so signoff's drc and lvs judge every junction. Its fault (``tests/faults/abut_vbias_edge.patch``) runs one VBIAS landing of cml_dff_di_1 back out to 0.05 µm from the edge, and drc on the array catches it as M2.b.
 
-signoff's lvs of the array matches its 300 devices and 2 ports, but it also reads the schematic of every listed cell, and the first cell not drawn yet makes it report an error. That item stays in ``signoff/pending`` with a 'tool:' reason. ``tools/abut_check.tcl`` stands in: in ``make test`` it extracts the array with Magic and fails on any connection between two instances that is not VCC to VCC or VSS to VSS. Before the boundary rule the array had 6 M2.b and 2 V2.b errors, and the check found 11 signal joins (D, D_N, CK, CK_N, Q, Q_N and VBIAS of butted flip-flops, and IREF and VBIAS of butted bias cells).
+signoff's lvs of the array matches its 300 devices and 2 ports, but it also reads the schematic of every listed cell, and the first cell not drawn yet makes it report an error. That item stays in ``signoff/pending`` with a 'tool:' reason. ``tools/abut_check.tcl`` stands in: in ``make test`` it extracts the array with Magic and fails on any connection between two instances that is not VCC to VCC or VSS to VSS. With the cells of commit 6ecaa59, before the boundary rule, the array had 6 M2.b and 2 V2.b errors (``signoff run --only drc,lvs`` with the array added, uncommitted), and the check found 11 signal joins (D, D_N, CK, CK_N, Q, Q_N and VBIAS of butted flip-flops, and IREF and VBIAS of butted bias cells).
 
 Extraction
 ----------

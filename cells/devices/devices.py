@@ -8,6 +8,10 @@ devices = [
     ("zv_rppd_w0p5_l22", "rppd", {"w": "0.5u", "l": "22u", "b": "0", "Calculate": "R"}),
     ("zv_rppd_w1_l44", "rppd", {"w": "1u", "l": "44u", "b": "0", "Calculate": "R"}),
     ("zv_rppd_w0p5_l26", "rppd", {"w": "0.5u", "l": "26u", "b": "0", "Calculate": "R"}),
+    ("zv_rppd_w0p5_l32", "rppd", {"w": "0.5u", "l": "32u", "b": "0", "Calculate": "R"}),
+    ("zv_rppd_w1_l3p7", "rppd", {"w": "1u", "l": "3.7u", "b": "0", "Calculate": "R"}),
+    ("zv_rppd_w0p5_l9", "rppd", {"w": "0.5u", "l": "9u", "b": "0", "Calculate": "R"}),
+    ("zv_rppd_w1_l5p87", "rppd", {"w": "1u", "l": "5.87u", "b": "0", "Calculate": "R"}),
 ]
 
 output = os.environ.get("DEVICES_DIR", "build/devices")
