@@ -64,4 +64,4 @@ These figures come from `make block` at commit 79d3993 with two threads.
 
 ## CML trial block
 
-`flow/cml_trial.tcl` places four cml_dff_di_1 (two of them mirrored) and a cml_bias as blocks on the 3.36 µm grid, chains them with `flow/cml_trial.v`, and routes the signals with the platform's tracks and layers on two threads. VCC and VSS are connected to the blocks' straps and not routed. It prints the router's warnings, the violations and any unrouted net, and `tests/trial.test` runs it on the committed LEFs (`FLOP_LEF`, `BIAS_LEF` and `TRIAL_DIR` point it at others). Its case in `make test` took 2.5 CPU-seconds at commit 0299412.
+`flow/cml_trial.tcl` places four cml_dff_di_1 (two of them mirrored) and a cml_bias as blocks on the 3.36 µm grid, chains them with `flow/cml_trial.v`, and routes the signals with the platform's tracks and layers on two threads. VCC and VSS are connected to the blocks' straps and not routed. It prints the router's warnings, the violations and any unrouted net, and `tests/trial.test` runs it on the committed LEFs (`FLOP_LEF`, `BIAS_LEF` and `TRIAL_DIR` point it at others). Its case in `make test` took 2.7 CPU-seconds in `.ci/run` at commit 0299412.
