@@ -7,10 +7,10 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magic
 # xschem needs a writable HOME with a .xschem folder, so give it one inside build/
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1'
 
-DRAWN := cml_dff_di_1 cml_bias sync2_rb rstsync_ad
+DRAWN := cml_dff_di_1 cml_bias sync2_rb rstsync_ad cml_dff_gfc_1 cml_dff_gfc_2
 ROW_CELLS := sync2_rb rstsync_ad
-SCHEMATICS := cml_dff_di_1 cml_bias sync2_rb rstsync_ad
-CHARACTERISED := cml_dff_di_1
+SCHEMATICS := cml_dff_di_1 cml_bias sync2_rb rstsync_ad cml_dff_gfc_1 cml_dff_gfc_2
+CHARACTERISED := cml_dff_di_1 cml_dff_gfc_1
 CMOS_CHARACTERISED := sync2_rb rstsync_ad
 CORNERS := tt ss
 CONFIGS := zivor_cml zivor_cmos

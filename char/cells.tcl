@@ -6,7 +6,9 @@
 # adds to spice_options in the jobs of a kind: KLU gives the same waveforms as
 # the default solver in the flop's delay and leakage runs, and saves a fifth
 # at ss, but it cannot go on from a snapshot and fails the operating point of
-# two capacitance runs at ss
+# two capacitance runs at ss. On the rc netlist of cml_dff_gfc_1 it finds no
+# operating point (a singular matrix inside an rppd) unless every node has a
+# 1e12 ohm shunt, which is the conductance of ngspice's own gmin
 set char_libraries {
     zivor_cml {
         name zivor_cml
@@ -16,7 +18,7 @@ set char_libraries {
         loads {10 30 60}
         leakage_unit 1uW
         spice_options "reltol=1e-4 method=gear"
-        job_options {delay klu leakage klu}
+        job_options {delay "klu rshunt=1e12" leakage "klu rshunt=1e12"}
         fixture {
             "xbias iref vbias vcc 0 cml_bias"
             "iref vcc iref 50u"
@@ -52,6 +54,15 @@ set char_cells {
         kind flop
         library zivor_cml
         area 2050.3
+        ports {D D_N CK CK_N Q Q_N VCC VSS VBIAS}
+        data {D D_N}
+        clock {CK CK_N}
+        outputs {Q {Q Q_N} Q_N {Q_N Q}}
+    }
+    cml_dff_gfc_1 {
+        kind flop
+        library zivor_cml
+        area 3846.5
         ports {D D_N CK CK_N Q Q_N VCC VSS VBIAS}
         data {D D_N}
         clock {CK CK_N}

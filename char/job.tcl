@@ -35,11 +35,12 @@ proc ramp {slew_ns} {
 
 # the npn13G2 model's self-heating can stop a run with a time step too small
 # near a marginal capture; such a run is repeated once at half the step, and
-# a second stop fails the job
+# a second stop fails the job. Only the vectors written are kept, which halves
+# the time of a run on a large rc netlist.
 proc run_wave {folder cell corner drives load stop vectors} {
     set step $::char(max_step)
     foreach attempt {1 2} {
-        set lines [list "tran 1p [format %.6g $stop] 0 $step" "wrdata wave.txt [join $vectors]"]
+        set lines [list "save [join $vectors]" "tran 1p [format %.6g $stop] 0 $step" "wrdata wave.txt [join $vectors]"]
         set failed [catch {spice_exec $folder [deck_text $cell $corner $drives $load $lines]} message]
         if {!$failed} {return [wave_read $folder/wave.txt]}
         if {$attempt == 2 || ![regexp {Timestep too small} [read_file $folder/run.log]]} {error $message}

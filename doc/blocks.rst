@@ -23,13 +23,21 @@ Blocks may be butted on their left and right edges. Every metal shape except a s
      - 13.44 by 45.36
      - 41.20 to 42.80
      - 43.76 to 45.24
+   * - cml_dff_gfc_1
+     - 101.76 by 37.80
+     - 0.40 to 2.00, 35.80 to 37.40
+     - 15.63 to 22.17
+   * - cml_dff_gfc_2
+     - 123.84 by 41.58
+     - 0.62 to 2.22, 39.36 to 40.96
+     - 16.30 to 25.28
 
 Blocks are not butted above or below. cml_bias keeps its resistor implants (pSD) only 0.07 µm from its top and bottom edges, and no array checks those junctions, so a block placed above or below another keeps a gap.
 
 Pins
 ----
 
-A signal pin is a box of its own, 0.24 µm across and 0.60 µm deep, at the edge and 0.12 µm inside it, on Metal2 (Metal3 for VBIAS and IREF). The wire behind it is obstruction in the LEF, which ``lef write -hide -pinonly`` writes. A pin's centre lies on a Metal3 track of the platform (a multiple of 0.48 µm from the cell's origin), and a left-edge pin's centre lies on the Metal2 track at 0.42 µm. Neighbouring pins are two Metal3 tracks apart, because a Via2 pad next to a pin on the adjacent track breaks the 0.21 µm spacing. A block placed with its origin on the 3.36 µm grid (the common multiple of the 0.42 and 0.48 µm pitches) then has a legal via straight onto every pin, mirrored (MY) or not. VBIAS is a Metal3 spine along the right edge, 0.30 µm wide on cml_dff_di_1 and 0.60 µm on cml_bias, crossed by many tracks.
+A signal pin is a box of its own, 0.24 µm across and 0.60 µm deep, at the edge and 0.12 µm inside it, on Metal2 (Metal3 for VBIAS and IREF). The wire behind it is obstruction in the LEF, which ``lef write -hide -pinonly`` writes. A pin's centre lies on a Metal3 track of the platform (a multiple of 0.48 µm from the cell's origin), and a left-edge pin's centre lies on the Metal2 track at 0.42 µm. Neighbouring pins are two Metal3 tracks apart, because a Via2 pad next to a pin on the adjacent track breaks the 0.21 µm spacing. A block placed with its origin on the 3.36 µm grid (the common multiple of the 0.42 and 0.48 µm pitches) then has a legal via straight onto every pin, mirrored (MY) or not. VBIAS is a Metal3 spine along the right edge, 0.30 µm wide on the flip-flops and 0.60 µm on cml_bias, crossed by many tracks.
 
 .. list-table::
    :header-rows: 1
@@ -50,6 +58,30 @@ A signal pin is a box of its own, 0.24 µm across and 0.60 µm deep, at the edge
      - Q, Q_N
      - Metal2
      - 53.76, 3.84 and 53.76, 2.88
+   * - cml_dff_gfc_1
+     - D, D_N
+     - Metal2
+     - 0.42, 30.24 and 0.42, 29.28
+   * - cml_dff_gfc_1
+     - CK, CK_N
+     - Metal2
+     - 0.42, 23.52 and 0.42, 13.92
+   * - cml_dff_gfc_1
+     - Q, Q_N
+     - Metal2
+     - 101.28, 4.32 and 101.28, 3.36
+   * - cml_dff_gfc_2
+     - D, D_N
+     - Metal2
+     - 0.42, 33.60 and 0.42, 32.64
+   * - cml_dff_gfc_2
+     - CK, CK_N
+     - Metal2
+     - 0.42, 26.88 and 0.42, 14.88
+   * - cml_dff_gfc_2
+     - Q, Q_N
+     - Metal2
+     - 123.36, 5.28 and 123.36, 4.32
    * - cml_bias
      - IREF
      - Metal3
@@ -60,9 +92,9 @@ A signal pin is a box of its own, 0.24 µm across and 0.60 µm deep, at the edge
 Abutment array
 --------------
 
-``cells/cml_abut/array.tcl`` lists the CML cells that are drawn, and every new cell is added there. From that list it makes chains of instances that butt each cell's right edge against its own left edge and against its own right edge (R0 with MY), its left edge against its own left edge, and each edge of a cell against each edge of every other cell, each junction once. ``cells/cml_abut/layout.tcl`` places the chains as rows with a 5 µm gap between rows and labels each placed supply strap, and the same script writes the schematic (``cdl/cml_abut.cdl``), where VCC and VSS are shared and every other pin is a net of its own. The array is the cell ``cml_abut`` in ``signoff/zivor_cml.toml``, so signoff's drc and lvs judge every junction. Its fault (``tests/faults/abut_vbias_edge.patch``) runs one VBIAS landing of cml_dff_di_1 back out to 0.05 µm from the edge, and drc on the array catches it as M2.b.
+``cells/cml_abut/array.tcl`` lists the CML cells that are drawn, and every new cell is added there. From that list it makes chains of instances that butt each cell's right edge against its own left edge and against its own right edge (R0 with MY), its left edge against its own left edge, and each edge of a cell against each edge of every other cell, each junction once. ``cells/cml_abut/layout.tcl`` places the chains as rows with a 5 µm gap between rows and labels each placed supply strap, and the same script writes the schematic (``cdl/cml_abut.cdl``), where VCC and VSS are shared and every other pin is a net of its own. The array is the cell ``cml_abut`` in ``signoff/zivor_cml.toml``, so signoff's drc and lvs judge every junction. With four cells it has 36 junctions in 4 chains of 40 instances, and its wiring is extracted with capacitance only, because no bench simulates it. Its fault (``tests/faults/abut_vbias_edge.patch``) runs one VBIAS landing of cml_dff_di_1 back out to 0.05 µm from the edge, and drc on the array catches it as M2.b.
 
-signoff's lvs of the array matches its 300 devices and 2 ports, but it also reads the schematic of every listed cell, and the first cell not drawn yet makes it report an error. That item stays in ``signoff/pending`` with a 'tool:' reason. ``tools/abut_check.tcl`` stands in: in ``make test`` it extracts the array with Magic and fails on any connection between two instances that is not VCC to VCC or VSS to VSS. With the cells of commit 6ecaa59, before the boundary rule, the array had 6 M2.b and 2 V2.b errors (``signoff run --only drc,lvs`` with the array added, uncommitted), and the check found 11 signal joins (D, D_N, CK, CK_N, Q, Q_N and VBIAS of butted flip-flops, and IREF and VBIAS of butted bias cells).
+signoff's lvs of the array matches its devices and its 2 ports (300 devices with cml_dff_di_1 and cml_bias, 2080 with the two gated-feedback flip-flops added), but it also reads the schematic of every listed cell, and the first cell not drawn yet makes it report an error. That item stays in ``signoff/pending`` with a 'tool:' reason. ``tools/abut_check.tcl`` stands in: in ``make test`` it extracts the array with Magic and fails on any connection between two instances that is not VCC to VCC or VSS to VSS. With the cells of commit 6ecaa59, before the boundary rule, the array had 6 M2.b and 2 V2.b errors (``signoff run --only drc,lvs`` with the array added, uncommitted), and the check found 11 signal joins (D, D_N, CK, CK_N, Q, Q_N and VBIAS of butted flip-flops, and IREF and VBIAS of butted bias cells).
 
 Extraction
 ----------

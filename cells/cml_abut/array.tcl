@@ -6,7 +6,7 @@
 # chain walks the junctions, one instance between two of them, and an instance
 # whose right side faces left is placed mirrored (MY).
 
-set abut_cells {cml_dff_di_1 cml_bias}
+set abut_cells {cml_dff_di_1 cml_bias cml_dff_gfc_1 cml_dff_gfc_2}
 
 proc abut_junctions {cells} {
     set sides {}

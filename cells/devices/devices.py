@@ -12,6 +12,10 @@ devices = [
     ("zv_rppd_w1_l3p7", "rppd", {"w": "1u", "l": "3.7u", "b": "0", "Calculate": "R"}),
     ("zv_rppd_w0p5_l9", "rppd", {"w": "0.5u", "l": "9u", "b": "0", "Calculate": "R"}),
     ("zv_rppd_w1_l5p87", "rppd", {"w": "1u", "l": "5.87u", "b": "0", "Calculate": "R"}),
+    ("zv_npn13g2_nx4", "npn13G2", {"Nx": 4, "le": "0.9u", "we": "0.07u"}),
+    ("zv_rppd_w2_l2p05", "rppd", {"w": "2u", "l": "2.05u", "b": "0", "Calculate": "R"}),
+    ("zv_rppd_w2_l3p6", "rppd", {"w": "2u", "l": "3.6u", "b": "0", "Calculate": "R"}),
+    ("zv_rppd_w1_l4", "rppd", {"w": "1u", "l": "4u", "b": "0", "Calculate": "R"}),
 ]
 
 output = os.environ.get("DEVICES_DIR", "build/devices")

@@ -10,7 +10,8 @@ Zivor is a radiation-hardened current-mode logic (CML) cell library for the IHP 
 | cml_bias | bias reference with a beta-helper follower | schematic, layout (13.44 by 45.36 µm), LEF and bench |
 | cml_dff_std_1, _2 | baseline master-slave D flip-flop | not built |
 | cml_dff_di_2 | dual-interleaved D flip-flop, 1.0 mA tails | not built |
-| cml_dff_gfc_1, _2 | gated-feedback D flip-flop | not built |
+| cml_dff_gfc_1 | gated-feedback D flip-flop, 0.5 mA tails | schematic, layout (101.76 by 37.80 µm), LEF, Liberty at tt and ss, Verilog, benches |
+| cml_dff_gfc_2 | gated-feedback D flip-flop, 1.0 mA tails | schematic and benches |
 | cml_vote3 | majority of three | not built |
 | cml_clkbuf_gfc | hardened clock buffer | not built |
 | cml_and2 | AND of data and enable | not built |
