@@ -10,7 +10,7 @@ XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(KIT)/libs.tech
 DRAWN := cml_dff_di_1 cml_bias sync2_rb rstsync_ad cml_dff_gfc_1 cml_dff_gfc_2
 ROW_CELLS := sync2_rb rstsync_ad
 SCHEMATICS := cml_dff_di_1 cml_bias sync2_rb rstsync_ad cml_dff_gfc_1 cml_dff_gfc_2
-CHARACTERISED := cml_dff_di_1 cml_dff_gfc_1
+CHARACTERISED := cml_dff_di_1 cml_dff_gfc_1 cml_dff_gfc_2
 CMOS_CHARACTERISED := sync2_rb rstsync_ad
 CORNERS := tt ss
 CONFIGS := zivor_cml zivor_cmos

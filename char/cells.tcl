@@ -68,6 +68,15 @@ set char_cells {
         clock {CK CK_N}
         outputs {Q {Q Q_N} Q_N {Q_N Q}}
     }
+    cml_dff_gfc_2 {
+        kind flop
+        library zivor_cml
+        area 5149.3
+        ports {D D_N CK CK_N Q Q_N VCC VSS VBIAS}
+        data {D D_N}
+        clock {CK CK_N}
+        outputs {Q {Q Q_N} Q_N {Q_N Q}}
+    }
     sync2_rb {
         kind sync
         library zivor_cmos

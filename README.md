@@ -11,7 +11,7 @@ Zivor is a radiation-hardened current-mode logic (CML) cell library for the IHP 
 | cml_dff_std_1, _2 | baseline master-slave D flip-flop | not built |
 | cml_dff_di_2 | dual-interleaved D flip-flop, 1.0 mA tails | not built |
 | cml_dff_gfc_1 | gated-feedback D flip-flop, 0.5 mA tails | schematic, layout (101.76 by 37.80 µm), LEF, Liberty at tt and ss, Verilog, benches |
-| cml_dff_gfc_2 | gated-feedback D flip-flop, 1.0 mA tails | schematic and benches |
+| cml_dff_gfc_2 | gated-feedback D flip-flop, 1.0 mA tails | schematic, layout (123.84 by 41.58 µm), LEF, Liberty at tt and ss, Verilog, benches |
 | cml_vote3 | majority of three | not built |
 | cml_clkbuf_gfc | hardened clock buffer | not built |
 | cml_and2 | AND of data and enable | not built |
