@@ -172,11 +172,18 @@ repeat 20
   alter @vd[pwl] = pwl_d
   tran $&time_step $&stop_time 7.5p $&max_step
   let runs = runs + 1
+  * linearize fills the whole span even after an aborted run, so the run's own last
+  * time point tells whether it reached the end; it is kept as text, because the
+  * linearized plot can't see the run's vectors
+  let last_time = time[length(time) - 1]
+  set last_text = "$&last_time"
   linearize v(q) v(q_n)
   let diff = v(q) - v(q_n)
   let complete = 0
   if length(diff) ge 135 * phases + phases / 2 + 1
-    let complete = 1
+    if $last_text ge stop_time * 0.999
+      let complete = 1
+    end
   end
   if complete eq 0
     if $?why eq 0

@@ -224,6 +224,17 @@ case bench_rate_short_run {
     no_rate_number
 }
 
+# a search run that ngspice aborts halfway gives no rate, though linearize fills the
+# span; the stand-in's abort also prints an error, which fails the run in any case, so
+# the deck's own verdict is read from its log
+case bench_rate_aborted_run {
+    if {![catch {bench $deck clocked 1 qrise 29.3p qfall 29.3p abort_at 5n} message]} {error "an aborted run gave a rate"}
+    set log [join [spice_lines $::bench_folder/run.log] "\n"]
+    check {[regexp {Timestep too small} $log]} "the stand-in did not abort: $message"
+    check {[regexp -line {^rate_gbps = none, a run stopped short} $log]} "the deck did not refuse the aborted run"
+    no_rate_number
+}
+
 # a search cut to three runs cannot settle a result four runs away
 case bench_rate_unsettled {
     set copy [garbled $deck rate_unsettled "repeat 20" "repeat 3"]

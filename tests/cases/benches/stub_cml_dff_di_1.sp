@@ -1,6 +1,7 @@
 * stand-in for cml_dff_di_1: fixed inner node voltages, so that every Vce and tail drop is known
 .param qfirst=3.3 qsecond=3.0 clocked=0 qdelay=20p qrise=50p qfall=50p polarity=1 vckl=2.3 vckl_n=2.3 vload=3.3 vpass=2.45 vclock=1.63 vmea=0.5 vmeb=0.5 vsea=0.5 vseb=0.5 vstb=1.63
 .param iqm13=0.5m iqm14=0.5m iqs13=0.5m iqs14=0.5m
+.param abort_at=1
 
 * a tail transistor: an ideal npn whose emitter current is set, so its collector current
 * is that current to a part in 1e9
@@ -66,4 +67,7 @@ rin2 d_n vss 1meg
 rin3 ck vss 1meg
 rin4 ck_n vss 1meg
 rin5 vbias vss 1meg
+* abort_at stops every transient there, as a model that fails mid-run does
+babort nabort vss v=time > abort_at ? sqrt(-1) : 0
+rabort nabort vss 1
 .ends
