@@ -21,7 +21,7 @@ The storage pairs sit at level B, one Vbe down, so the storage emitters are two 
 
 The master is transparent while CK is low and the slave while CK is high. Master pair A feeds slave pair A and master pair B feeds slave pair B, as in `cml_dff_di_1`. Each pass pair and its storage pair share a clock pair and a tail, which gives four tails in the cell, all on VBIAS. Each tail is an Nx = 2 npn13G2 over 995 Ω (rppd, 1 µm by 3.6 µm), as in `cml_dff_di_1`, so Vre is 0.525 V at tt (finding 4). The loads are 597 Ω (rppd, 1 µm by 2.05 µm). Each OR gate has one 16.4 kΩ pull-down (rppd, 0.5 µm by 32 µm), about 0.15 mA. The clock followers carry 0.32 to 0.49 mA through RCS (1.02 kΩ, 1 µm by 3.7 µm) and RCP (4.71 kΩ, 0.5 µm by 9 µm), and RCD is 1.58 kΩ (1 µm by 5.87 µm). Resistances are the kit model's at tt.
 
-Levels at tt and 3.3 V, from the main bench's pattern (10 GHz clock, schematic netlist, uncommitted):
+Levels at tt and 3.3 V, from the main bench's pattern (10 GHz clock, schematic netlist of the schematics committed at a0b0fb8, ngspice runs outside make made before that commit):
 
 | Node | High (V) | Low (V) |
 |---|---|---|
@@ -132,7 +132,7 @@ On the extracted netlist (`signoff run` on the tree of commit a0b0fb8 before its
 
 The rate falls to less than half of the schematic's 17.5 and 13 Gb/s. The layout's wiring is what differs, and the level-C clock, which reaches eight clock bases across the cell behind 1 kΩ series resistors, is the first suspect, but which part of the wiring costs the rate has not been found. The row stays in `signoff/pending` with these figures. As a hand check of the power, the four tails (4 times 0.497 mA), the two clock followers (about 0.8 mA together) and the four OR pull-downs (about 0.15 mA each) draw 3.4 mA, 11.2 mW at 3.3 V, against the 11.03 mW simulated.
 
-The figures below come from the schematic netlist: the CDL that `make build/cdl/cml_dff_gfc_1.cdl` writes and `cdl/cml_bias.cdl`, with their Q and R elements turned into the kit's subcircuits as `signoff` does for a schematic, behind the header that `signoff` writes (the kit's corner libraries, `.option seed=1`, `.temp`, `.param vdd`), one ngspice thread. Note that the CDL gives each npn13G2 le = 0.9 µm, where a Magic extraction leaves the model's 0.96 µm, so the extracted netlist will differ a little.
+The figures below come from the schematic netlist of the schematics committed at a0b0fb8, in ngspice runs outside make made before that commit: the CDL that `make build/cdl/cml_dff_gfc_1.cdl` writes and `cdl/cml_bias.cdl`, with their Q and R elements turned into the kit's subcircuits as `signoff` does for a schematic, behind the header that `signoff` writes (the kit's corner libraries, `.option seed=1`, `.temp`, `.param vdd`), one ngspice thread. Note that the CDL gives each npn13G2 le = 0.9 µm, where a Magic extraction leaves the model's 0.96 µm, so the extracted netlist will differ a little.
 
 | Figure | tt | ss | ss, 3.3 V | ss, 3.465 V | Limit |
 |---|---|---|---|---|---|

@@ -40,7 +40,7 @@ The redundant node pairs are those of `cml_dff_gfc_1`: within each latch, every 
 
 On the extracted netlist (`signoff run` on the tree of commit a0b0fb8 before its rate guesses were set, 420.5 fF and 270 resistors of wiring) every row is met but the rate: swing 0.3250 and 0.3430 V, least tail 0.9834 and 0.9568 mA, Vre 0.5150 and 0.5544 V, tail Vce 0.4840 and 0.4700 V, forward Vbc 0.3274 and 0.2804 V at tt and ss, Vce 1.2448 and 1.2512 V at ss at 3.3 and 3.465 V, power 17.44 mW at tt, no upset from the strikes, and a rate of 8 Gb/s at tt and 6 at ss against at least 10. The rate stays in `signoff/pending`, as for `cml_dff_gfc_1`..
 
-The figures below come from the schematic netlist, run as for `cml_dff_gfc_1` (the CDL of `make build/cdl/cml_dff_gfc_2.cdl` and `cdl/cml_bias.cdl` behind the header that `signoff` writes, one ngspice thread).
+The figures below come from the schematic netlist of the schematic committed at a0b0fb8, in ngspice runs outside make made before that commit, run as for `cml_dff_gfc_1` (the CDL of `make build/cdl/cml_dff_gfc_2.cdl` and `cdl/cml_bias.cdl` behind the header that `signoff` writes, one ngspice thread).
 
 | Figure | tt | ss | ss, 3.3 V | ss, 3.465 V | Limit |
 |---|---|---|---|---|---|
