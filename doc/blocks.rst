@@ -170,6 +170,6 @@ The resistances were read from the two netlists of cml_dff_di_1 at commit 6ecaa5
 
 The c figures come from a copy of ``signoff/zivor_cml.toml`` without the ``parasitics`` line. Under rc each tail carries 3 % less current, because its emitter path holds 43 Ω of wiring, and the Q loads are 6 % larger, so the swing rises by 5 % and the rate falls by 0.5 to 0.75 Gb/s. The main bench reads a tail's current as its transistor's collector current, because its old reading (the emitter voltage over a copy of the tail resistor) left the wiring out and gave 0.525 mA under rc where 0.504 mA flowed. vre_min_v is the emitter's height above VSS, across the resistor and its wiring, which is the Vre of the headroom rule. The drop across the resistor alone, by the model at 6ecaa59, is 0.497 V at tt with ``postsim``.
 
-Under rc, KLU finds no operating point in two runs where the default solver does: the main bench at tt, 25 °C and 3.465 V, and the rate search at ss with the clock pair exactly level. The benches therefore shunt every node with 1e15 Ω (a thousandth of gmin), and the rate search starts the clock pair 10 mV short of level. With those, both give the default solver's figures (vce_max_v 1.28039 V in the first, 12.25 Gb/s in the second, on the decks that ``signoff run`` wrote at b2e9754, run outside make).
+Under rc, KLU finds no operating point in two runs where the default solver does: the main bench at tt, 25 °C and 3.465 V, and the rate search at ss with the clock pair exactly level. The benches therefore shunt every node with 1e15 Ω (a thousandth of gmin), and the rate search starts the clock pair 10 mV short of level. With those, both give the default solver's figures (vce_max_v 1.28039 V in the first, 12.25 Gb/s in the second, on decks that ``signoff run`` wrote with rc at 6ecaa59 and on the tree that became b2e9754, run outside make).
 
 Against c, rc makes the Liberty's delays 3 to 5 % and its slews 5 to 8 % longer, raises setup by up to 1 ps and lowers hold by up to 1.5 ps, and lowers the leakage power by 2.9 % with the tail current. The cost is 4.7 CPU-seconds for ``signoff extract`` of cml_dff_di_1 against 3.6, and 169 CPU-seconds for its characterisation at both corners (``JOBS=2 tclsh char/run.tcl``) against 131, both at 148d8a2.

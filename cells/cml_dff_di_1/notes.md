@@ -77,7 +77,7 @@ The search starts from the last result at the corner's supply, which signoff set
 | every rate closed (0) | 14.5, 14.25, 13.75, 12.75, 10.75, 6.75, 5.25, 4.5, 4.25 | 9 |
 | no guess | 12, then by bisection | 6 |
 
-Both benches use the KLU solver. It is set as a netlist option, because `reset` drops an `option` given in the control section. KLU gave the same figures as the default solver to every printed digit, for the main bench at ss and for every eye of the search at tt and ss. The main bench at ss took 2.8 CPU-seconds with KLU and 4.5 with the default solver. On the rc netlist KLU found no operating point for the main bench at tt, 25 °C and 3.465 V, nor for the rate search at ss with the clock pair exactly level, where ngspice reported a singular matrix at an rppd's inner node. Both benches therefore shunt every node to ground with 1e15 Ω, a thousandth of the gmin that ngspice already puts across each junction, and the search starts the clock pair 10 mV short of level (clock_start=0.14). Run outside make on the decks that `signoff run` wrote at b2e9754, the main bench then gave the default solver's figures to every printed digit (vce_max_v 1.28039 V), and the search at ss gave its rate (12.25 Gb/s, eye 0.34801 V against 0.34813 V with the default solver and a level start, which took 99 CPU-seconds against 43).
+Both benches use the KLU solver. It is set as a netlist option, because `reset` drops an `option` given in the control section. KLU gave the same figures as the default solver to every printed digit, for the main bench at ss and for every eye of the search at tt and ss. The main bench at ss took 2.8 CPU-seconds with KLU and 4.5 with the default solver. On the rc netlist KLU found no operating point for the main bench at tt, 25 °C and 3.465 V, nor for the rate search at ss with the clock pair exactly level, where ngspice reported a singular matrix at an rppd's inner node. Both benches therefore shunt every node to ground with 1e15 Ω, a thousandth of the gmin that ngspice already puts across each junction, and the search starts the clock pair 10 mV short of level (clock_start=0.14). Run outside make on decks that `signoff run` wrote with `parasitics = "rc"` (the main bench on a copy of the configuration at 6ecaa59, the search on the tree that became b2e9754), the main bench then gave the default solver's figures to every printed digit (vce_max_v 1.28039 V), and the search at ss gave its rate (12.25 Gb/s, eye 0.34801 V against 0.34813 V with the default solver and a level start, which took 99 CPU-seconds against 43).
 
 The figures below compare three versions: the bench of a0893af, which ran the main pattern for 3.2 ns at a 0.5 ps step with the search inside, the two benches of e3a7a3f (8 ones and 8 zeros for 1.8 ns, the search by bisection alone) and the two benches at e3a7a3f with uncommitted changes, which were then committed as 9fbeac9. The new figures and those of e3a7a3f come from `signoff run --only spec -j 2` on a copy of `signoff/zivor_cml.toml`. The main-bench figures of a0893af come from the decks that signoff writes (`build/signoff/NAME/spec/BENCH/SETTING/run.sp`) with the main part of the a0893af bench in place of the new one, and its rates from the comparison made for e3a7a3f.
 
