@@ -256,3 +256,8 @@ These findings came from a trial of sync2_rb and rstsync_ad in the OpenROAD flow
      - minor
      - Not reproduced. The page says where the check runs and how to leave it out.
      - ``tests/mapping.test`` runs ``abc`` on such a module at tt and ss.
+   * - 27
+     - GFC datasheets gave the strike row without its stopped clock and the swing row without saying it is settled.
+     - minor
+     - The strike text is narrowed, and the notes give a swing label and two sentences.
+     - ``tests/datasheet.test`` (``datasheet_notes_*``).

@@ -265,6 +265,78 @@ case datasheet_notes_no_devices {
     datasheet_refuses "no Devices section" $datasheet_cases/values.csv $root
 }
 
+# the notes' Datasheet labels and Datasheet notes sections
+proc notes_with {sections} {
+    global datasheet_cases
+    set channel [open $datasheet_cases/cells/cml_dff_di_1/notes.md]
+    set text [read $channel]
+    close $channel
+    return "$text\n$sections"
+}
+
+set labelled_notes [notes_with "## Datasheet labels\n\n| Row | Label |\n|---|---|\n| cml_dff_di_1_swing | single-ended output swing of settled levels |\n\n## Datasheet notes\n\nA first remark.\n\nA second remark.\n"]
+
+case datasheet_notes_label {
+    set page [datasheet $datasheet_cases/values.csv [root_variant labelled cells/cml_dff_di_1/notes.md $labelled_notes]]
+    check {[lindex [figure_cells $page cml_dff_di_1_swing] 0] eq {Single-ended output swing of settled levels (V)}} \
+        "label: [figure_cells $page cml_dff_di_1_swing]"
+    check {[lindex [figure_cells $page cml_dff_di_1_vce] 0] eq {Greatest Vce (V)}} \
+        "an unlabelled row changed: [figure_cells $page cml_dff_di_1_vce]"
+    set table_end [string first "\n\n" $page [string first "## Figures" $page]]
+    set table_end [string first "\n\n" $page [expr {$table_end + 2}]]
+    check {[string first "\n\nA first remark.\n\nA second remark.\n\nA row judged" $page] == $table_end} \
+        "remarks not right below the figures: [string range $page $table_end [expr {$table_end + 80}]]"
+    check {[string first "Datasheet labels" $page] < 0 && [string first "| Row | Label |" $page] < 0} "the labels table was copied"
+}
+
+case datasheet_notes_label_unknown_row {
+    set text [string map {cml_dff_di_1_swing cml_dff_di_1_swinging} $labelled_notes]
+    datasheet_refuses "labels cml_dff_di_1_swinging, which is not a specification row of cml_dff_di_1" \
+        $datasheet_cases/values.csv [root_variant label_unknown cells/cml_dff_di_1/notes.md $text]
+}
+
+case datasheet_notes_label_other_cell {
+    set text [string map {cml_dff_di_1_swing cml_bias_load} $labelled_notes]
+    datasheet_refuses "labels cml_bias_load, which is not a specification row of cml_dff_di_1" \
+        $datasheet_cases/values.csv [root_variant label_other cells/cml_dff_di_1/notes.md $text]
+}
+
+case datasheet_notes_label_garbled {
+    set text [string map {"| cml_dff_di_1_swing | single" "| cml_dff_di_1_swing single"} $labelled_notes]
+    datasheet_refuses "is not a row of its table" $datasheet_cases/values.csv [root_variant label_garbled cells/cml_dff_di_1/notes.md $text]
+}
+
+case datasheet_notes_label_empty {
+    set text [string map {"| single-ended output swing of settled levels |" "|  |"} $labelled_notes]
+    datasheet_refuses "is not a row of its table" $datasheet_cases/values.csv [root_variant label_empty cells/cml_dff_di_1/notes.md $text]
+}
+
+case datasheet_notes_label_no_header {
+    set text [string map {"| Row | Label |\n|---|---|\n" ""} $labelled_notes]
+    datasheet_refuses "is not a table of Row and Label" $datasheet_cases/values.csv [root_variant label_no_header cells/cml_dff_di_1/notes.md $text]
+}
+
+case datasheet_notes_label_no_rows {
+    set text [notes_with "## Datasheet labels\n\n| Row | Label |\n|---|---|\n"]
+    datasheet_refuses "is not a table of Row and Label with at least one row" \
+        $datasheet_cases/values.csv [root_variant label_no_rows cells/cml_dff_di_1/notes.md $text]
+}
+
+case datasheet_notes_label_twice {
+    set text [string map {"|---|---|\n" "|---|---|\n| cml_dff_di_1_swing | output swing |\n"} $labelled_notes]
+    datasheet_refuses "labels cml_dff_di_1_swing twice" $datasheet_cases/values.csv [root_variant label_twice cells/cml_dff_di_1/notes.md $text]
+}
+
+case datasheet_notes_remarks_empty {
+    set text [notes_with "## Datasheet notes\n\n## Layout\n\nMore.\n"]
+    datasheet_refuses "an empty Datasheet notes section" $datasheet_cases/values.csv [root_variant remarks_empty cells/cml_dff_di_1/notes.md $text]
+}
+
+case datasheet_notes_remarks_twice {
+    set text [notes_with "## Datasheet notes\n\nOne.\n\n## Datasheet notes\n\nTwo.\n"]
+    datasheet_refuses "2 Datasheet notes sections" $datasheet_cases/values.csv [root_variant remarks_twice cells/cml_dff_di_1/notes.md $text]
+}
+
 case datasheet_pending_missing {
     datasheet_refuses "cannot read" $datasheet_cases/values.csv [root_variant no_pending signoff/pending ""]
 }

@@ -4,7 +4,10 @@
 # CELL; VALUES_CSV is needed when the cell has specification rows.
 # DATASHEET_ROOT, when set, is read in place of the project's root for the
 # configuration, the pending list, the Liberty, the LEF and the cell's notes;
-# the kit's Liberty is read under PDK_ROOT
+# the kit's Liberty is read under PDK_ROOT. The page takes the first paragraph
+# and the Devices section of cells/CELL/notes.md, and where the notes have
+# them, the labels of a Datasheet labels table in place of the rows' about
+# text and the paragraphs of a Datasheet notes section below the figures
 
 package require csv
 
@@ -721,7 +724,44 @@ proc notes_read {path cell} {
     }
     set devices [string trim [join $devices "\n"]]
     if {$devices eq ""} {error "$path has no Devices section"}
-    return [dict create function $function devices $devices]
+    return [dict create function $function devices $devices \
+        labels [notes_labels $path [notes_section $path $lines "Datasheet labels"]] \
+        remarks [notes_section $path $lines "Datasheet notes"]]
+}
+
+# the text of an optional section, up to the next heading; a section that is
+# there must hold text and come once
+proc notes_section {path lines title} {
+    set starts [lsearch -all -exact $lines "## $title"]
+    if {![llength $starts]} {return ""}
+    if {[llength $starts] > 1} {error "$path has [llength $starts] $title sections"}
+    set body {}
+    foreach line [lrange $lines [lindex $starts 0]+1 end] {
+        if {[string match "#*" $line]} break
+        lappend body $line
+    }
+    set body [string trim [join $body "\n"]]
+    if {$body eq ""} {error "$path has an empty $title section"}
+    return $body
+}
+
+# the table of the Datasheet labels section: a specification row's name and
+# the label that the page prints for it in place of the row's about text
+proc notes_labels {path body} {
+    set labels [dict create]
+    if {$body eq ""} {return $labels}
+    set lines [split $body "\n"]
+    if {[llength $lines] < 3 || [lindex $lines 0] ne "| Row | Label |" || [lindex $lines 1] ne "|---|---|"} {
+        error "$path: the Datasheet labels section is not a table of Row and Label with at least one row"
+    }
+    foreach line [lrange $lines 2 end] {
+        if {![regexp {^\| ([A-Za-z0-9_]+) \| ([^|]*[^| ]) \|$} $line -> name label]} {
+            error "$path: '$line' in the Datasheet labels section is not a row of its table"
+        }
+        if {[dict exists $labels $name]} {error "$path labels $name twice"}
+        dict set labels $name $label
+    }
+    return $labels
 }
 
 proc ps {value} {format %.1f [expr {$value * 1000.0}]}
@@ -1095,6 +1135,9 @@ proc page {cell values_path config_name} {
     set commit [commit_text $project $inputs]
     set lib_paths [lmap corner $corners {dict get $liberty $corner path}]
     set names [lmap spec $specs {dict get $spec name}]
+    foreach name [dict keys [dict get $notes labels]] {
+        if {$name ni $names} {error "$notes_path labels $name, which is not a specification row of $cell in $config_name"}
+    }
     set netlists [lsort -unique [lmap entry $values {
         if {[dict get $entry row] ni $names || [dict get $entry value] eq ""} continue
         dict get $entry netlist
@@ -1158,7 +1201,9 @@ proc page {cell values_path config_name} {
     lappend text "## Figures" "" [row $header] [rule [llength $header]]
     foreach spec $specs {
         set judged [spec_judge $spec $values $corners $pending $config_name]
-        set label [string toupper [dict get $spec about] 0 0]
+        set label [dict get $spec about]
+        if {[dict exists $notes labels [dict get $spec name]]} {set label [dict get $notes labels [dict get $spec name]]}
+        set label [string toupper $label 0 0]
         if {[dict exists $spec unit] && [dict get $spec unit] ne ""} {append label " ([dict get $spec unit])"}
         lappend text [row [concat [list $label] [lmap corner $corners {dict get $judged cells $corner}] \
             [list [limit_text $spec $corners] [dict get $judged status] "`make signoff`, [dict get $spec name]"]]]
@@ -1189,6 +1234,7 @@ proc page {cell values_path config_name} {
         set transitions " Transitions run from [dict get $first slew_lower] to [dict get $first slew_upper] %."
     }
     lappend text ""
+    if {[dict get $notes remarks] ne ""} {lappend text [dict get $notes remarks] ""}
     if {[llength $specs]} {
         lappend text \
             "A row judged at several settings shows its worst value at each corner and the setting where it occurred.\

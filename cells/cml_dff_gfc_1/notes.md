@@ -179,3 +179,15 @@ The rate bench is `cml_dff_di_1_rate.sp` with the cell's name and guesses of 17.
 The strike bench loads D with two rising edges at a 400 ps period and then stops the clock with the struck latch holding: high for the master (whose value Q shows through the transparent slave) and low for the slave. D stays at the stored value throughout. A double-exponential current (τr = 2 ps, τf = 20 ps, 500 fC) flows from the struck node to VSS at 0.9 ns, 100 ps into the hold. The struck nodes are the eight OR inputs (MA, MA_N, MB, MB_N, Q, Q_N, SB, SB_N), each with the latch holding 1 and holding 0, 16 runs in one deck. The injected charge is the integral of the source current over the run (500.2 to 500.6 fC). Q must show the stored value with 0.15 V of margin just before the strike, and a case that misses it, or whose charge is not within 1 % of 500 fC, leaves every figure as none. An upset is a wrong Q 400 ps (one period) after the strike. The least margin after a strike was 0.305 V at tt and 0.320 V at ss, against 0.306 and 0.324 V before, so the OR gates mask the strikes fully. With QMO2 (the OR follower on MB) removed from the CDL, the strike on MA while holding 1 left Q at -0.306 V and the bench printed `strike_upsets = 1`, which is the fault the row exists to catch. At tt a 0.5 ps step gave the same outcome in every case, margins within 0.1 mV and 500.2 fC, at 1.5 times the time.
 
 A strike on a master node while the master holds also reaches Q at once, because the slave is transparent and its pair A takes MA directly. In a scratch run with the clock still running at 400 ps, a strike on MA 50 ps into the master's hold drove Q to -0.21 V for about 80 ps, and Q was back to 0.26 V when the slave closed 150 ps after the strike. A strike later in that phase can therefore be latched by the slave, which then has one wrong and one right pass pair and no OR input that holds, and a strike on Q or Q_N near a rising edge reaches the next flip-flop's master. The strike bench stops the clock and does not see either case. The upset study's four strike times in each phase will.
+
+## Datasheet labels
+
+| Row | Label |
+|---|---|
+| cml_dff_gfc_1_swing | single-ended output swing of settled levels, level A |
+
+## Datasheet notes
+
+With the clock running, a strike on Q or Q_N during the slave's hold can upset the next flip-flop, and this row does not cover that case.
+
+While a latch holds and its input changes, its outputs move part of the way toward the new value, so between clock edges the swing is smaller than the settled swing.

@@ -72,3 +72,15 @@ Every other stretch setting keeps the tail at 0.495 V or more and Vbc at 0.372 V
 ## Benches
 
 The three benches are those of `cml_dff_gfc_1` with this cell's name: `benches/cml_dff_gfc_2.sp` (16 runs of 4.6 to 5.2 CPU-seconds), `benches/cml_dff_gfc_2_rate.sp` (guesses of 18.75 Gb/s at tt and 13 Gb/s at ss, the full bisection's results, 33 to 35 CPU-seconds from the guess against 93 to 94 by full bisection) and `benches/cml_dff_gfc_2_strike.sp` (96 and 99 CPU-seconds). The strike bench injected 500.6 fC in every case, and the least margin after a strike was 0.305 V at tt and 0.320 V at ss, against 0.306 and 0.323 V before.
+
+## Datasheet labels
+
+| Row | Label |
+|---|---|
+| cml_dff_gfc_2_swing | single-ended output swing of settled levels, level A |
+
+## Datasheet notes
+
+With the clock running, a strike on Q or Q_N during the slave's hold can upset the next flip-flop, and this row does not cover that case.
+
+While a latch holds and its input changes, its outputs move part of the way toward the new value, so between clock edges the swing is smaller than the settled swing.
