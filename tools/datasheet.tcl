@@ -714,23 +714,14 @@ proc notes_read {path cell} {
     set paragraphs [regexp -all -inline {(?:[^\n]+\n?)+} [join [lrange $lines 1 end] "\n"]]
     set function [string trim [lindex $paragraphs 0]]
     if {$function eq "" || [string match "#*" $function]} {error "$path has no paragraph under its title"}
-    set start [lsearch -exact $lines "## Devices"]
-    set devices {}
-    if {$start >= 0} {
-        foreach line [lrange $lines $start+1 end] {
-            if {[string match "#*" $line]} break
-            lappend devices $line
-        }
-    }
-    set devices [string trim [join $devices "\n"]]
+    set devices [notes_section $path $lines Devices]
     if {$devices eq ""} {error "$path has no Devices section"}
     return [dict create function $function devices $devices \
         labels [notes_labels $path [notes_section $path $lines "Datasheet labels"]] \
         remarks [notes_section $path $lines "Datasheet notes"]]
 }
 
-# the text of an optional section, up to the next heading; a section that is
-# there must hold text and come once
+# a section's text up to the next heading, or nothing where the notes lack it
 proc notes_section {path lines title} {
     set starts [lsearch -all -exact $lines "## $title"]
     if {![llength $starts]} {return ""}
